@@ -1,0 +1,11 @@
+// CML_BIAS functional model
+
+`timescale 1ns/10ps
+`celldefine
+module CML_BIAS (VBN, IREF);
+  output VBN;
+  input IREF;
+
+  // analog bias, no logic function
+endmodule
+`endcelldefine
