@@ -10,5 +10,5 @@ MD IREF IREF VSS VSS sg13_lv_nmos m=1 w=4u l=260n ng=2
 
 * filter, 4.0 kohm and a MOS capacitor to VSS
 XRF IREF VBN VSS rppd w=0.5u l=0.92u b=4
-MC VSS VBN VSS VSS sg13_lv_nmos m=1 w=4u l=2u ng=2
+MC VSS VBN VSS VSS sg13_lv_nmos m=1 w=2u l=2u ng=1
 .ENDS

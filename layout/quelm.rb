@@ -1,0 +1,227 @@
+# encoding: utf-8
+# Quelm cell template
+
+require "json"
+
+module Quelm
+
+  # Template values, um
+  HEIGHT = 7.56
+  SITE = 0.48
+  RAIL = 0.44
+  RING = 0.30
+  TRACK_OFFSET = 0.24
+
+  # Kit layers
+  LAYERS = {
+    activ: [1, 0], gatpoly: [5, 0], cont: [6, 0], psd: [14, 0],
+    metal1: [8, 0], metal1_pin: [8, 2], metal1_text: [8, 25],
+    via1: [19, 0],
+    metal2: [10, 0], metal2_pin: [10, 2], metal2_text: [10, 25],
+    boundary: [189, 4],
+  }
+
+  # Kit rules used by the template, um
+  CONT = 0.16
+  CONT_PITCH = 0.36
+  ACTIV_CONT = 0.07
+  PSD_ACTIV = 0.03
+  POLY_CONT = 0.07
+  VIA_PAD_LONG = 0.29
+  VIA_PAD_SHORT = 0.21
+  METAL2_WIDTH = 0.20
+  LANDING_WIDTH = 0.33
+
+  # Read the macro's arguments
+  def self.arguments
+    sizes = $sizes or raise "quelm: give the sizes file with -rd sizes=FILE"
+    output = $output or raise "quelm: give the GDS file with -rd output=FILE"
+    [JSON.parse(File.read(sizes)), output]
+  end
+
+  # One drawn cell
+  class Cell
+    attr_reader :layout, :top, :width, :name
+
+    def initialize(name, sites)
+      @name = name
+      @sites = sites
+      @width = sites * SITE
+      @layout = RBA::Layout.new
+      @layout.dbu = 0.001
+      @layout.technology_name = "sg13g2"
+      @top = @layout.create_cell(name)
+      @layers = {}
+      LAYERS.each { |key, (layer, datatype)| @layers[key] = @layout.layer(layer, datatype) }
+      @devices = {}
+      boundary
+    end
+
+    # Convert um to database units
+    def dbu(value)
+      (value / @layout.dbu).round
+    end
+
+    def box(layer, left, bottom, right, top)
+      raise "#{@name}: empty #{layer} box at #{left}, #{bottom}" if right <= left || top <= bottom
+      @top.shapes(@layers[layer]).insert(RBA::Box.new(dbu(left), dbu(bottom), dbu(right), dbu(top)))
+    end
+
+    def label(layer, text, x, y)
+      @top.shapes(@layers[layer]).insert(RBA::Text.new(text, RBA::Trans.new(dbu(x), dbu(y))))
+    end
+
+    # Metal2 track centre in site column k
+    def track(k)
+      raise "#{@name}: track #{k} is outside #{@sites} sites" if k < 0 || k >= @sites
+      TRACK_OFFSET + SITE * k
+    end
+
+    def boundary
+      box(:boundary, 0, 0, @width, HEIGHT)
+    end
+
+    # Draw both rails with their pins
+    def rails
+      half = RAIL / 2
+      [["VSS", 0.0], ["VDD", HEIGHT]].each do |net, y|
+        box(:metal1, 0, y - half, @width, y + half)
+        box(:metal1_pin, 0, y - half, @width, y + half)
+        label(:metal1_text, net, @width / 2, y)
+      end
+    end
+
+    # Draw a closed substrate-tie ring on Activ, pSD, Cont and Metal1
+    def ring(left, bottom, right, top)
+      w = RING
+      sides = [
+        [left, bottom, right, bottom + w], [left, top - w, right, top],
+        [left, bottom, left + w, top], [right - w, bottom, right, top],
+      ]
+      sides.each do |l, b, r, t|
+        box(:activ, l, b, r, t)
+        box(:metal1, l, b, r, t)
+      end
+      psd = RBA::Region.new(RBA::Box.new(dbu(left - PSD_ACTIV), dbu(bottom - PSD_ACTIV), dbu(right + PSD_ACTIV), dbu(top + PSD_ACTIV)))
+      psd -= RBA::Region.new(RBA::Box.new(dbu(left + w + PSD_ACTIV), dbu(bottom + w + PSD_ACTIV), dbu(right - w - PSD_ACTIV), dbu(top - w - PSD_ACTIV)))
+      @top.shapes(@layers[:psd]).insert(psd)
+
+      # Place contacts along each side, corners once
+      centre = w / 2
+      contacts_along(left + centre, right - centre, bottom + centre, :x)
+      contacts_along(left + centre, right - centre, top - centre, :x)
+      contacts_along(bottom + centre + CONT_PITCH, top - centre - CONT_PITCH, left + centre, :y)
+      contacts_along(bottom + centre + CONT_PITCH, top - centre - CONT_PITCH, right - centre, :y)
+    end
+
+    def contacts_along(from, to, at, direction)
+      count = ((to - from) / CONT_PITCH).floor + 1
+      return if count < 1
+      start = (from + to) / 2 - (count - 1) * CONT_PITCH / 2
+      half = CONT / 2
+      count.times do |i|
+        c = start + i * CONT_PITCH
+        x, y = direction == :x ? [c, at] : [at, c]
+        box(:cont, x - half, y - half, x + half, y + half)
+      end
+    end
+
+    # Draw a vertical Metal2 pin stripe on track k
+    def pin_stripe(net, k, bottom, top)
+      x = track(k)
+      half = METAL2_WIDTH / 2
+      box(:metal2, x - half, bottom, x + half, top)
+      box(:metal2_pin, x - half, bottom, x + half, top)
+      label(:metal2_text, net, x, (bottom + top) / 2)
+      x
+    end
+
+    # Place a kit via_stack from Metal1 to Metal2, turned to run along a stripe
+    def via1(x, y)
+      place("via_stack", { "b_layer" => "Metal1", "t_layer" => "Metal2", "vn_columns" => 1, "vn_rows" => 1 }, x, y, :r90)
+    end
+
+    # Widen a lone Metal1 landing to the kit's least Metal1 area
+    def landing(x, y)
+      box(:metal1, x - LANDING_WIDTH / 2, y - VIA_PAD_LONG / 2, x + LANDING_WIDTH / 2, y + VIA_PAD_LONG / 2)
+    end
+
+    # Place a kit via_stack from GatPoly to Metal1
+    def poly_contact(x, y)
+      place("via_stack", { "b_layer" => "GatPoly", "t_layer" => "Metal1", "vn_columns" => 1, "vn_rows" => 1 }, x, y, :r90)
+    end
+
+    # Place a kit PCell from SG13_dev with its origin at x, y
+    def place(device, parameters, x, y, turn = :r0)
+      text = parameters.map { |k, v| [k, v.is_a?(Numeric) ? v : v.to_s] }.to_h
+      key = [device, text.sort].inspect
+      pcell = (@devices[key] ||= @layout.create_cell(device, "SG13_dev", text))
+      raise "#{@name}: the kit's PCell #{device} is not available, set KLAYOUT_PATH to the kit's klayout folder" if pcell.nil?
+      rotation = { r0: RBA::Trans::R0, r90: RBA::Trans::R90, m90: RBA::Trans::M90 }.fetch(turn)
+      trans = RBA::Trans.new(rotation, dbu(x), dbu(y))
+      @top.insert(RBA::CellInstArray.new(pcell.cell_index, trans))
+      pcell
+    end
+
+    # Box of a PCell's layer shapes in um, relative to its origin
+    def extent(pcell, layer)
+      region = RBA::Region.new(pcell.begin_shapes_rec(@layers[layer]))
+      raise "#{@name}: PCell #{pcell.name} has no #{layer}" if region.is_empty?
+      b = region.bbox
+      [b.left, b.bottom, b.right, b.top].map { |v| v * @layout.dbu }
+    end
+
+    # Write the GDS with the PCells flattened into the top cell
+    def write(path)
+      @top.flatten(true)
+      @layout.cleanup
+      dir = File.dirname(path)
+      Dir.mkdir(dir) unless File.directory?(dir)
+      @layout.write(path)
+      puts "#{@name}: #{format('%.2f', @width)} by #{HEIGHT} um, #{@sites} sites, wrote #{path}"
+    end
+  end
+
+  # Device strip helpers for a kit nmos PCell of ng fingers
+  class Nmos
+    attr_reader :x, :y, :w, :l, :ng
+
+    # Strip pitch and first strip centre, from the kit's PCell geometry
+    def initialize(cell, x, y, w, l, ng)
+      @cell, @x, @y, @w, @l, @ng = cell, x, y, w, l, ng
+      @pcell = cell.place("nmos", { "w" => "#{w}u", "l" => "#{l}u", "ng" => ng.to_s }, x, y)
+      metal = RBA::Region.new(@pcell.begin_shapes_rec(cell.layout.layer(8, 0))).merged
+      @strips = metal.each.map { |p| p.bbox }.sort_by(&:left).map do |b|
+        ((b.left + b.right) / 2.0) * cell.layout.dbu
+      end
+      raise "#{cell.name}: nmos PCell has #{@strips.size} strips, expected #{ng + 1}" if @strips.size != ng + 1
+      poly = RBA::Region.new(@pcell.begin_shapes_rec(cell.layout.layer(5, 0))).merged
+      @fingers = poly.each.map { |p| p.bbox }.sort_by(&:left).map do |b|
+        [b.left * cell.layout.dbu, b.right * cell.layout.dbu]
+      end
+      @finger_length = w.to_f / ng
+    end
+
+    # Centre x of strip i in cell coordinates
+    def strip(i)
+      @x + @strips[i]
+    end
+
+    # Left and right x of finger i in cell coordinates
+    def finger(i)
+      @fingers[i].map { |v| @x + v }
+    end
+
+    def bottom
+      @y
+    end
+
+    def top
+      @y + @finger_length
+    end
+
+    def right
+      @x + @strips.last + 0.15
+    end
+  end
+end

@@ -1,0 +1,65 @@
+# Written by python3 -m quelm.lef build/gds/CML_BIAS.gds cells/CML_BIAS/CML_BIAS.cdl -o lef/CML_BIAS.lef
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO CML_BIAS
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN CML_BIAS 0 0 ;
+  SIZE 6.240 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE QuelmSite ;
+  PIN IREF
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.580 0.400 1.780 7.160 ;
+    END
+  END IREF
+  PIN VBN
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.980 0.400 4.180 7.160 ;
+    END
+  END VBN
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 6.240 7.780 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 6.240 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 0.220 6.240 0.300 ;
+      RECT 0.000 0.300 0.300 3.350 ;
+      RECT 0.000 3.350 6.240 3.650 ;
+      RECT 0.960 0.300 1.120 2.700 ;
+      RECT 1.130 3.830 1.825 4.130 ;
+      RECT 1.575 2.880 1.785 3.170 ;
+      RECT 1.600 0.700 1.760 2.880 ;
+      RECT 2.240 0.300 2.400 2.700 ;
+      RECT 2.810 0.300 2.970 2.700 ;
+      RECT 3.850 6.450 4.310 6.750 ;
+      RECT 3.915 2.880 4.245 3.170 ;
+      RECT 5.190 0.300 5.350 2.700 ;
+      RECT 5.940 0.300 6.240 3.350 ;
+  END
+END CML_BIAS
+
+END LIBRARY

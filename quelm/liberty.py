@@ -1,0 +1,254 @@
+"""Minimal Liberty of the drawn Quelm cells"""
+
+import argparse
+import re
+import shlex
+import sys
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+from quelm.lef import LefError, cell_ports
+
+# Corners of the architecture, section Electrical design
+CORNERS = {
+    "tt": {"library": "quelm_tt_1p20V_25C", "vdd": Decimal("1.2"), "temperature": 25,
+           "about": "tt MOS, typical resistors and capacitors, 1.20 V, 25 C"},
+    "ss": {"library": "quelm_ss_1p08V_125C", "vdd": Decimal("1.08"), "temperature": 125,
+           "about": "ss MOS, wcs resistors and capacitors, 1.08 V, 125 C"},
+}
+
+# Library thresholds below VDD, in V
+DELAY_BELOW_VDD = Decimal("0.2")
+SLEW_LOW_BELOW_VDD = Decimal("0.32")
+SLEW_HIGH_BELOW_VDD = Decimal("0.08")
+
+# Drawn cells, their output functions and the outputs that have none
+CELLS = {
+    "CML_BUF_X1": {"functions": {"X": "A", "X_N": "!A"}, "no_function": []},
+    "CML_BIAS": {"functions": {}, "no_function": ["VBN"]},
+}
+
+# Input capacitance in pF, a placeholder. The characteriser of the next step
+# (section Liberty of the architecture) replaces it with each pin's measured value.
+PLACEHOLDER_CAPACITANCE = "0.005"
+
+# Supply ports
+POWER = "VDD"
+GROUND = "VSS"
+
+
+class LibertyError(Exception):
+    """A view that cannot give a Liberty"""
+
+
+def percent(value):
+    """Format a share of VDD in percent with 4 decimals"""
+    return f"{value:.4f}"
+
+
+def thresholds(vdd):
+    """Return the library thresholds in percent of VDD"""
+    vdd = Decimal(str(vdd))
+    delay = 100 * (vdd - DELAY_BELOW_VDD) / vdd
+    lower = 100 * (vdd - SLEW_LOW_BELOW_VDD) / vdd
+    upper = 100 * (vdd - SLEW_HIGH_BELOW_VDD) / vdd
+    return {
+        "input_threshold_pct_rise": delay,
+        "input_threshold_pct_fall": delay,
+        "output_threshold_pct_rise": delay,
+        "output_threshold_pct_fall": delay,
+        "slew_lower_threshold_pct_rise": lower,
+        "slew_lower_threshold_pct_fall": lower,
+        "slew_upper_threshold_pct_rise": upper,
+        "slew_upper_threshold_pct_fall": upper,
+    }
+
+
+def lef_size(path, cell):
+    """Return (width, height) in um of a macro's SIZE"""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: LEF of {cell} not found")
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: LEF cannot be read ({error})")
+
+    # Find the macro and its SIZE statement
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if not macro:
+        raise LibertyError(f"{path}: no MACRO {cell} with its END")
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
+    if len(sizes) != 1:
+        raise LibertyError(f"{path}: MACRO {cell} has {len(sizes)} SIZE statements, expected one")
+    try:
+        width, height = (Decimal(value) for value in sizes[0])
+    except InvalidOperation:
+        raise LibertyError(f"{path}: garbled SIZE {sizes[0][0]} BY {sizes[0][1]} of {cell}")
+    if not (width.is_finite() and height.is_finite()) or width <= 0 or height <= 0:
+        raise LibertyError(f"{path}: SIZE {width} BY {height} of {cell} is not positive")
+    return width, height
+
+
+def number(value):
+    """Format a Decimal without trailing zeros"""
+    return format(value.normalize(), "f")
+
+
+def cell_view(name, lef_dir, cells_dir):
+    """Return the area and pins of one cell from its LEF and schematic"""
+    width, height = lef_size(Path(lef_dir) / f"{name}.lef", name)
+    cdl = Path(cells_dir) / name / f"{name}.cdl"
+    try:
+        ports, directions = cell_ports(cdl, name)
+    except LefError as error:
+        raise LibertyError(str(error))
+
+    # Require both supplies
+    for supply in (POWER, GROUND):
+        if supply not in ports:
+            raise LibertyError(f"{cdl}: {name} has no {supply} port")
+
+    # Match functions with the schematic
+    entry = CELLS[name]
+    pins = []
+    for port in ports:
+        if port in (POWER, GROUND):
+            continue
+        direction = {"I": "input", "O": "output", "B": "inout"}[directions[port]]
+        function = entry["functions"].get(port)
+        if direction == "output" and function is None and port not in entry["no_function"]:
+            raise LibertyError(f"{name}: output {port} has no function in quelm.liberty")
+        if direction != "output" and (function is not None or port in entry["no_function"]):
+            raise LibertyError(f"{name}: {port} is an {direction} in {cdl}, "
+                               f"but quelm.liberty lists it as an output")
+        pins.append({"name": port, "direction": direction, "function": function})
+
+    # Check that functions read inputs only
+    inputs = {pin["name"] for pin in pins if pin["direction"] == "input"}
+    for output, function in entry["functions"].items():
+        if output not in {pin["name"] for pin in pins}:
+            raise LibertyError(f"{name}: quelm.liberty gives a function to {output}, "
+                               f"which is no pin in {cdl}")
+        for variable in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function):
+            if variable not in inputs:
+                raise LibertyError(f"{name}: function of {output} reads {variable}, "
+                                   f"which is no input in {cdl}")
+
+    return {"name": name, "area": width * height, "pins": pins}
+
+
+def format_liberty(corner, cells, command):
+    """Return the Liberty text of one corner"""
+    settings = CORNERS[corner]
+    library = settings["library"]
+    vdd = number(settings["vdd"])
+    temperature = settings["temperature"]
+    lines = [
+        f"/* Written by {command} */",
+        f"/* Quelm MCML cells at corner {corner}, {settings['about']}.",
+        "   Pins, functions and areas only, no timing arcs yet. */",
+        "",
+        f"library ({library}) {{",
+        "  delay_model : table_lookup;",
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1nW";',
+        '  pulling_resistance_unit : "1kohm";',
+        "  capacitive_load_unit (1, pf);",
+        "",
+        "  nom_process : 1;",
+        f"  nom_voltage : {vdd};",
+        f"  nom_temperature : {temperature};",
+        f"  operating_conditions ({library}) {{",
+        "    process : 1;",
+        f"    voltage : {vdd};",
+        f"    temperature : {temperature};",
+        "  }",
+        f"  default_operating_conditions : {library};",
+        f"  voltage_map ({POWER}, {vdd});",
+        f"  voltage_map ({GROUND}, 0);",
+        "",
+        "  /* delay at VDD - 200 mV, slew between VDD - 320 mV and VDD - 80 mV */",
+    ]
+    for key, value in thresholds(settings["vdd"]).items():
+        lines.append(f"  {key} : {percent(value)};")
+    lines.append("  slew_derate_from_library : 1;")
+
+    # One group per cell
+    for cell in cells:
+        lines.append("")
+        lines.append(f"  cell ({cell['name']}) {{")
+        lines.append(f"    area : {number(cell['area'])};")
+        for supply, kind in ((POWER, "primary_power"), (GROUND, "primary_ground")):
+            lines.append(f"    pg_pin ({supply}) {{")
+            lines.append(f"      voltage_name : {supply};")
+            lines.append(f"      pg_type : {kind};")
+            lines.append("    }")
+        for pin in cell["pins"]:
+            lines.append(f"    pin ({pin['name']}) {{")
+            lines.append(f"      direction : {pin['direction']};")
+            if pin["direction"] != "output":
+                lines.append(f"      capacitance : {PLACEHOLDER_CAPACITANCE};")
+            if pin["function"] is not None:
+                lines.append(f'      function : "{pin["function"]}";')
+            lines.append(f"      related_power_pin : {POWER};")
+            lines.append(f"      related_ground_pin : {GROUND};")
+            lines.append("    }")
+        lines.append("  }")
+
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_liberty(corner, output, lef_dir="lef", cells_dir="cells", command=None):
+    """Write the Liberty of one corner and return its cells"""
+    if corner not in CORNERS:
+        raise LibertyError(f"unknown corner {corner}, expected one of {', '.join(CORNERS)}")
+    if command is None:
+        command = shlex.join(["python3", "-m", "quelm.liberty", "--corner", corner,
+                              "-o", str(output)])
+    cells = [cell_view(name, lef_dir, cells_dir) for name in CELLS]
+    text = format_liberty(corner, cells, command)
+
+    # Write only a complete file
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text, encoding="utf-8")
+    return cells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m quelm.liberty",
+                                     description="Write the minimal Liberty of the drawn cells.")
+    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    parser.add_argument("-o", "--output", required=True, help="Liberty file to write")
+    parser.add_argument("--lef-dir", default="lef", help="folder of CELL.lef (default lef)")
+    parser.add_argument("--cells-dir", default="cells",
+                        help="folder of CELL/CELL.cdl (default cells)")
+    args = parser.parse_args(argv)
+
+    # Name the command as it was given
+    command = ["python3", "-m", "quelm.liberty", "--corner", args.corner, "-o", args.output]
+    if args.lef_dir != "lef":
+        command += ["--lef-dir", args.lef_dir]
+    if args.cells_dir != "cells":
+        command += ["--cells-dir", args.cells_dir]
+
+    # Build and write the library
+    try:
+        cells = write_liberty(args.corner, args.output, args.lef_dir, args.cells_dir,
+                              shlex.join(command))
+    except LibertyError as error:
+        print(f"liberty: error: {error}", file=sys.stderr)
+        return 1
+    for cell in cells:
+        print(f"liberty: {cell['name']} area {number(cell['area'])} um2, {len(cell['pins'])} pins")
+    print(f"liberty: wrote {CORNERS[args.corner]['library']} to {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+# Top level is a list
+
+- library
+- cells

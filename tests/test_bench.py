@@ -1,0 +1,362 @@
+# Tests of the spec benches buf_x1 and bias
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from quelm import bench
+from quelm import design_points
+from quelm import measure
+from quelm.bench import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "bench"
+
+# Sheet resistance of rppd at tt, the kit's cornerRES.lib
+RPPD_SHEET_TT = 260.0
+
+
+# Inputs as signoff gives them
+
+def write_header(folder):
+    """The tt header, with the kit's path filled in."""
+    text = (CASES / "header_tt.spice").read_text(encoding="utf-8")
+    path = Path(folder) / "header.spice"
+    path.write_text(text.replace("${PDK_ROOT}", os.environ["PDK_ROOT"]), encoding="utf-8")
+    return path
+
+
+def write_netlist(folder, cells=("CML_BUF_X1", "CML_BIAS")):
+    """The schematics as a SPICE netlist, each kit MOS called as the subcircuit it is."""
+    parts = []
+    for cell in cells:
+        text = (ROOT / "cells" / cell / f"{cell}.cdl").read_text(encoding="utf-8")
+        parts.append(re.sub(r"(?m)^M", "XM", text))
+    path = Path(folder) / "cells.spice"
+    path.write_text("\n".join(parts), encoding="utf-8")
+    return path
+
+
+def run_deck(folder, name, deck, outputs):
+    """Run a deck of this test with the bench's runner and read its first table."""
+    bench.run_ngspice(folder, name, deck, outputs)
+    return measure.read_table(Path(folder) / outputs[0])
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("buf_x1_tt")
+    print(f"\nrunning buf_x1 on the schematics at tt in {folder}")
+    figures, notes, shares = bench.buf_x1(folder, write_header(folder), write_netlist(folder))
+    for name, value in figures.items():
+        print(f"  {name} = {value:.6g}")
+    return figures, notes, shares
+
+
+@pytest.fixture(scope="module")
+def typical_bias(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bias_tt")
+    print(f"\nrunning bias on the schematic at tt in {folder}")
+    figures = bench.bias(folder, write_header(folder), write_netlist(folder, ["CML_BIAS"]))
+    for name, value in figures.items():
+        print(f"  {name} = {value:.6g}")
+    return figures
+
+
+# Swing
+
+@pytest.mark.ngspice
+def test_swing_is_tail_current_times_load(typical):
+    figures, _, _ = typical
+    load = design_points.sizes("CML_BUF_X1")["load"]
+    resistance = design_points.rppd_ohms(load["w"], load["l"], load["b"], RPPD_SHEET_TT)
+
+    # Compare each output with I R of the state that pulls it low
+    for output, state in (("swing_x_mv", "tail_a0_ua"), ("swing_xn_mv", "tail_a1_ua")):
+        expected = figures[state] * 1e-6 * resistance * 1000
+        print(f"{output}: {figures[output]:.2f} mV against I R = {figures[state]:.2f} uA x {resistance:.0f} ohm = {expected:.2f} mV")
+        assert figures[output] == pytest.approx(expected, rel=0.05)
+
+
+# Delay
+
+def node_capacitance_deck(header, netlist, load_ff, swing_v):
+    # Two buffers, one per held input state, each with its own bias, and 1 A of AC into X
+    return f"""* output node capacitance of CML_BUF_X1
+.include "{header}"
+.include "{netlist}"
+vdd vdd 0 {{vdd}}
+irefh vdd irefh 100u
+irefl vdd irefl 100u
+xbiash irefh vbnh vdd 0 CML_BIAS
+xbiasl irefl vbnl vdd 0 CML_BIAS
+vhigh high 0 {{vdd}}
+vlow low 0 {{vdd - {swing_v}}}
+xhigh high low xh xhn vbnh vdd 0 CML_BUF_X1
+xlow low high xl xln vbnl vdd 0 CML_BUF_X1
+ch xh 0 {load_ff}f
+chn xhn 0 {load_ff}f
+cl xl 0 {load_ff}f
+cln xln 0 {load_ff}f
+iach 0 xh dc 0 ac 1
+iacl 0 xl dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+ac lin 1 1e9 1e9
+let c_high = imag(1 / v(xh)) / (2 * pi * real(frequency))
+let c_low = imag(1 / v(xl)) / (2 * pi * real(frequency))
+wrdata node.txt c_high c_low
+.endc
+.end
+"""
+
+
+@pytest.mark.ngspice
+def test_delay_matches_the_rc_estimate(typical, tmp_path):
+    figures, _, _ = typical
+    size = design_points.sizes("CML_BUF_X1")
+    load = size["load"]
+    resistance = design_points.rppd_ohms(load["w"], load["l"], load["b"], RPPD_SHEET_TT)
+
+    # Measure the capacitance at X by AC, once with X high and once with X low.
+    # It holds the 10 fF load, the pair device's drain junction and gate-drain
+    # overlap (gate held, so without the Miller share) and the rppd's own
+    # capacitance. Wiring adds nothing on the schematic.
+    header, netlist = write_header(tmp_path), write_netlist(tmp_path)
+    deck = node_capacitance_deck(header, netlist, size["load_ff"], size["swing_mv"] / 1000)
+    table = run_deck(tmp_path, "node", deck, ["node.txt"])
+    node = float((table["c_high"][0] + table["c_low"][0]) / 2)
+    extra = node - size["load_ff"] * 1e-15
+    print(f"node capacitance {table['c_high'][0] * 1e15:.2f} fF with X high, {table['c_low'][0] * 1e15:.2f} fF with X low, "
+          f"{extra * 1e15:.2f} fF beside the load")
+    assert 0 < extra < 10e-15
+
+    # Compare both edges with 0.69 R C
+    estimate = 0.69 * resistance * node * 1e12
+    for edge in ("delay_rise_ps", "delay_fall_ps", "delay_ps"):
+        ratio = figures[edge] / estimate
+        print(f"{edge}: {figures[edge]:.2f} ps against 0.69 R C = {estimate:.2f} ps, ratio {ratio:.2f}")
+        assert 0.6 < ratio < 1.5
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("pulled, slower", [("dx_n", "delay_fall_ps"), ("dx", "delay_rise_ps")])
+def test_delay_edges_are_not_exchanged(tmp_path, pulled, slower):
+    # Pull one output of the delay DUT down by 30 uA, which moves its levels by
+    # about 120 mV. With X_N pulled down, X - X_N crosses zero early when it rises
+    # and late when it falls, and the other way round with X pulled down.
+    header, netlist = write_header(tmp_path), write_netlist(tmp_path)
+    figures, _, _ = bench.buf_x1(tmp_path, header, netlist, frequencies_ghz=[], extra=f"ioffset {pulled} 0 30u")
+    faster = "delay_rise_ps" if slower == "delay_fall_ps" else "delay_fall_ps"
+    print(f"{pulled} pulled down: rise {figures['delay_rise_ps']:.2f} ps, fall {figures['delay_fall_ps']:.2f} ps")
+    assert figures[slower] > figures[faster] + 10
+    assert figures["delay_ps"] == figures[slower]
+
+
+# Headroom
+
+@pytest.mark.ngspice
+def test_knee_matches_a_sweep_of_the_tail_device(typical, tmp_path):
+    figures, _, _ = typical
+
+    # Read the tail's size from the schematic
+    cdl = (ROOT / "cells" / "CML_BUF_X1" / "CML_BUF_X1.cdl").read_text(encoding="utf-8")
+    tail = re.search(r"(?m)^MT\s+\S+\s+VBN\s+.*\bw=(\S+)\s+l=(\S+)\s+ng=(\d+)", cdl)
+    assert tail, "no tail device MT on VBN in the CML_BUF_X1 schematic"
+
+    # Sweep the drain in 1 mV steps at the bench's VBN
+    deck = f"""* tail device alone
+.include "{write_header(tmp_path)}"
+vgate gate 0 {figures['vbn_mv'] / 1000:.6f}
+vdrain drain 0 0
+xtail drain gate 0 0 sg13_lv_nmos w={tail[1]} l={tail[2]} ng={tail[3]}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+dc vdrain 0 0.8 0.001
+wrdata tail.txt i(vdrain)
+.endc
+.end
+"""
+    table = run_deck(tmp_path, "tail", deck, ["tail.txt"])
+    drain, current = table["v-sweep"], -table["i(vdrain)"]
+
+    # Take the highest grid point below 0.5 V that is 5% short of the line
+    at = {round(volts, 3): amps for volts, amps in zip(drain, current)}
+    slope = (at[0.7] - at[0.5]) / 0.2
+    short = [volts for volts, amps in zip(drain, current)
+             if volts < 0.5 and amps <= 0.95 * (at[0.5] + slope * (volts - 0.5))]
+    assert short, "the tail device never falls 5% short of the line"
+    knee_mv = max(short) * 1000
+    print(f"knee {figures['knee_mv']:.1f} mV in the bench, {knee_mv:.1f} mV from the sweep; "
+          f"headroom {figures['headroom_mv']:.1f} mV, tail drain {figures['tail_drain_mv']:.1f} mV")
+    assert figures["knee_mv"] == pytest.approx(knee_mv, abs=5)
+    assert figures["headroom_mv"] == pytest.approx(figures["tail_drain_mv"] - knee_mv, abs=5)
+
+
+# Toggle rate
+
+@pytest.mark.ngspice
+def test_toggle_matches_the_single_pole_estimate(typical):
+    figures, notes, shares = typical
+
+    # Solve tanh(1 / (4 f tau)) = 0.5 with tau from the delay
+    tau = figures["delay_ps"] * 1e-12 / math.log(2)
+    estimate = 1 / (4 * tau * math.atanh(0.5)) / 1e9
+    print(f"toggle {figures['toggle_ghz']:.2f} GHz against {estimate:.2f} GHz for one pole of {tau * 1e12:.1f} ps")
+    for ghz, (x, x_n) in zip(bench.TOGGLE_GHZ, shares):
+        print(f"  {ghz:g} GHz: X {x:.3f}, X_N {x_n:.3f} of the DC swing")
+    assert estimate / 1.5 < figures["toggle_ghz"] < estimate * 1.5
+    assert not notes
+
+
+# Mirror
+
+@pytest.mark.ngspice
+def test_iout_matches_a_direct_simulation_of_the_mirror(typical_bias, tmp_path):
+    bias = design_points.sizes("CML_BIAS")
+    tail = design_points.sizes("CML_BUF_X1")["tail"]
+    diode, filter_, cap = bias["diode"], bias["filter"], bias["cap"]
+
+    # Write the mirror device by device, without the cell
+    deck = f"""* mirror of CML_BIAS into one X1 tail device
+.include "{write_header(tmp_path)}"
+vdd vdd 0 {{vdd}}
+iref vdd diode {bias['iref_ua']}u
+xdiode diode diode 0 0 sg13_lv_nmos w={diode['w']}u l={diode['l']}u ng={diode['ng']}
+xfilter diode gate 0 rppd w={filter_['w']}u l={filter_['l']}u b={filter_['b']}
+xcap 0 gate 0 0 sg13_lv_nmos w={cap['w']}u l={cap['l']}u ng={cap['ng']}
+vdrain drain 0 0.35
+xtail drain gate 0 0 sg13_lv_nmos w={tail['w']}u l={tail['l']}u ng={tail['ng']}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+dc vdrain 0.35 0.35 0.01
+wrdata mirror.txt i(vdrain)
+.endc
+.end
+"""
+    table = run_deck(tmp_path, "mirror", deck, ["mirror.txt"])
+    direct = -table["i(vdrain)"][0] * 1e6
+    print(f"iout {typical_bias['iout_ua']:.3f} uA in the bench, {direct:.3f} uA simulated directly")
+    assert typical_bias["iout_ua"] == pytest.approx(direct, rel=0.01)
+
+
+# Figures from made-up tables
+
+DC_HEADER = " v-sweep  v(x)  v(x_n)  i(vdut)  v(xdut.tail)  v(vbn)  v(a)  v(a_n)\n"
+
+
+def write_dc_states(folder, rows):
+    (Path(folder) / "dc_states.txt").write_text(DC_HEADER + "".join(" ".join(map(str, row)) + "\n" for row in rows))
+
+
+@pytest.mark.parametrize("low, high, expected", [(-95e-6, -104e-6, 95.0), (-104e-6, -95e-6, 95.0), (-103e-6, -108e-6, 108.0)])
+def test_dc_figures_take_the_tail_current_furthest_from_nominal(tmp_path, low, high, expected):
+    write_dc_states(tmp_path, [[0, 0.8, 1.2, low, 0.47, 0.55, 0.8, 1.2], [1, 1.2, 0.81, high, 0.46, 0.55, 1.2, 0.8]])
+    figures = bench.dc_figures(tmp_path, {"swing_mv": 400, "tail_ua": 100})
+    assert figures["tail_ua"] == pytest.approx(expected)
+    assert figures["swing_x_mv"] == pytest.approx(400)
+    assert figures["swing_xn_mv"] == pytest.approx(390)
+    assert figures["swing_mv"] == pytest.approx(390)
+    assert figures["tail_drain_mv"] == pytest.approx(460)
+
+
+def test_dc_figures_refuse_outputs_that_do_not_follow_a(tmp_path):
+    write_dc_states(tmp_path, [[0, 1.2, 0.8, -1e-4, 0.47, 0.55, 0.8, 1.2], [1, 0.8, 1.2, -1e-4, 0.47, 0.55, 1.2, 0.8]])
+    with pytest.raises(measure.MeasureError, match="X does not follow A"):
+        bench.dc_figures(tmp_path, {"swing_mv": 400, "tail_ua": 100})
+
+
+def test_dc_figures_refuse_a_missing_state(tmp_path):
+    write_dc_states(tmp_path, [[1, 1.2, 0.8, -1e-4, 0.47, 0.55, 1.2, 0.8]])
+    with pytest.raises(measure.MeasureError, match="not 0 and 1"):
+        bench.dc_figures(tmp_path, {"swing_mv": 400, "tail_ua": 100})
+
+
+def test_toggle_amplitudes_refuse_a_run_cut_short(tmp_path):
+    # One period of 1 GHz written where eight were asked for
+    time = np.linspace(0, 1e-9, 101)
+    rows = "".join(f" {moment:.6e}  {1.0 + 0.2 * math.sin(2e9 * math.pi * moment):.6e}  1.0\n" for moment in time)
+    (tmp_path / "toggle_0.txt").write_text(" time  v(dx)  v(dx_n)\n" + rows)
+    with pytest.raises(measure.MeasureError, match="before 8 periods"):
+        bench.toggle_amplitudes(tmp_path, [1], 400, 400)
+
+
+# Failures
+
+def test_fill_refuses_a_missing_or_unused_value():
+    with pytest.raises(BenchError, match="does not give"):
+        bench.fill("v1 a 0 @{level}", {})
+    with pytest.raises(BenchError, match="no place for"):
+        bench.fill("v1 a 0 1", {"level": 1})
+
+
+def test_ports_in_another_order_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt CML_BUF_X1 A_N A X X_N VBN VDD VSS\n.ends\n.subckt CML_BIAS IREF VBN VDD VSS\n.ends\n")
+    with pytest.raises(BenchError, match="has ports A_N A X"):
+        bench.check_ports(netlist, ["CML_BUF_X1", "CML_BIAS"])
+    bench.check_ports(netlist, ["CML_BIAS"])
+
+
+def test_ports_on_continuation_lines_are_read(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT CML_BIAS IREF VBN\n+ VDD VSS\n.ENDS\n")
+    assert bench.subckt_ports(netlist, "CML_BIAS") == ["IREF", "VBN", "VDD", "VSS"]
+
+
+def test_a_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt OTHER A B\n.ends\n")
+    with pytest.raises(BenchError, match="no .subckt CML_BIAS"):
+        bench.check_ports(netlist, ["CML_BIAS"])
+
+
+def test_command_without_signoff_environment_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "quelm.bench", "bias"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    print(done.stderr.strip())
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR is not set" in done.stderr
+    assert " = " not in done.stdout
+
+
+@pytest.mark.ngspice
+def test_command_prints_the_bias_figures(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(write_header(tmp_path)),
+                       SIGNOFF_NETLIST=str(write_netlist(tmp_path, ["CML_BIAS"])), SIGNOFF_CORNER="tt",
+                       HOME="")
+    done = subprocess.run([sys.executable, "-m", "quelm.bench", "bias"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    print(done.stdout.strip())
+    assert done.returncode == 0, done.stderr
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    assert set(printed) == {"iout_ua", "vbn_mv", "iref_mv"}
+    assert 50 < float(printed["iout_ua"]) < 150
+
+
+@pytest.mark.ngspice
+def test_command_fails_when_ngspice_fails(tmp_path):
+    # Call an rppd model that the kit does not have
+    netlist = write_netlist(tmp_path, ["CML_BIAS"])
+    netlist.write_text(netlist.read_text().replace(" rppd ", " rppd_nokit "))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(write_header(tmp_path)),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER="tt")
+    done = subprocess.run([sys.executable, "-m", "quelm.bench", "bias"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    print(done.stderr.strip())
+    assert done.returncode != 0
+    assert "ngspice failed" in done.stderr
+    assert " = " not in done.stdout
