@@ -10,6 +10,7 @@ module Quelm
   SITE = 0.48
   RAIL = 0.44
   RING = 0.30
+  RING_BOTTOM = 0.34
   TRACK_OFFSET = 0.24
 
   # Kit layers
@@ -24,6 +25,7 @@ module Quelm
   # Kit rules used by the template, um
   CONT = 0.16
   CONT_PITCH = 0.36
+  CONT_EDGE = 0.09
   ACTIV_CONT = 0.07
   PSD_ACTIV = 0.03
   POLY_CONT = 0.07
@@ -92,10 +94,12 @@ module Quelm
     end
 
     # Draw a closed substrate-tie ring on Activ, pSD, Cont and Metal1
+    # The bottom side is wider so that its contacts keep 0.09 um from the cell
+    # edge, which keeps Cnt.b against the row below, flipped onto the same rail.
     def ring(left, bottom, right, top)
       w = RING
       sides = [
-        [left, bottom, right, bottom + w], [left, top - w, right, top],
+        [left, bottom, right, bottom + RING_BOTTOM], [left, top - w, right, top],
         [left, bottom, left + w, top], [right - w, bottom, right, top],
       ]
       sides.each do |l, b, r, t|
@@ -103,15 +107,14 @@ module Quelm
         box(:metal1, l, b, r, t)
       end
       psd = RBA::Region.new(RBA::Box.new(dbu(left - PSD_ACTIV), dbu(bottom - PSD_ACTIV), dbu(right + PSD_ACTIV), dbu(top + PSD_ACTIV)))
-      psd -= RBA::Region.new(RBA::Box.new(dbu(left + w + PSD_ACTIV), dbu(bottom + w + PSD_ACTIV), dbu(right - w - PSD_ACTIV), dbu(top - w - PSD_ACTIV)))
+      psd -= RBA::Region.new(RBA::Box.new(dbu(left + w + PSD_ACTIV), dbu(bottom + RING_BOTTOM + PSD_ACTIV), dbu(right - w - PSD_ACTIV), dbu(top - w - PSD_ACTIV)))
       @top.shapes(@layers[:psd]).insert(psd)
 
-      # Place contacts along each side, corners once
-      centre = w / 2
-      contacts_along(left + centre, right - centre, bottom + centre, :x)
-      contacts_along(left + centre, right - centre, top - centre, :x)
-      contacts_along(bottom + centre + CONT_PITCH, top - centre - CONT_PITCH, left + centre, :y)
-      contacts_along(bottom + centre + CONT_PITCH, top - centre - CONT_PITCH, right - centre, :y)
+      # Contact the top and bottom sides only. A contact on a side segment would
+      # sit 0.14 um from the abutting cell's, under the 0.18 um of Cnt.b.
+      end_gap = CONT_EDGE + CONT / 2
+      contacts_along(left + end_gap, right - end_gap, bottom + end_gap, :x)
+      contacts_along(left + end_gap, right - end_gap, top - w / 2, :x)
     end
 
     def contacts_along(from, to, at, direction)

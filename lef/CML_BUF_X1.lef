@@ -70,35 +70,35 @@ MACRO CML_BUF_X1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.220 7.680 0.300 ;
-      RECT 0.000 0.300 0.300 3.510 ;
-      RECT 0.000 3.510 7.680 3.810 ;
-      RECT 0.520 3.990 2.305 4.290 ;
-      RECT 0.555 0.520 0.885 0.810 ;
-      RECT 1.035 2.650 1.365 2.940 ;
-      RECT 1.570 0.520 5.010 0.680 ;
-      RECT 1.570 0.680 1.730 2.360 ;
-      RECT 2.055 1.465 2.265 1.755 ;
-      RECT 2.080 0.860 2.240 1.465 ;
-      RECT 2.080 1.755 2.240 2.360 ;
-      RECT 2.495 2.945 3.260 3.155 ;
-      RECT 2.495 3.990 4.560 4.290 ;
-      RECT 2.535 2.905 2.745 2.945 ;
-      RECT 2.535 3.155 2.745 3.195 ;
-      RECT 2.590 0.680 2.750 2.360 ;
-      RECT 3.100 0.860 3.260 2.945 ;
-      RECT 3.240 6.665 3.700 7.340 ;
-      RECT 3.610 0.680 3.770 2.360 ;
-      RECT 4.210 0.860 4.370 3.510 ;
-      RECT 4.850 0.680 5.010 2.860 ;
-      RECT 4.850 3.055 5.010 3.080 ;
-      RECT 4.850 3.080 6.105 3.290 ;
-      RECT 4.850 3.290 5.010 3.315 ;
-      RECT 5.490 0.300 5.650 2.860 ;
-      RECT 5.895 3.040 6.105 3.080 ;
-      RECT 5.895 3.290 6.105 3.330 ;
-      RECT 6.820 6.665 7.280 7.340 ;
-      RECT 7.380 0.300 7.680 3.510 ;
+      RECT 0.000 0.220 7.680 0.340 ;
+      RECT 0.000 0.340 0.300 3.550 ;
+      RECT 0.000 3.550 7.680 3.850 ;
+      RECT 0.520 4.030 2.305 4.330 ;
+      RECT 0.555 0.560 0.885 0.850 ;
+      RECT 1.035 2.690 1.365 2.980 ;
+      RECT 1.570 0.560 5.010 0.720 ;
+      RECT 1.570 0.720 1.730 2.400 ;
+      RECT 2.055 1.505 2.265 1.795 ;
+      RECT 2.080 0.900 2.240 1.505 ;
+      RECT 2.080 1.795 2.240 2.400 ;
+      RECT 2.495 2.985 3.260 3.195 ;
+      RECT 2.495 4.030 4.530 4.330 ;
+      RECT 2.535 2.945 2.745 2.985 ;
+      RECT 2.535 3.195 2.745 3.235 ;
+      RECT 2.590 0.720 2.750 2.400 ;
+      RECT 3.100 0.900 3.260 2.985 ;
+      RECT 3.240 6.705 3.700 7.340 ;
+      RECT 3.610 0.720 3.770 2.400 ;
+      RECT 4.210 0.900 4.370 3.550 ;
+      RECT 4.850 0.720 5.010 2.900 ;
+      RECT 4.850 3.095 5.010 3.120 ;
+      RECT 4.850 3.120 6.105 3.330 ;
+      RECT 4.850 3.330 5.010 3.355 ;
+      RECT 5.490 0.340 5.650 2.900 ;
+      RECT 5.895 3.080 6.105 3.120 ;
+      RECT 5.895 3.330 6.105 3.370 ;
+      RECT 6.790 6.705 7.250 7.340 ;
+      RECT 7.380 0.340 7.680 3.550 ;
   END
 END CML_BUF_X1
 

@@ -161,9 +161,9 @@ def bias_deck(header, netlist):
 def spice_init(folder):
     """Copy the kit's .spiceinit beside the deck, with one thread added.
 
-    ngspice reads the .spiceinit of its working folder before the one that
-    SPICE_USERINIT_DIR names, and the header holds no OSDI lines, so the copy makes
-    the run independent of HOME and of the caller's environment.
+    The header holds no OSDI lines, and ngspice takes the .spiceinit of its
+    working folder in place of the one that SPICE_USERINIT_DIR names, so the copy
+    makes the run independent of HOME and of the caller's environment.
     """
     kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     try:

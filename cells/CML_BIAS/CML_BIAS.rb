@@ -20,7 +20,7 @@ cell = Quelm::Cell.new("CML_BIAS", 13)
 cell.rails
 
 # Levels, um
-device_bottom = 0.70
+device_bottom = 0.74
 strip_half = 0.08
 gate_y = device_bottom + [diode["w"] / diode["ng"], cap["w"]].max + 0.325
 ring_top = gate_y + 0.145 + 0.18 + Quelm::RING
@@ -41,7 +41,7 @@ cell.ring(0, 0, cell.width, ring_top)
 
 # Tie every source and the capacitor's strips down to the ring
 [diode_device.strip(0), diode_device.strip(2), cap_device.strip(0), cap_device.strip(1)].each do |x|
-  cell.box(:metal1, x - strip_half, Quelm::RING - 0.01, x + strip_half, device_bottom)
+  cell.box(:metal1, x - strip_half, Quelm::RING_BOTTOM - 0.01, x + strip_half, device_bottom)
 end
 
 # Join the diode's gates above it and contact them over the drain

@@ -20,9 +20,10 @@ cell = Quelm::Cell.new("CML_BUF_X1", 16)
 cell.rails
 
 # Levels, um
-bus_bottom, bus_top = 0.52, 0.68
-device_bottom = 0.86
-ring_top = 3.81
+bus_bottom = Quelm::RING_BOTTOM + 0.22
+bus_top = bus_bottom + 0.16
+device_bottom = bus_top + 0.18
+ring_top = 3.85
 
 # Place the input pair with its X_N strip on track 4
 pair_x = cell.track(4) - 0.66
@@ -47,15 +48,15 @@ cell.box(:metal1, pair_device.strip(0) - strip_half, bus_bottom, tail_device.str
 x = tail_device.strip(0)
 cell.box(:metal1, x - strip_half, tail_device.top, x + strip_half, ring_top - Quelm::RING + 0.01)
 x = tail_device.strip(2)
-cell.box(:metal1, x - strip_half, Quelm::RING - 0.01, x + strip_half, device_bottom)
+cell.box(:metal1, x - strip_half, Quelm::RING_BOTTOM - 0.01, x + strip_half, device_bottom)
 
 # Gate A below the pair, fingers 0 and 1, contact on track 1
-a_y = 0.665
+a_y = bus_bottom + 0.145
 a_x = cell.track(1)
 cell.poly_contact(a_x, a_y)
 cell.via1(a_x, a_y)
 cell.landing(a_x, a_y)
-cell.box(:gatpoly, a_x, 0.53, pair_device.finger(1)[1], 0.70)
+cell.box(:gatpoly, a_x, a_y - 0.135, pair_device.finger(1)[1], device_bottom - 0.16)
 
 # Gate A_N above the pair, fingers 2 and 3 raised to a bar, contact on track 2
 bar_bottom = pair_device.top + 0.18 + 0.18
@@ -82,7 +83,7 @@ x_n_x = cell.track(4)
 cell.via1(x_n_x, (pair_device.bottom + pair_device.top) / 2)
 
 # Output X up from its strip and left to track 5
-x_y = 3.05
+x_y = 3.09
 x_x = cell.track(5)
 x = pair_device.strip(3)
 cell.box(:metal1, x - strip_half, pair_device.top, x + strip_half, x_y + 0.105)
@@ -93,7 +94,7 @@ cell.via1(x_x, x_y)
 load_y = ring_top + 0.18 + 0.43
 parameters = { "w" => "#{load['w']}u", "l" => "#{load['l']}u", "b" => load["b"].to_s }
 load_n_x = 0.50
-load_x = 4.08
+load_x = 4.05
 r1 = cell.place("rppd", parameters, load_n_x, load_y)
 cell.place("rppd", parameters, load_x, load_y)
 head = cell.extent(r1, :metal1)

@@ -1,0 +1,57 @@
+# Quelm build
+
+PYTHON ?= python3
+BUILD := build
+
+# Cells drawn so far, the rest stand in signoff/pending
+CELLS := CML_BUF_X1 CML_BIAS
+CORNERS := tt_1p20V_25C ss_1p08V_125C
+
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF := $(CELLS:%=lef/%.lef)
+LIB := $(CORNERS:%=lib/quelm_%.lib)
+MACROS := layout/quelm.rb cells/design_points.yaml quelm/design_points.py quelm/layout.py
+
+.PHONY: all check-points gds lef lib test pytest signoff clean
+
+all: check-points gds lef lib
+
+# Design points
+check-points:
+	$(PYTHON) -m quelm.design_points check
+
+# Layout, one klayout batch per cell
+gds: $(GDS)
+
+define cell_rules
+$(BUILD)/gds/$(1).gds: cells/$(1)/$(1).rb $(MACROS)
+	$(PYTHON) -m quelm.layout $(1)
+
+lef/$(1).lef: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl quelm/lef.py
+	$(PYTHON) -m quelm.lef $$< cells/$(1)/$(1).cdl -o $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+# Abstracts from the layout
+lef: $(LEF)
+
+# Liberty, pins and area only until the characteriser lands
+lib: $(LIB)
+
+lib/quelm_tt_1p20V_25C.lib: $(LEF) quelm/liberty.py
+	$(PYTHON) -m quelm.liberty --corner tt -o $@
+
+lib/quelm_ss_1p08V_125C.lib: $(LEF) quelm/liberty.py
+	$(PYTHON) -m quelm.liberty --corner ss -o $@
+
+# Tests, then the whole sign-off
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/quelm.toml
+
+clean:
+	rm -rf $(BUILD)
