@@ -44,8 +44,13 @@ lib/quelm_tt_1p20V_25C.lib: $(LEF) quelm/liberty.py
 lib/quelm_ss_1p08V_125C.lib: $(LEF) quelm/liberty.py
 	$(PYTHON) -m quelm.liberty --corner ss -o $@
 
-# Tests, then the whole sign-off
-test: pytest signoff
+# Tests in the architecture's CI order, each stage timed
+STAGE = begin=$$(date +%s); echo "=== stage $(1)"; $(2); echo "=== stage $(1): $$(( $$(date +%s) - begin )) s"
+
+test:
+	@$(call STAGE,central cells,$(MAKE) --no-print-directory all)
+	@$(call STAGE,project tests,$(PYTHON) -m pytest -q tests)
+	@$(call STAGE,signoff,signoff run signoff/quelm.toml)
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

@@ -33,6 +33,7 @@ module Quelm
   VIA_PAD_SHORT = 0.21
   METAL2_WIDTH = 0.20
   LANDING_WIDTH = 0.33
+  PIN_LENGTH = 0.72
 
   # Read the macro's arguments
   def self.arguments
@@ -56,6 +57,7 @@ module Quelm
       @layers = {}
       LAYERS.each { |key, (layer, datatype)| @layers[key] = @layout.layer(layer, datatype) }
       @devices = {}
+      @vias = {}
       boundary
     end
 
@@ -129,9 +131,17 @@ module Quelm
       end
     end
 
-    # Draw a vertical Metal2 pin stripe on track k
-    def pin_stripe(net, k, bottom, top)
+    # Draw a vertical Metal2 pin stripe on track k over the vias placed on it.
+    # The stripe stops at its last via, which keeps the coupling between the
+    # two pins of a pair and the load on each small.
+    def pin_stripe(net, k)
       x = track(k)
+      ys = @vias[dbu(x)] or raise "#{@name}: pin #{net} on track #{k} has no via"
+      bottom, top = ys.min - VIA_PAD_LONG / 2, ys.max + VIA_PAD_LONG / 2
+      if top - bottom < PIN_LENGTH
+        middle = (bottom + top) / 2
+        bottom, top = middle - PIN_LENGTH / 2, middle + PIN_LENGTH / 2
+      end
       half = METAL2_WIDTH / 2
       box(:metal2, x - half, bottom, x + half, top)
       box(:metal2_pin, x - half, bottom, x + half, top)
@@ -141,6 +151,7 @@ module Quelm
 
     # Place a kit via_stack from Metal1 to Metal2, turned to run along a stripe
     def via1(x, y)
+      (@vias[dbu(x)] ||= []) << y
       place("via_stack", { "b_layer" => "Metal1", "t_layer" => "Metal2", "vn_columns" => 1, "vn_rows" => 1 }, x, y, :r90)
     end
 

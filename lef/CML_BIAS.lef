@@ -15,7 +15,7 @@ MACRO CML_BIAS
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.580 0.400 1.780 7.160 ;
+        RECT 1.580 2.920 1.780 4.165 ;
     END
   END IREF
   PIN VBN
@@ -23,7 +23,7 @@ MACRO CML_BIAS
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.980 0.400 4.180 7.160 ;
+        RECT 3.980 2.920 4.180 6.785 ;
     END
   END VBN
   PIN VDD

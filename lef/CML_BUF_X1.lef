@@ -15,7 +15,7 @@ MACRO CML_BUF_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 0.400 0.820 7.160 ;
+        RECT 0.620 0.345 0.820 1.065 ;
     END
   END A
   PIN A_N
@@ -23,7 +23,7 @@ MACRO CML_BUF_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.100 0.400 1.300 7.160 ;
+        RECT 1.100 2.475 1.300 3.195 ;
     END
   END A_N
   PIN X
@@ -31,7 +31,7 @@ MACRO CML_BUF_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.540 0.400 2.740 7.160 ;
+        RECT 2.540 2.945 2.740 4.325 ;
     END
   END X
   PIN X_N
@@ -39,7 +39,7 @@ MACRO CML_BUF_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.060 0.400 2.260 7.160 ;
+        RECT 2.060 1.505 2.260 4.325 ;
     END
   END X_N
   PIN VBN
@@ -47,7 +47,7 @@ MACRO CML_BUF_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.900 0.400 6.100 7.160 ;
+        RECT 5.900 2.865 6.100 3.585 ;
     END
   END VBN
   PIN VDD

@@ -36,7 +36,7 @@ def test_knee_takes_the_highest_voltage_below_the_low_point():
     dip = np.clip(1 - np.abs(drain - 0.40) / 0.02, 0, None) * 0.08
     found = measure.knee(drain, current * (1 - dip))
     print(f"knee with a dip at 400 mV found at {found * 1000:.3f} mV")
-    assert 0.40 < found < 0.42
+    assert found == pytest.approx(0.4075, abs=1e-4)
 
 
 def test_knee_of_a_curve_that_never_falls_five_percent_fails():
@@ -188,7 +188,7 @@ def test_toggle_stops_at_the_first_failing_point():
 
 def test_toggle_at_the_limit_passes_and_just_below_fails():
     found, _ = measure.toggle(GHZ, [0.9, 0.5, 0.4999, 0.2])
-    assert found == pytest.approx(2e9 + 0.0 / 0.0001 * 1e9)
+    assert found == pytest.approx(2e9)
     found, _ = measure.toggle(GHZ, [0.9, 0.4999, 0.6, 0.2])
     assert 1e9 < found < 2e9
 

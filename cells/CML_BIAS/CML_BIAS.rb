@@ -77,8 +77,7 @@ raise "CML_BIAS: the filter's top head misses track 8" if (top_head_x - vbn_x).a
 cell.via1(vbn_x, top_head_y)
 
 # Pin stripes
-stripe_bottom, stripe_top = 0.40, 7.16
-cell.pin_stripe("IREF", 3, stripe_bottom, stripe_top)
-cell.pin_stripe("VBN", 8, stripe_bottom, stripe_top)
+cell.pin_stripe("IREF", 3)
+cell.pin_stripe("VBN", 8)
 
 cell.write(output)

@@ -115,11 +115,10 @@ top_head_bottom = load_y + head[3] - 0.30
 end
 
 # Pin stripes
-stripe_bottom, stripe_top = 0.40, 7.16
-cell.pin_stripe("A", 1, stripe_bottom, stripe_top)
-cell.pin_stripe("A_N", 2, stripe_bottom, stripe_top)
-cell.pin_stripe("X_N", 4, stripe_bottom, stripe_top)
-cell.pin_stripe("X", 5, stripe_bottom, stripe_top)
-cell.pin_stripe("VBN", 12, stripe_bottom, stripe_top)
+cell.pin_stripe("A", 1)
+cell.pin_stripe("A_N", 2)
+cell.pin_stripe("X_N", 4)
+cell.pin_stripe("X", 5)
+cell.pin_stripe("VBN", 12)
 
 cell.write(output)

@@ -1,0 +1,103 @@
+# Quelm
+
+Quelm is a small library of MOS current-mode logic (MCML) cells for IHP SG13G2,
+built for single-event upset studies of front-end data links. Every cell runs
+from 1.2 V on sg13_lv_nmos devices with rppd loads, takes a differential input
+at VDD-referenced levels and is biased from one shared VBN net. You can change
+the tail current or the swing of a cell in `cells/design_points.yaml`, rebuild
+its layout and measure it again after extraction.
+
+## Cells
+
+| Cell | Function | Inputs | Outputs | State |
+| --- | --- | --- | --- | --- |
+| CML_BUF_X1 | X = A | A, A_N | X, X_N | drawn, signed off but for its timing arcs |
+| CML_BIAS | VBN for IREF = 100 uA | IREF | VBN | drawn |
+| CML_DLAT | Q follows D while GATE = 1 | D, D_N, GATE, GATE_N | Q, Q_N | not drawn yet |
+| CML_DFF | Q takes D at the rise of CLK | D, D_N, CLK, CLK_N | Q, Q_N | not drawn yet |
+| CML_BUF_X4 | X = A, four times the current | A, A_N | X, X_N | not drawn yet |
+| CML_AND2 | X = A & B | A, A_N, B, B_N | X, X_N | not drawn yet |
+| CML_MUX2 | X = S ? A1 : A0 | A0, A0_N, A1, A1_N, S, S_N | X, X_N | not drawn yet |
+| CML_XOR2 | X = A ^ B | A, A_N, B, B_N | X, X_N | not drawn yet |
+| CML_TAPRING | tap and row end | none | none | not drawn yet |
+
+Every logic cell also has VBN, VDD and VSS. CML_BIAS has IREF, VBN, VDD and
+VSS. What is not met yet stands in `signoff/pending`, one row each with its
+reason.
+
+## Tools you need
+
+| Tool | Used for |
+| --- | --- |
+| KLayout 0.30 with the kit's PCells | drawing the cells (`klayout -zz -r`) |
+| ngspice 45 with the kit's OSDI models | benches |
+| Python 3.11 with PyYAML, NumPy, pytest and the klayout module | drivers, LEF, Liberty and tests |
+| OpenSTA and Yosys | reading the Liberty files in the tests |
+| `signoff` | the project's sign-off |
+
+Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. `signoff` judges what the
+project builds and prints a verdict on its last line. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`.
+
+## Building and testing
+
+You build every view of the drawn cells for the default design points with
+
+    make
+
+and run the tests and then the whole sign-off with
+
+    make test
+
+`make` checks the design points, writes one GDS per cell under `build/gds/`,
+the LEF abstracts in `lef/` and the Liberty files in `lib/`. `make test` runs
+`python3 -m pytest -q tests` and then `signoff run signoff/quelm.toml`.
+
+| Target | Result |
+| --- | --- |
+| `make check-points` | the design points checked, with every cell's device sizes |
+| `make gds` | `build/gds/CELL.gds` from `cells/CELL/CELL.rb` |
+| `make lef` | `lef/CELL.lef` from the GDS |
+| `make lib` | `lib/quelm_tt_1p20V_25C.lib` and `lib/quelm_ss_1p08V_125C.lib`, pins and area only |
+| `make pytest` | the project's own tests |
+| `make signoff` | `signoff run signoff/quelm.toml` |
+
+While you work on one bench, `signoff sim signoff/quelm.toml buf_x1 --corner ss`
+prints what the bench prints at one corner.
+
+## Design points
+
+`cells/design_points.yaml` gives each cell its tail current, swing and load.
+`python3 -m quelm.design_points check` derives the device sizes from it and
+stops with a message that names the cell and the value when a point cannot
+work. A new design point is a new layout and a new schematic, so LVS fails
+until you update the cell's CDL.
+
+## Layout
+
+Each cell has one KLayout macro, `cells/CELL/CELL.rb`, which loads the shared
+template `layout/quelm.rb` and places the kit's PCells (nmos, rppd and
+via_stack) for its design point.
+
+| Item | Rule |
+| --- | --- |
+| Height | 7.56 um, site QuelmSite of 0.48 um |
+| Rails | VSS and VDD on Metal1, 0.44 um, centred on the bottom and top edges |
+| NMOS | in the lower band, inside one closed ring on Activ, pSD, Cont and Metal1 tied to VSS |
+| Loads | folded rppd in the upper band, heads tied to VDD |
+| Pins | vertical Metal2 stripes on the 0.48 um track grid, pairs on adjacent tracks |
+
+## Repository
+
+| Path | Contents |
+| --- | --- |
+| `cells/CELL/` | macro, schematic (CDL) and Verilog model of one cell |
+| `layout/` | the shared template macro |
+| `rules/` | the locked Quelm rule values |
+| `quelm/` | Python drivers (design points, layout, LEF, Liberty, benches) |
+| `benches/` | ngspice deck templates of the spec benches |
+| `lib/`, `lef/` | committed views, written by `make` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the plan of the upset study |
+| `tests/` | pytest tests, `cases/` for inputs the project writes, `faults/` for planted bugs |
