@@ -1,4 +1,4 @@
-# Written by python3 -m quelm.lef build/gds/CML_BIAS.gds cells/CML_BIAS/CML_BIAS.cdl -o lef/CML_BIAS.lef
+# Written by python3 -m quelm.lef build/gds/CML_BIAS.gds cells/CML_BIAS/CML_BIAS.cdl -o build/lef/CML_BIAS.lef
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

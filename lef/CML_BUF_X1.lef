@@ -1,4 +1,4 @@
-# Written by python3 -m quelm.lef build/gds/CML_BUF_X1.gds cells/CML_BUF_X1/CML_BUF_X1.cdl -o lef/CML_BUF_X1.lef
+# Written by python3 -m quelm.lef build/gds/CML_BUF_X1.gds cells/CML_BUF_X1/CML_BUF_X1.cdl -o build/lef/CML_BUF_X1.lef
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

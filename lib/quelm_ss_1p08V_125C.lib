@@ -1,4 +1,4 @@
-/* Written by python3 -m quelm.liberty --corner ss -o lib/quelm_ss_1p08V_125C.lib */
+/* Written by python3 -m quelm.liberty --corner ss -o build/lib/quelm_ss_1p08V_125C.lib --lef-dir build/lef */
 /* Quelm MCML cells at corner ss, ss MOS, wcs resistors and capacitors, 1.08 V, 125 C.
    Pins, functions and areas only, no timing arcs yet. */
 

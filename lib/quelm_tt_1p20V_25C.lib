@@ -1,4 +1,4 @@
-/* Written by python3 -m quelm.liberty --corner tt -o lib/quelm_tt_1p20V_25C.lib */
+/* Written by python3 -m quelm.liberty --corner tt -o build/lib/quelm_tt_1p20V_25C.lib --lef-dir build/lef */
 /* Quelm MCML cells at corner tt, tt MOS, typical resistors and capacitors, 1.20 V, 25 C.
    Pins, functions and areas only, no timing arcs yet. */
 

@@ -50,16 +50,20 @@ and run the tests and then the whole sign-off with
 
     make test
 
-`make` checks the design points, writes one GDS per cell under `build/gds/`,
-the LEF abstracts in `lef/` and the Liberty files in `lib/`. `make test` runs
-`python3 -m pytest -q tests` and then `signoff run signoff/quelm.toml`.
+`make` checks the design points and writes one GDS per cell under `build/gds/`,
+the LEF abstracts under `build/lef/` and the Liberty files under `build/lib/`.
+`make test` runs `python3 -m pytest -q tests` and then
+`signoff run signoff/quelm.toml`. The committed views in `lef/` and `lib/` must
+equal the built ones, which signoff's rebuilt check holds. After you change a
+cell, `make views` copies the new views over the committed ones.
 
 | Target | Result |
 | --- | --- |
 | `make check-points` | the design points checked, with every cell's device sizes |
 | `make gds` | `build/gds/CELL.gds` from `cells/CELL/CELL.rb` |
-| `make lef` | `lef/CELL.lef` from the GDS |
-| `make lib` | `lib/quelm_tt_1p20V_25C.lib` and `lib/quelm_ss_1p08V_125C.lib`, pins and area only |
+| `make lef` | `build/lef/CELL.lef` from the GDS |
+| `make lib` | `build/lib/quelm_tt_1p20V_25C.lib` and `build/lib/quelm_ss_1p08V_125C.lib`, pins and area only |
+| `make views` | the built LEF and Liberty copied into `lef/` and `lib/` |
 | `make pytest` | the project's own tests |
 | `make signoff` | `signoff run signoff/quelm.toml` |
 
