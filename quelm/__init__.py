@@ -1,0 +1,1 @@
+"""Quelm drivers for the MCML cell library"""

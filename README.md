@@ -11,7 +11,7 @@ its layout and measure it again after extraction.
 
 | Cell | Function | Inputs | Outputs | State |
 | --- | --- | --- | --- | --- |
-| CML_BUF_X1 | X = A | A, A_N | X, X_N | drawn, signed off but for its timing arcs |
+| CML_BUF_X1 | X = A | A, A_N | X, X_N | drawn, timing arcs still open |
 | CML_BIAS | VBN for IREF = 100 uA | IREF | VBN | drawn |
 | CML_DLAT | Q follows D while GATE = 1 | D, D_N, GATE, GATE_N | Q, Q_N | not drawn yet |
 | CML_DFF | Q takes D at the rise of CLK | D, D_N, CLK, CLK_N | Q, Q_N | not drawn yet |
