@@ -69,6 +69,18 @@ def typical_bias(tmp_path_factory):
     return figures
 
 
+# Mirror ratio of the design points
+
+@pytest.mark.ngspice
+def test_committed_mirror_ratio_is_the_measured_one(typical):
+    # R is set from mirror_tt, so it must be the tail current that tt really gives
+    figures, _, _ = typical
+    table = design_points.load()
+    measured = figures["tail_ua"] / table["cells"]["CML_BUF_X1"]["tail_ua"]
+    print(f"mirror ratio at tt: measured {measured:.4f}, committed {table['library']['mirror_tt']}")
+    assert measured == pytest.approx(table["library"]["mirror_tt"], abs=0.005)
+
+
 # Swing
 
 @pytest.mark.ngspice
