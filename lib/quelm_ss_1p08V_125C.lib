@@ -1,6 +1,7 @@
 /* Written by python3 -m quelm.liberty --corner ss -o build/lib/quelm_ss_1p08V_125C.lib --lef-dir build/lef */
 /* Quelm MCML cells at corner ss, ss MOS, wcs resistors and capacitors, 1.08 V, 125 C.
-   Pins, functions and areas only, no timing arcs yet. */
+   Pins, functions and areas only, no timing arcs yet. Input capacitances are
+   a placeholder of 0.005 pF, not a measured figure. */
 
 library (quelm_ss_1p08V_125C) {
   delay_model : table_lookup;

@@ -1,6 +1,7 @@
 /* Written by python3 -m quelm.liberty --corner tt -o build/lib/quelm_tt_1p20V_25C.lib --lef-dir build/lef */
 /* Quelm MCML cells at corner tt, tt MOS, typical resistors and capacitors, 1.20 V, 25 C.
-   Pins, functions and areas only, no timing arcs yet. */
+   Pins, functions and areas only, no timing arcs yet. Input capacitances are
+   a placeholder of 0.005 pF, not a measured figure. */
 
 library (quelm_tt_1p20V_25C) {
   delay_model : table_lookup;

@@ -148,7 +148,8 @@ def format_liberty(corner, cells, command):
     lines = [
         f"/* Written by {command} */",
         f"/* Quelm MCML cells at corner {corner}, {settings['about']}.",
-        "   Pins, functions and areas only, no timing arcs yet. */",
+        "   Pins, functions and areas only, no timing arcs yet. Input capacitances are",
+        f"   a placeholder of {PLACEHOLDER_CAPACITANCE} pF, not a measured figure. */",
         "",
         f"library ({library}) {{",
         "  delay_model : table_lookup;",

@@ -19,7 +19,8 @@ raise "CML_BUF_X1: the floorplan takes loads with b = 4, not #{load['b']}" if lo
 cell = Quelm::Cell.new("CML_BUF_X1", 16)
 cell.rails
 
-# Levels, um
+# Levels, um. The bus keeps 0.22 um (M1.e) from the ring's bottom side,
+# which merges with the rail into Metal1 wider than 0.3 um.
 bus_bottom = Quelm::RING_BOTTOM + 0.22
 bus_top = bus_bottom + 0.16
 device_bottom = bus_top + 0.18
@@ -90,7 +91,8 @@ cell.box(:metal1, x - strip_half, pair_device.top, x + strip_half, x_y + 0.105)
 cell.box(:metal1, x_x - 0.145, x_y - 0.105, x + strip_half, x_y + 0.105)
 cell.via1(x_x, x_y)
 
-# Place the loads, bottom heads at the left leg
+# Place the loads, bottom heads at the left leg, 0.18 um of Metal1 space
+# above the ring. A head reaches 0.43 um below the PCell's origin.
 load_y = ring_top + 0.18 + 0.43
 parameters = { "w" => "#{load['w']}u", "l" => "#{load['l']}u", "b" => load["b"].to_s }
 load_n_x = 0.50
