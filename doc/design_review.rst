@@ -103,9 +103,9 @@ First review
      - medium
      - Liberty grids sized for CML, each expensive item once inside the whole
        ``signoff run``, stage times printed by ``.ci/run``.
-     - ``.ci/run`` on a clean clone with an empty HOME printed 13 s to build
-       the views, 17 s for the project tests and 16 s for ``signoff run``, 50 s
-       in all.
+     - ``.ci/run`` on a clean clone with an empty HOME, held to two cores with
+       ``taskset -c 0,1``, printed 9 s to build the views, 30 s for the project
+       tests and 34 s for ``signoff run``, 76 s in all.
    * - R11
      - Runs per critical charge and time per run were understated.
      - medium
