@@ -118,19 +118,25 @@ def toggle_runs(frequencies_ghz):
     return "\n".join(lines)
 
 
+def common_values(header, netlist):
+    """Values that both decks take: the included files, IREF and the X1 tail's size."""
+    tail = design_points.sizes("CML_BUF_X1")["tail"]
+    return {
+        "header": Path(header).resolve(),
+        "netlist": Path(netlist).resolve(),
+        "iref_ua": design_points.sizes("CML_BIAS")["iref_ua"],
+        "tail_w": tail["w"],
+        "tail_l": tail["l"],
+        "tail_ng": tail["ng"],
+    }
+
+
 def buf_x1_deck(header, netlist, frequencies_ghz=TOGGLE_GHZ):
     """The buf_x1 deck for one header and netlist."""
     buffer = design_points.sizes("CML_BUF_X1")
-    bias = design_points.sizes("CML_BIAS")
-    return fill(template("buf_x1"), {
-        "header": Path(header).resolve(),
-        "netlist": Path(netlist).resolve(),
-        "iref_ua": bias["iref_ua"],
+    return fill(template("buf_x1"), common_values(header, netlist) | {
         "swing_v": buffer["swing_mv"] / 1000,
         "load_ff": buffer["load_ff"],
-        "tail_w": buffer["tail"]["w"],
-        "tail_l": buffer["tail"]["l"],
-        "tail_ng": buffer["tail"]["ng"],
         "knee_stop": KNEE_STOP_V,
         "knee_step": KNEE_STEP_V,
         "delay_period": f"{DELAY_PERIOD_S:.6e}",
@@ -144,16 +150,7 @@ def buf_x1_deck(header, netlist, frequencies_ghz=TOGGLE_GHZ):
 
 def bias_deck(header, netlist):
     """The bias deck for one header and netlist."""
-    buffer = design_points.sizes("CML_BUF_X1")
-    bias = design_points.sizes("CML_BIAS")
-    return fill(template("bias"), {
-        "header": Path(header).resolve(),
-        "netlist": Path(netlist).resolve(),
-        "iref_ua": bias["iref_ua"],
-        "tail_w": buffer["tail"]["w"],
-        "tail_l": buffer["tail"]["l"],
-        "tail_ng": buffer["tail"]["ng"],
-    })
+    return fill(template("bias"), common_values(header, netlist))
 
 
 # ngspice
