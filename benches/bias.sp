@@ -9,7 +9,8 @@ vdd vdd 0 {vdd}
 iref vdd iref @{iref_ua}u
 xbias iref vbn vdd 0 CML_BIAS
 
-* One X1 tail device on VBN, drain held at 0.35 V
+* One X1 tail device on VBN, drain held at 0.35 V. It is sized as the
+* netlist's CML_BUF_X1 tail, or as the design point when the netlist holds none.
 vmirror mirror_d 0 0.35
 xmirror mirror_d vbn 0 0 sg13_lv_nmos w=@{tail_w}u l=@{tail_l}u ng=@{tail_ng}
 

@@ -18,7 +18,7 @@ xdut a a_n x x_n vbn vdd_dut 0 CML_BUF_X1
 cx x 0 @{load_ff}f
 cxn x_n 0 @{load_ff}f
 
-* Knee device, the tail's size with its gate on VBN
+* Knee device, sized as the netlist's CML_BUF_X1 tail, with its gate on VBN
 eknee knee_g 0 vbn 0 1
 vknee knee_d 0 0.5
 xknee knee_d knee_g 0 0 sg13_lv_nmos w=@{tail_w}u l=@{tail_l}u ng=@{tail_ng}

@@ -41,6 +41,11 @@ TOGGLE_MEASURED_PERIODS = 2
 TOGGLE_STEPS_PER_PERIOD = 200
 TOGGLE_LIMIT = 0.5
 
+# SPICE scale suffixes
+SPICE_SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+                "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
 # Lines of an ngspice log that void its results
 SPICE_ERROR = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
@@ -80,18 +85,50 @@ def template(name):
         raise BenchError(f"cannot read the deck template {path} ({error})") from None
 
 
-def subckt_ports(netlist, cell):
-    """The port list of a cell's .subckt line in a netlist, continuation lines joined."""
+# Netlists
+
+def netlist_lines(netlist):
+    """Lines of a netlist, continuation lines joined."""
     try:
         text = Path(netlist).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise BenchError(f"cannot read the netlist {netlist} ({error})") from None
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
+def holds_subckt(netlist, cell):
+    """Whether a netlist holds a .subckt of cell."""
+    for line in netlist_lines(netlist):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return [word.upper() for word in words[2:] if "=" not in word]
+            return True
+    return False
+
+
+def subckt(netlist, cell):
+    """Ports and body lines of a cell's .subckt in a netlist."""
+    lines = netlist_lines(netlist)
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = [word.upper() for word in words[2:] if "=" not in word]
+
+            # Collect the body up to .ends, which must come before the next .subckt
+            body = []
+            for inner in lines[number + 1:]:
+                keyword = inner.split()[0].lower() if inner.split() else ""
+                if keyword == ".ends":
+                    return ports, body
+                if keyword == ".subckt":
+                    break
+                body.append(inner)
+            raise BenchError(f"the .subckt {cell} in {netlist} has no .ends")
     raise BenchError(f"the netlist {netlist} holds no .subckt {cell}")
+
+
+def subckt_ports(netlist, cell):
+    """The port list of a cell's .subckt line in a netlist."""
+    return subckt(netlist, cell)[0]
 
 
 def check_ports(netlist, cells):
@@ -101,6 +138,105 @@ def check_ports(netlist, cells):
         if found != PORTS[cell]:
             raise BenchError(f"{cell} in {netlist} has ports {' '.join(found)}, the bench wires {' '.join(PORTS[cell])}")
 
+
+# Tail of CML_BUF_X1
+
+def spice_number(text):
+    """Value of a SPICE number such as 2u, 260n or 4e-6, or None for anything else."""
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        return None
+    return float(match[1]) * SPICE_SCALES[(match[2] or "").lower()]
+
+
+def tail_size(netlist, cell="CML_BUF_X1"):
+    """Width and length in um, fingers and device names of a cell's tail in a netlist.
+
+    The tail is every sg13_lv_nmos with its gate on VBN between VSS and another
+    net. Extraction writes one device per finger and may put VSS on either side,
+    so the fingers are added up and drain and source are taken alike.
+    """
+    _, body = subckt(netlist, cell)
+    fingers = []
+    for line in body:
+        words = line.split()
+        if not words or words[0][0].lower() not in "mx":
+            continue
+
+        # Take name, four nodes and model, then the parameters
+        if len(words) < 6 or words[5].lower() != "sg13_lv_nmos":
+            continue
+        name, parameters = words[0], words[6:]
+        drain, gate, source, bulk = (node.upper() for node in words[1:5])
+
+        # Skip a device off VBN, and a capacitor with VSS on both sides
+        if gate != "VBN" or (drain == "VSS") == (source == "VSS"):
+            continue
+        where = f"the tail finger {name} of {cell} in {netlist}"
+        if bulk != "VSS":
+            raise BenchError(f"{where} has its bulk on {words[4]}, not VSS, so no knee device can copy it")
+
+        # Read the size, in um and whole counts
+        values = {}
+        for word in parameters:
+            key, equals, value = word.partition("=")
+            if not equals or not key or not value:
+                raise BenchError(f"{where} has the word {word!r} among its parameters, which is no key=value")
+            values[key.lower()] = value
+        size = {}
+        for key, default in (("w", None), ("l", None), ("ng", "1"), ("m", "1")):
+            given = values.get(key, default)
+            if given is None:
+                raise BenchError(f"{where} has no {key}")
+            number = spice_number(given)
+            if number is None:
+                raise BenchError(f"{where} has {key}={given}, which is not a number")
+            if number <= 0:
+                raise BenchError(f"{where} has {key}={given}, which is not positive")
+            if key in ("ng", "m") and number != round(number):
+                raise BenchError(f"{where} has {key}={given}, which is not a whole number")
+            size[key] = number
+        fingers.append({"name": name, "w": size["w"] * 1e6, "l": size["l"] * 1e6,
+                        "ng": int(size["ng"]), "m": int(size["m"])})
+
+    # Add up the fingers, which one device must be able to stand for
+    if not fingers:
+        raise BenchError(f"{cell} in {netlist} has no tail device, an sg13_lv_nmos with its gate on VBN "
+                         "between VSS and another net")
+    lengths = sorted({round(finger["l"], 6) for finger in fingers})
+    if len(lengths) > 1:
+        raise BenchError(f"the tail fingers of {cell} in {netlist} differ in length "
+                         f"({', '.join(f'{length:g}' for length in lengths)} um), so no one knee device can copy them")
+    widths = sorted({round(finger["w"] / finger["ng"], 6) for finger in fingers})
+    if len(widths) > 1:
+        raise BenchError(f"the tail fingers of {cell} in {netlist} differ in width "
+                         f"({', '.join(f'{width:g}' for width in widths)} um a finger), so no one knee device can copy them")
+    return {
+        "w": round(sum(finger["w"] * finger["m"] for finger in fingers), 6),
+        "l": lengths[0],
+        "ng": sum(finger["ng"] * finger["m"] for finger in fingers),
+        "devices": [finger["name"] for finger in fingers],
+    }
+
+
+def mirror_tail(netlist):
+    """The X1 tail that the bias deck mirrors into, and a note unless it is the netlist's own."""
+    if holds_subckt(netlist, "CML_BUF_X1"):
+        return tail_size(netlist), ""
+    tail = design_points.sizes("CML_BUF_X1")["tail"]
+    return tail, (f"the netlist holds no CML_BUF_X1, so the mirror device is the design point's X1 tail, "
+                  f"w {tail['w']:g} um, l {tail['l']:g} um in {tail['ng']} fingers")
+
+
+def describe_tail(tail):
+    """Size of a tail in words, with its devices when it comes from a netlist."""
+    words = f"w {tail['w']:g} um, l {tail['l']:g} um in {tail['ng']} fingers"
+    if "devices" in tail:
+        words += f", from {' '.join(tail['devices'])}"
+    return words
+
+
+# Deck values
 
 def toggle_runs(frequencies_ghz):
     """Control lines that run the delay chain at each toggle frequency."""
@@ -118,23 +254,22 @@ def toggle_runs(frequencies_ghz):
     return "\n".join(lines)
 
 
-def common_values(header, netlist):
+def common_values(header, netlist, tail):
     """Values that both decks take: the included files, IREF and the X1 tail's size."""
-    tail = design_points.sizes("CML_BUF_X1")["tail"]
     return {
         "header": Path(header).resolve(),
         "netlist": Path(netlist).resolve(),
         "iref_ua": design_points.sizes("CML_BIAS")["iref_ua"],
-        "tail_w": tail["w"],
-        "tail_l": tail["l"],
+        "tail_w": f"{tail['w']:g}",
+        "tail_l": f"{tail['l']:g}",
         "tail_ng": tail["ng"],
     }
 
 
 def buf_x1_deck(header, netlist, frequencies_ghz=TOGGLE_GHZ):
-    """The buf_x1 deck for one header and netlist."""
+    """The buf_x1 deck for one header and netlist, the knee device sized as the netlist's tail."""
     buffer = design_points.sizes("CML_BUF_X1")
-    return fill(template("buf_x1"), common_values(header, netlist) | {
+    return fill(template("buf_x1"), common_values(header, netlist, tail_size(netlist)) | {
         "swing_v": buffer["swing_mv"] / 1000,
         "load_ff": buffer["load_ff"],
         "knee_stop": KNEE_STOP_V,
@@ -149,8 +284,9 @@ def buf_x1_deck(header, netlist, frequencies_ghz=TOGGLE_GHZ):
 
 
 def bias_deck(header, netlist):
-    """The bias deck for one header and netlist."""
-    return fill(template("bias"), common_values(header, netlist))
+    """The bias deck for one header and netlist, the mirror device sized as mirror_tail gives it."""
+    tail, _ = mirror_tail(netlist)
+    return fill(template("bias"), common_values(header, netlist, tail))
 
 
 # ngspice
@@ -214,7 +350,13 @@ def dc_figures(folder, nominal):
         raise MeasureError(f"dc_states.txt holds the states {state.tolist()}, not 0 and 1")
     x, x_n = measure.column(table, "v(x)"), measure.column(table, "v(x_n)")
 
-    # Check that X follows A
+    # Check that X follows A and X_N follows A_N, each output on its own
+    if not x[1] > x[0]:
+        raise MeasureError(f"X does not follow A: X is {x[0]:.3f} V with A low, {x[1]:.3f} V with A high")
+    if not x_n[0] > x_n[1]:
+        raise MeasureError(f"X_N does not follow A_N: X_N is {x_n[0]:.3f} V with A low, {x_n[1]:.3f} V with A high")
+
+    # Check that the outputs cross
     if not (x[1] > x_n[1] and x[0] < x_n[0]):
         raise MeasureError(f"X does not follow A: X - X_N is {x[0] - x_n[0]:+.3f} V with A low, {x[1] - x_n[1]:+.3f} V with A high")
 
@@ -259,7 +401,7 @@ def delay_figures(folder):
 
 def toggle_amplitudes(folder, frequencies_ghz, swing_x_mv, swing_xn_mv):
     """Share of its DC swing that each output keeps at each frequency, as (X, X_N) pairs."""
-    if swing_x_mv <= 0 or swing_xn_mv <= 0:
+    if not (swing_x_mv > 0 and swing_xn_mv > 0):
         raise MeasureError(f"the DC swings {swing_x_mv:g} and {swing_xn_mv:g} mV leave no toggle amplitude to compare")
     shares = []
     for index, ghz in enumerate(frequencies_ghz):
@@ -357,6 +499,14 @@ def main(argv=None):
         corner = _environment("SIGNOFF_CORNER")
         cells = ["CML_BUF_X1", "CML_BIAS"] if name == "buf_x1" else ["CML_BIAS"]
         check_ports(netlist, cells)
+
+        # Size the knee or mirror device
+        if name == "buf_x1":
+            tail, tail_note = tail_size(netlist), ""
+            print(f"{name} at {corner}: knee device {describe_tail(tail)}", flush=True)
+        else:
+            tail, tail_note = mirror_tail(netlist)
+            print(f"{name} at {corner}: mirror device {describe_tail(tail)}", flush=True)
         print(f"{name} at {corner}: running ngspice in {folder}", flush=True)
 
         # Run and measure
@@ -367,6 +517,8 @@ def main(argv=None):
                 print(f"{name} at {corner}: at {ghz:g} GHz X keeps {x:.3f} and X_N {x_n:.3f} of the DC swing")
         else:
             figures, notes = bias(folder, header, netlist), []
+        if tail_note:
+            notes.append(tail_note)
         print(f"{name} at {corner}: done in {time.monotonic() - started:.1f} s", flush=True)
     except (BenchError, MeasureError, design_points.DesignPointError) as error:
         print(f"{name}: ERROR: {error}", file=sys.stderr)

@@ -184,7 +184,9 @@ def toggle(frequencies, amplitudes, limit=0.5):
 
     The amplitudes are shares of the DC swing, the least of the outputs at each
     frequency. Returns (frequency, note), where the note is empty unless the result
-    is only a bound or a failure.
+    is only a lower bound. An amplitude short of limit already at the lowest
+    frequency is an error, because the rate then lies below the sweep and was
+    not measured.
     """
     frequencies = _finite("toggle frequencies", frequencies)
     amplitudes = _finite("toggle amplitudes", amplitudes)
@@ -199,8 +201,9 @@ def toggle(frequencies, amplitudes, limit=0.5):
         return float(frequencies[-1]), f"toggle_ghz is a lower bound, every frequency up to {frequencies[-1] / 1e9:g} GHz passes"
     first = int(failing[0])
     if first == 0:
-        return 0.0, (f"toggle_ghz fails, the amplitude is {amplitudes[0]:.3f} of the DC swing "
-                     f"already at {frequencies[0] / 1e9:g} GHz, the lowest frequency run")
+        raise MeasureError(f"toggle: the amplitude is {amplitudes[0]:.4g} of the DC swing already at "
+                           f"{frequencies[0] / 1e9:g} GHz, the lowest frequency run, so the toggle rate "
+                           f"lies below the sweep and was not measured")
 
     # Interpolate linearly in the amplitude
     passing = first - 1

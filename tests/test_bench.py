@@ -32,11 +32,20 @@ def write_header(folder):
     return path
 
 
-def write_netlist(folder, cells=("CML_BUF_X1", "CML_BIAS")):
-    """The schematics as a SPICE netlist, each kit MOS called as the subcircuit it is."""
+def schematic(cell):
+    """The committed schematic of a cell."""
+    return ROOT / "cells" / cell / f"{cell}.cdl"
+
+
+def write_netlist(folder, cells=("CML_BUF_X1", "CML_BIAS"), sources=None):
+    """The schematics as a SPICE netlist, each kit MOS called as the subcircuit it is.
+
+    sources maps a cell to another netlist of it, a case file for example.
+    """
+    sources = sources or {}
     parts = []
     for cell in cells:
-        text = (ROOT / "cells" / cell / f"{cell}.cdl").read_text(encoding="utf-8")
+        text = Path(sources.get(cell, schematic(cell))).read_text(encoding="utf-8")
         parts.append(re.sub(r"(?m)^M", "XM", text))
     path = Path(folder) / "cells.spice"
     path.write_text("\n".join(parts), encoding="utf-8")
@@ -57,6 +66,28 @@ def typical(tmp_path_factory):
     for name, value in figures.items():
         print(f"  {name} = {value:.6g}")
     return figures, notes, shares
+
+
+@pytest.fixture(scope="module")
+def typical_node(tmp_path_factory):
+    """Load resistance and output node capacitance of CML_BUF_X1 at tt, by hand and by AC."""
+    folder = tmp_path_factory.mktemp("node_tt")
+    size = design_points.sizes("CML_BUF_X1")
+    load = size["load"]
+    resistance = design_points.rppd_ohms(load["w"], load["l"], load["b"], RPPD_SHEET_TT)
+
+    # Measure the capacitance at X by AC, once with X high and once with X low.
+    # It holds the 10 fF load, the pair device's drain junction and gate-drain
+    # overlap (gate held, so without the Miller share) and the rppd's own
+    # capacitance. Wiring adds nothing on the schematic.
+    print(f"\nmeasuring the output node capacitance at tt in {folder}")
+    header, netlist = write_header(folder), write_netlist(folder)
+    deck = node_capacitance_deck(header, netlist, size["load_ff"], size["swing_mv"] / 1000)
+    table = run_deck(folder, "node", deck, ["node.txt"])
+    node = float((table["c_high"][0] + table["c_low"][0]) / 2)
+    print(f"  node capacitance {table['c_high'][0] * 1e15:.2f} fF with X high, {table['c_low'][0] * 1e15:.2f} fF with X low, "
+          f"{(node - size['load_ff'] * 1e-15) * 1e15:.2f} fF beside the load, load {resistance:.0f} ohm")
+    return resistance, node
 
 
 @pytest.fixture(scope="module")
@@ -131,32 +162,49 @@ wrdata node.txt c_high c_low
 """
 
 
-@pytest.mark.ngspice
-def test_delay_matches_the_rc_estimate(typical, tmp_path):
-    figures, _, _ = typical
-    size = design_points.sizes("CML_BUF_X1")
-    load = size["load"]
-    resistance = design_points.rppd_ohms(load["w"], load["l"], load["b"], RPPD_SHEET_TT)
+# On the schematic at tt the delay is 1.16 times 0.69 R C and the toggle rate
+# 0.89 times the single-pole estimate, with R from the kit's sheet resistance
+# and C measured by AC. Hold each ratio within a factor of 1.25 of that value,
+# so that a figure off by a factor of 2 lands 1.6 times (2 / 1.25) outside the
+# window in either direction.
+DELAY_RC_RATIO = 1.16
+TOGGLE_RC_RATIO = 0.89
+ESTIMATE_ROOM = 1.25
 
-    # Measure the capacitance at X by AC, once with X high and once with X low.
-    # It holds the 10 fF load, the pair device's drain junction and gate-drain
-    # overlap (gate held, so without the Miller share) and the rppd's own
-    # capacitance. Wiring adds nothing on the schematic.
-    header, netlist = write_header(tmp_path), write_netlist(tmp_path)
-    deck = node_capacitance_deck(header, netlist, size["load_ff"], size["swing_mv"] / 1000)
-    table = run_deck(tmp_path, "node", deck, ["node.txt"])
-    node = float((table["c_high"][0] + table["c_low"][0]) / 2)
-    extra = node - size["load_ff"] * 1e-15
-    print(f"node capacitance {table['c_high'][0] * 1e15:.2f} fF with X high, {table['c_low'][0] * 1e15:.2f} fF with X low, "
-          f"{extra * 1e15:.2f} fF beside the load")
+
+def estimate_window(ratio):
+    """Lowest and highest ratio of a figure to its hand estimate that passes."""
+    return ratio / ESTIMATE_ROOM, ratio * ESTIMATE_ROOM
+
+
+@pytest.mark.parametrize("ratio", [DELAY_RC_RATIO, TOGGLE_RC_RATIO], ids=["delay", "toggle"])
+def test_estimate_window_catches_a_factor_of_two(ratio):
+    low, high = estimate_window(ratio)
+    print(f"window {low:.3f} to {high:.3f} around {ratio}")
+    assert low < ratio < high
+
+    # Check figures too short and too long by 1.9 and 2
+    for factor in (1.9, 2.0):
+        for wrong in (ratio / factor, ratio * factor):
+            print(f"  off by {factor:g}: {wrong:.3f}")
+            assert not low < wrong < high
+
+
+@pytest.mark.ngspice
+def test_delay_matches_the_rc_estimate(typical, typical_node):
+    figures, _, _ = typical
+    resistance, node = typical_node
+    extra = node - design_points.sizes("CML_BUF_X1")["load_ff"] * 1e-15
     assert 0 < extra < 10e-15
 
     # Compare both edges with 0.69 R C
     estimate = 0.69 * resistance * node * 1e12
+    low, high = estimate_window(DELAY_RC_RATIO)
     for edge in ("delay_rise_ps", "delay_fall_ps", "delay_ps"):
         ratio = figures[edge] / estimate
-        print(f"{edge}: {figures[edge]:.2f} ps against 0.69 R C = {estimate:.2f} ps, ratio {ratio:.2f}")
-        assert 0.6 < ratio < 1.5
+        print(f"{edge}: {figures[edge]:.2f} ps against 0.69 R C = {estimate:.2f} ps, ratio {ratio:.3f}, "
+              f"window {low:.3f} to {high:.3f}")
+        assert low < ratio < high
 
 
 @pytest.mark.ngspice
@@ -176,13 +224,22 @@ def test_delay_edges_are_not_exchanged(tmp_path, pulled, slower):
 # Headroom
 
 @pytest.mark.ngspice
-def test_knee_matches_a_sweep_of_the_tail_device(typical, tmp_path):
-    figures, _, _ = typical
+@pytest.mark.parametrize("source", [None, CASES / "CML_BUF_X1_tail_short.cdl"], ids=["schematic", "short tail"])
+def test_knee_matches_a_sweep_of_the_tail_device(typical, tmp_path, source):
+    # Run the bench again on a netlist whose tail is shorter than the design point
+    if source is None:
+        figures, _, _ = typical
+        source = schematic("CML_BUF_X1")
+    else:
+        print(f"\nrunning buf_x1 with the tail of {source.name} in {tmp_path}")
+        netlist = write_netlist(tmp_path, sources={"CML_BUF_X1": source})
+        figures, _, _ = bench.buf_x1(tmp_path, write_header(tmp_path), netlist, frequencies_ghz=[])
 
-    # Read the tail's size from the schematic
-    cdl = (ROOT / "cells" / "CML_BUF_X1" / "CML_BUF_X1.cdl").read_text(encoding="utf-8")
+    # Read the tail's size from the netlist the bench ran on
+    cdl = source.read_text(encoding="utf-8")
     tail = re.search(r"(?m)^MT\s+\S+\s+VBN\s+.*\bw=(\S+)\s+l=(\S+)\s+ng=(\d+)", cdl)
-    assert tail, "no tail device MT on VBN in the CML_BUF_X1 schematic"
+    assert tail, f"no tail device MT on VBN in {source.name}"
+    print(f"tail of {source.name}: w={tail[1]} l={tail[2]} ng={tail[3]}")
 
     # Sweep the drain in 1 mV steps at the bench's VBN
     deck = f"""* tail device alone
@@ -218,16 +275,20 @@ wrdata tail.txt i(vdrain)
 # Toggle rate
 
 @pytest.mark.ngspice
-def test_toggle_matches_the_single_pole_estimate(typical):
+def test_toggle_matches_the_single_pole_estimate(typical, typical_node):
     figures, notes, shares = typical
+    resistance, node = typical_node
 
-    # Solve tanh(1 / (4 f tau)) = 0.5 with tau from the delay
-    tau = figures["delay_ps"] * 1e-12 / math.log(2)
+    # Solve tanh(1 / (4 f tau)) = 0.5 with tau = R C, independent of the bench's delay
+    tau = resistance * node
     estimate = 1 / (4 * tau * math.atanh(0.5)) / 1e9
-    print(f"toggle {figures['toggle_ghz']:.2f} GHz against {estimate:.2f} GHz for one pole of {tau * 1e12:.1f} ps")
+    ratio = figures["toggle_ghz"] / estimate
+    low, high = estimate_window(TOGGLE_RC_RATIO)
+    print(f"toggle {figures['toggle_ghz']:.2f} GHz against {estimate:.2f} GHz for one pole of R C = {tau * 1e12:.1f} ps, "
+          f"ratio {ratio:.3f}, window {low:.3f} to {high:.3f}")
     for ghz, (x, x_n) in zip(bench.TOGGLE_GHZ, shares):
         print(f"  {ghz:g} GHz: X {x:.3f}, X_N {x_n:.3f} of the DC swing")
-    assert estimate / 1.5 < figures["toggle_ghz"] < estimate * 1.5
+    assert low < ratio < high
     assert not notes
 
 
@@ -284,6 +345,44 @@ def test_dc_figures_take_the_tail_current_furthest_from_nominal(tmp_path, low, h
     assert figures["tail_drain_mv"] == pytest.approx(460)
 
 
+@pytest.mark.parametrize("x, x_n, drain, swing, lowest", [
+    ((0.8, 1.2), (1.2, 0.81), (0.47, 0.46), 390.0, 460.0),
+    ((0.78, 1.2), (1.2, 0.81), (0.45, 0.47), 420.0, 450.0),
+], ids=["X_N further, lower drain second", "X further, lower drain first"])
+def test_dc_figures_pick_in_either_order(tmp_path, x, x_n, drain, swing, lowest):
+    # Rows are state 0 (A low) and state 1 (A high)
+    write_dc_states(tmp_path, [[0, x[0], x_n[0], -1e-4, drain[0], 0.55, 0.8, 1.2],
+                               [1, x[1], x_n[1], -1e-4, drain[1], 0.55, 1.2, 0.8]])
+    figures = bench.dc_figures(tmp_path, {"swing_mv": 400, "tail_ua": 100})
+    print(f"swings X {figures['swing_x_mv']:.1f} and X_N {figures['swing_xn_mv']:.1f} mV give {figures['swing_mv']:.1f} mV, "
+          f"tail drains {drain} V give {figures['tail_drain_mv']:.1f} mV")
+    assert figures["swing_mv"] == pytest.approx(swing)
+    assert figures["tail_drain_mv"] == pytest.approx(lowest)
+
+
+@pytest.mark.parametrize("state_0, state_1", [(1e-4, -1e-4), (-1e-4, 1e-4), (-1e-4, 0.0)])
+def test_dc_figures_refuse_a_tail_current_of_the_wrong_sign(tmp_path, state_0, state_1):
+    # i(vdut) is negative for a current that the DUT draws
+    write_dc_states(tmp_path, [[0, 0.8, 1.2, state_0, 0.47, 0.55, 0.8, 1.2], [1, 1.2, 0.8, state_1, 0.46, 0.55, 1.2, 0.8]])
+    with pytest.raises(measure.MeasureError, match="not a positive current"):
+        bench.dc_figures(tmp_path, {"swing_mv": 400, "tail_ua": 100})
+
+
+@pytest.mark.parametrize("x, x_n, message", [
+    ((0.8, 1.2), (1.19, 1.19), "X_N does not follow A_N"),
+    ((0.8, 1.2), (1.0, 1.0), "X_N does not follow A_N"),
+    ((0.8, 1.2), (0.8, 1.2), "X_N does not follow A_N"),
+    ((1.0, 1.0), (1.2, 0.8), "X does not follow A"),
+    ((0.8, 0.85), (1.2, 1.15), "X does not follow A: X - X_N is"),
+], ids=["X_N stuck high", "X_N stuck midway", "X_N follows A", "X stuck midway", "outputs never cross"])
+def test_dc_figures_refuse_an_output_that_does_not_follow(tmp_path, x, x_n, message):
+    write_dc_states(tmp_path, [[0, x[0], x_n[0], -1e-4, 0.47, 0.55, 0.8, 1.2],
+                               [1, x[1], x_n[1], -1e-4, 0.47, 0.55, 1.2, 0.8]])
+    with pytest.raises(measure.MeasureError, match=re.escape(message)) as caught:
+        bench.dc_figures(tmp_path, {"swing_mv": 400, "tail_ua": 100})
+    print(caught.value)
+
+
 def test_dc_figures_refuse_outputs_that_do_not_follow_a(tmp_path):
     write_dc_states(tmp_path, [[0, 1.2, 0.8, -1e-4, 0.47, 0.55, 0.8, 1.2], [1, 0.8, 1.2, -1e-4, 0.47, 0.55, 1.2, 0.8]])
     with pytest.raises(measure.MeasureError, match="X does not follow A"):
@@ -303,6 +402,152 @@ def test_toggle_amplitudes_refuse_a_run_cut_short(tmp_path):
     (tmp_path / "toggle_0.txt").write_text(" time  v(dx)  v(dx_n)\n" + rows)
     with pytest.raises(measure.MeasureError, match="before 8 periods"):
         bench.toggle_amplitudes(tmp_path, [1], 400, 400)
+
+
+def write_toggle(folder, index, periods, ghz=1):
+    # Sine of 0.4 V peak to peak on X and X_N, 100 points a period
+    time = np.linspace(0, periods / (ghz * 1e9), periods * 100 + 1)
+    rows = "".join(f" {moment:.9e}  {1.0 + 0.2 * math.sin(2e9 * ghz * math.pi * moment):.9e}  "
+                   f"{1.0 - 0.2 * math.sin(2e9 * ghz * math.pi * moment):.9e}\n" for moment in time)
+    (Path(folder) / f"toggle_{index}.txt").write_text(" time  v(dx)  v(dx_n)\n" + rows)
+
+
+def test_toggle_amplitudes_of_a_full_run(tmp_path):
+    write_toggle(tmp_path, 0, 8)
+    shares = bench.toggle_amplitudes(tmp_path, [1], 400, 500)
+    print(f"shares {shares}")
+    assert shares[0] == (pytest.approx(1.0, abs=1e-3), pytest.approx(0.8, abs=1e-3))
+
+
+@pytest.mark.parametrize("swing_x, swing_xn", [(0, 400), (400, 0), (-5, 400), (400, -5), (math.nan, 400), (400, math.nan)])
+def test_toggle_amplitudes_refuse_a_dc_swing_of_zero_or_less(tmp_path, swing_x, swing_xn):
+    write_toggle(tmp_path, 0, 8)
+    with pytest.raises(measure.MeasureError, match="leave no toggle amplitude"):
+        bench.toggle_amplitudes(tmp_path, [1], swing_x, swing_xn)
+
+
+def write_delay(folder, out_edges):
+    # Input rising at 100 ps and falling at 600 ps, output at out_edges, 0.4 V differential
+    time = np.arange(0, 1.3e-9, 1e-12)
+    into = 0.2 * (np.tanh((time - 100e-12) / 5e-12) - np.tanh((time - 600e-12) / 5e-12) - 1)
+    out = 0.2 * (np.tanh((time - out_edges[0]) / 5e-12) - np.tanh((time - out_edges[1]) / 5e-12) - 1)
+    rows = "".join(f" {moment:.9e}  {1.0 + a:.9e}  {1.0 - a:.9e}  {1.0 + x:.9e}  {1.0 - x:.9e}\n"
+                   for moment, a, x in zip(time, into, out))
+    (Path(folder) / "delay.txt").write_text(" time  v(da)  v(da_n)  v(dx)  v(dx_n)\n" + rows)
+
+
+@pytest.mark.parametrize("out_edges, rise, fall", [
+    ((135e-12, 630e-12), 35.0, 30.0),
+    ((130e-12, 635e-12), 30.0, 35.0),
+], ids=["slower edge first", "slower edge second"])
+def test_delay_figures_take_the_slower_edge(tmp_path, out_edges, rise, fall):
+    write_delay(tmp_path, out_edges)
+    figures = bench.delay_figures(tmp_path)
+    print(f"rise {figures['delay_rise_ps']:.3f} ps, fall {figures['delay_fall_ps']:.3f} ps, delay {figures['delay_ps']:.3f} ps")
+    assert figures["delay_rise_ps"] == pytest.approx(rise, abs=0.01)
+    assert figures["delay_fall_ps"] == pytest.approx(fall, abs=0.01)
+    assert figures["delay_ps"] == pytest.approx(max(rise, fall), abs=0.01)
+
+
+# Figures of bias from made-up tables
+
+BIAS_HEADER = " v-sweep  v(mirror_d)  i(vmirror)  v(vbn)  v(iref)\n"
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([[0.35, 0.35, -9e-5, 0.55, 0.55]], None),
+    ([[0.35, 0.35 + 0.5e-9, -9e-5, 0.55, 0.55]], None),
+    ([[0.35, 0.35 + 2e-9, -9e-5, 0.55, 0.55]], "not one point at 0.35 V"),
+    ([[0.3, 0.3, -9e-5, 0.55, 0.55]], "not one point at 0.35 V"),
+    ([[0.35, 0.35, -9e-5, 0.55, 0.55], [0.36, 0.36, -9e-5, 0.55, 0.55]], "not one point at 0.35 V"),
+    ([[0.35, 0.35, 9e-5, 0.55, 0.55]], "not a positive current"),
+    ([[0.35, 0.35, 0.0, 0.55, 0.55]], "not a positive current"),
+], ids=["0.35 V", "0.5 nV over", "2 nV over", "0.3 V", "two points", "wrong sign", "no current"])
+def test_bias_figures_from_a_made_up_table(tmp_path, monkeypatch, rows, message):
+    # Skip ngspice and read the table written here
+    monkeypatch.setattr(bench, "run_ngspice", lambda *arguments: None)
+    (tmp_path / "bias.txt").write_text(BIAS_HEADER + "".join(" ".join(map(str, row)) + "\n" for row in rows))
+    header, netlist = write_header(tmp_path), write_netlist(tmp_path, ["CML_BIAS"])
+    if message is None:
+        figures = bench.bias(tmp_path, header, netlist)
+        assert figures["iout_ua"] == pytest.approx(90)
+        return
+    with pytest.raises(measure.MeasureError, match=message) as caught:
+        bench.bias(tmp_path, header, netlist)
+    print(caught.value)
+
+
+# Tail of the netlist
+
+@pytest.mark.parametrize("text, value", [
+    ("2u", 2e-6), ("260n", 260e-9), ("0.26U", 0.26e-6), ("4e-6", 4e-6), ("1meg", 1e6), ("2", 2.0),
+    ("2x", None), ("2um", None), ("u", None), ("", None),
+])
+def test_spice_numbers(text, value):
+    found = bench.spice_number(text)
+    assert found == (None if value is None else pytest.approx(value, rel=1e-12))
+
+
+def device_size(deck, name):
+    """w, l in um and ng of one instance line of a deck."""
+    line = re.search(rf"(?m)^{name} .*$", deck)
+    assert line, f"no instance {name} in the deck"
+    found = dict(re.findall(r"\b(w|l|ng)=([0-9.eE+-]+)u?\b", line[0]))
+    return float(found["w"]), float(found["l"]), int(found["ng"])
+
+
+@pytest.mark.parametrize("source, size", [
+    (schematic("CML_BUF_X1"), (4.0, 0.26, 2)),
+    (CASES / "CML_BUF_X1_extracted.spice", (4.0, 0.26, 2)),
+    (CASES / "CML_BUF_X1_tail_three_fingers.spice", (6.0, 0.26, 3)),
+    (CASES / "CML_BUF_X1_tail_short.cdl", (4.0, 0.13, 2)),
+    (CASES / "CML_BUF_X1_tail_with_capacitor.spice", (4.0, 0.26, 2)),
+], ids=lambda value: value.name if isinstance(value, Path) else None)
+def test_knee_device_is_the_netlist_tail(tmp_path, source, size):
+    header = write_header(tmp_path)
+    netlist = write_netlist(tmp_path, sources={"CML_BUF_X1": source})
+    found = device_size(bench.buf_x1_deck(header, netlist), "xknee")
+    print(f"{source.name}: knee device w {found[0]:g} um, l {found[1]:g} um, ng {found[2]}")
+    assert found == pytest.approx(size)
+
+
+@pytest.mark.parametrize("source, size", [
+    (CASES / "CML_BUF_X1_extracted.spice", (4.0, 0.26, 2)),
+    (CASES / "CML_BUF_X1_tail_three_fingers.spice", (6.0, 0.26, 3)),
+], ids=lambda value: value.name if isinstance(value, Path) else None)
+def test_mirror_device_is_the_netlist_tail(tmp_path, source, size):
+    header = write_header(tmp_path)
+    netlist = write_netlist(tmp_path, ["CML_BIAS", "CML_BUF_X1"], sources={"CML_BUF_X1": source})
+    found = device_size(bench.bias_deck(header, netlist), "xmirror")
+    print(f"{source.name}: mirror device w {found[0]:g} um, l {found[1]:g} um, ng {found[2]}")
+    assert found == pytest.approx(size)
+
+
+def test_mirror_device_without_a_buffer_in_the_netlist_is_the_design_point(tmp_path):
+    header, netlist = write_header(tmp_path), write_netlist(tmp_path, ["CML_BIAS"])
+    tail = design_points.sizes("CML_BUF_X1")["tail"]
+    found = device_size(bench.bias_deck(header, netlist), "xmirror")
+    assert found == pytest.approx((tail["w"], tail["l"], tail["ng"]))
+
+
+@pytest.mark.parametrize("source, message", [
+    ("CML_BUF_X1_no_tail.spice", "no tail device"),
+    ("CML_BUF_X1_tail_lengths.spice", "differ in length"),
+    ("CML_BUF_X1_tail_widths.spice", "differ in width"),
+    ("CML_BUF_X1_tail_garbled.spice", "w=2x, which is not a number"),
+    ("CML_BUF_X1_tail_bulk.spice", "bulk on sub"),
+    ("CML_BUF_X1_tail_spaced.spice", "the word 'w' among its parameters"),
+    ("CML_BUF_X1_tail_no_length.spice", "X6 of CML_BUF_X1 .* has no l"),
+    ("CML_BUF_X1_tail_zero_width.spice", "w=0u, which is not positive"),
+    ("CML_BUF_X1_tail_half_finger.spice", "ng=1.5, which is not a whole number"),
+    ("CML_BUF_X1_no_ends.spice", "has no .ends"),
+])
+def test_knee_device_refuses_a_tail_it_cannot_copy(tmp_path, source, message):
+    header = write_header(tmp_path)
+    netlist = write_netlist(tmp_path, sources={"CML_BUF_X1": CASES / source})
+    with pytest.raises(BenchError, match=message) as caught:
+        bench.buf_x1_deck(header, netlist)
+    print(caught.value)
 
 
 # Failures
@@ -357,6 +602,28 @@ def test_command_prints_the_bias_figures(tmp_path):
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
     assert set(printed) == {"iout_ua", "vbn_mv", "iref_mv"}
     assert 50 < float(printed["iout_ua"]) < 150
+
+    # Say that the mirror device is the design point's, for want of a CML_BUF_X1
+    assert "note: the netlist holds no CML_BUF_X1" in done.stdout
+
+
+@pytest.mark.ngspice
+def test_command_fails_when_the_lowest_toggle_frequency_fails(tmp_path, monkeypatch, capsys):
+    # Run the bench at 40 GHz alone, far above what the buffer reaches
+    original = bench.buf_x1
+    monkeypatch.setattr(bench, "TOGGLE_GHZ", [40])
+    monkeypatch.setattr(bench, "buf_x1", lambda folder, header, netlist, *rest, **keywords:
+                        original(folder, header, netlist, frequencies_ghz=[40]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write_netlist(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    code = bench.main(["buf_x1"])
+    out, err = capsys.readouterr()
+    print(out, err)
+    assert code == 1
+    assert "already at 40 GHz, the lowest frequency run" in err
+    assert " = " not in out
 
 
 @pytest.mark.ngspice

@@ -69,6 +69,60 @@ def test_knee_with_nan_fails():
         measure.knee(drain, current)
 
 
+def test_knee_of_a_sweep_from_0_to_0p7_passes():
+    drain = np.linspace(0, 0.7, 141)
+    found = measure.knee(drain, _knee_curve(drain, 0.31, 0.2873))
+    print(f"knee of a sweep from 0 to 0.7 V found at {found * 1000:.3f} mV")
+    assert found == pytest.approx(0.2873, abs=1e-6)
+
+
+def _knee_case(case):
+    # Curve of the known knee, broken as the case says
+    drain = np.linspace(0, 0.8, 161)
+    current = _knee_curve(drain, 0.31, 0.2873)
+    if case == "current one point short":
+        current = current[:-1]
+    elif case == "drain one point short":
+        drain = drain[:-1]
+    elif case == "drain falls once":
+        drain[100], drain[101] = drain[101], drain[100]
+    elif case == "drain repeats a point":
+        drain[100] = drain[99]
+    elif case == "sweep starts at 5 mV":
+        drain = drain + 0.005
+    elif case == "sweep ends at 0.695 V":
+        drain = np.linspace(0, 0.695, 140)
+        current = _knee_curve(drain, 0.31, 0.2873)
+    elif case == "no current at 0.5 V":
+        current = np.where(drain < 0.55, 0.0, current)
+    elif case == "negative current at 0.5 V":
+        current = -current
+    elif case == "short only above 0.5 V":
+        current = _line(drain) * (1 - np.clip(1 - np.abs(drain - 0.6) / 0.05, 0, None) * 0.08)
+    elif case == "flat line":
+        current = np.full_like(drain, 100e-6)
+    return drain, current
+
+
+@pytest.mark.parametrize("case, message", [
+    ("current one point short", "differ in length"),
+    ("drain one point short", "differ in length"),
+    ("drain falls once", "not rising"),
+    ("drain repeats a point", "not rising"),
+    ("sweep starts at 5 mV", "not from 0 to 0.7"),
+    ("sweep ends at 0.695 V", "not from 0 to 0.7"),
+    ("no current at 0.5 V", "not positive"),
+    ("negative current at 0.5 V", "not positive"),
+    ("short only above 0.5 V", "never falls"),
+    ("flat line", "never falls"),
+])
+def test_knee_refuses_a_broken_sweep(case, message):
+    drain, current = _knee_case(case)
+    print(f"knee with {case}: expecting {message!r}")
+    with pytest.raises(MeasureError, match=message):
+        measure.knee(drain, current)
+
+
 # Worst of several
 
 @pytest.mark.parametrize("values, nominal, expected", [
@@ -125,12 +179,19 @@ def test_delays_the_other_way_round():
     assert fall == pytest.approx(30e-12, abs=0.01e-12)
 
 
-def test_delays_take_the_slowest_of_each_sense():
-    time = np.arange(0, 1.3e-9, 1e-12)
-    into = _square(time, [100e-12, 600e-12, 1100e-12])
-    out = _square(time, [130e-12, 640e-12, 1135e-12])
+@pytest.mark.parametrize("out_edges", [
+    [130e-12, 640e-12, 1135e-12, 1645e-12],
+    [135e-12, 645e-12, 1130e-12, 1640e-12],
+], ids=["slower second", "slower first"])
+def test_delays_take_the_slowest_of_each_sense(out_edges):
+    # Two edges of each sense, 30 and 35 ps rising, 40 and 45 ps falling
+    time = np.arange(0, 2.1e-9, 1e-12)
+    into = _square(time, [100e-12, 600e-12, 1100e-12, 1600e-12])
+    out = _square(time, out_edges)
     rise, fall = measure.delays(time, into, out)
+    print(f"output edges at {[round(edge * 1e12) for edge in out_edges]} ps: rise {rise * 1e12:.3f} ps, fall {fall * 1e12:.3f} ps")
     assert rise == pytest.approx(35e-12, abs=0.01e-12)
+    assert fall == pytest.approx(45e-12, abs=0.01e-12)
 
 
 def test_delay_of_an_edge_that_never_crosses_fails():
@@ -193,11 +254,22 @@ def test_toggle_at_the_limit_passes_and_just_below_fails():
     assert 1e9 < found < 2e9
 
 
-def test_toggle_whose_first_point_fails():
-    found, note = measure.toggle(GHZ, [0.45, 0.3, 0.2, 0.1])
-    print(f"toggle with the first point failing: {found} and note {note!r}")
-    assert found < GHZ[0]
-    assert "fails" in note
+def test_toggle_whose_first_point_fails_is_an_error():
+    # A rate below the lowest frequency run was not measured, so no figure may come out
+    with pytest.raises(MeasureError, match="already at 1 GHz, the lowest frequency run") as caught:
+        measure.toggle(GHZ, [0.45, 0.3, 0.2, 0.1])
+    print(f"toggle with the first point failing: {caught.value}")
+
+
+def test_toggle_whose_first_point_is_just_below_the_limit_is_an_error():
+    with pytest.raises(MeasureError, match="0.4999 of the DC swing"):
+        measure.toggle(GHZ, [0.4999, 0.6, 0.7, 0.8])
+
+
+def test_toggle_whose_first_point_is_at_the_limit_is_that_point():
+    found, note = measure.toggle(GHZ, [0.5, 0.4, 0.3, 0.2])
+    assert found == pytest.approx(1e9)
+    assert note == ""
 
 
 def test_toggle_with_every_point_passing_is_a_lower_bound():

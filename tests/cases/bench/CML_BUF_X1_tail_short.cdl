@@ -1,0 +1,18 @@
+* CML_BUF_X1 schematic with a tail of the least length, against the design point
+
+* Differential buffer, X = A, one pair over a tail mirrored from VBN.
+* Design point: tail 100 uA, swing 400 mV, 10 fF on each output.
+.SUBCKT CML_BUF_X1 A A_N X X_N VBN VDD VSS
+*.PININFO A:I A_N:I X:O X_N:O VBN:I VDD:B VSS:B
+
+* tail at the least length, shorter than the design point asks
+MT TAIL VBN VSS VSS sg13_lv_nmos m=1 w=4u l=130n ng=2
+
+* input pair
+M1 X_N A TAIL VSS sg13_lv_nmos m=1 w=3u l=130n ng=2
+M2 X A_N TAIL VSS sg13_lv_nmos m=1 w=3u l=130n ng=2
+
+* loads, 4.14 kohm each
+XR1 VDD X_N VSS rppd w=0.5u l=0.975u b=4
+XR2 VDD X VSS rppd w=0.5u l=0.975u b=4
+.ENDS
