@@ -1,9 +1,6 @@
-"""Minimal Liberty of the drawn Quelm cells"""
+"""Liberty of the drawn Quelm cells"""
 
-import argparse
 import re
-import shlex
-import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
@@ -28,9 +25,9 @@ CELLS = {
     "CML_BIAS": {"functions": {}, "no_function": ["VBN"]},
 }
 
-# Input capacitance in pF, a placeholder. The characteriser of the next step
-# (section Liberty of the architecture) replaces it with each pin's measured value.
-PLACEHOLDER_CAPACITANCE = "0.005"
+# Table templates of the characterised arcs
+DELAY_TEMPLATE = "quelm_delay_5x5"
+ENERGY_TEMPLATE = "quelm_energy_5x5"
 
 # Supply ports
 POWER = "VDD"
@@ -139,17 +136,74 @@ def cell_view(name, lef_dir, cells_dir):
     return {"name": name, "area": width * height, "pins": pins}
 
 
-def format_liberty(corner, cells, command):
-    """Return the Liberty text of one corner"""
+def table_number(value):
+    """Format a table value with six significant digits"""
+    if not isinstance(value, (int, float)) or value != value or value in (float("inf"), float("-inf")):
+        raise LibertyError(f"table value {value!r} is not a finite number")
+    return f"{value:.6g}"
+
+
+def index_line(name, values):
+    """Return one index of a table or template, which must rise"""
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise LibertyError(f"{name} {list(values)} does not rise")
+    return f'{name} ("{", ".join(table_number(value) for value in values)}");'
+
+
+def table_lines(indent, group, template, values, slews, loads):
+    """Return one 5 by 5 table group, rows by input slew"""
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise LibertyError(f"{group}: table of {len(values)} rows does not match the {len(slews)} by {len(loads)} grid")
+    pad = " " * indent
+    lines = [f"{pad}{group} ({template}) {{", f"{pad}  {index_line('index_1', slews)}",
+             f"{pad}  {index_line('index_2', loads)}", f"{pad}  values ( \\"]
+    for number, row in enumerate(values):
+        end = ", \\" if number < len(values) - 1 else " \\"
+        lines.append(f'{pad}    "{", ".join(table_number(value) for value in row)}"{end}')
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def template_lines(slews, loads):
+    """Return the table templates of the characterised grid"""
+    lines = []
+    for kind, name, variable in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+                                 ("power_lut_template", ENERGY_TEMPLATE, "input_transition_time")):
+        lines += [f"  {kind} ({name}) {{", f"    variable_1 : {variable};",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f"    {index_line('index_1', slews)}", f"    {index_line('index_2', loads)}", "  }"]
+    return lines
+
+
+def arc_lines(arc, slews, loads):
+    """Return the timing and internal power groups of one output pin"""
+    lines = ["      timing () {", f'        related_pin : "{arc["related_pin"]}";',
+             f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+    for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += table_lines(8, group, DELAY_TEMPLATE, arc[group], slews, loads)
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{arc["related_pin"]}";']
+    for group in ("rise_power", "fall_power"):
+        lines += table_lines(8, group, ENERGY_TEMPLATE, arc[group], slews, loads)
+    lines.append("      }")
+    return lines
+
+
+def format_liberty(corner, cells, command, data):
+    """Return the Liberty text of one corner from the characterised data"""
     settings = CORNERS[corner]
     library = settings["library"]
     vdd = number(settings["vdd"])
     temperature = settings["temperature"]
+    slews, loads = data["slews"], data["loads"]
     lines = [
         f"/* Written by {command} */",
         f"/* Quelm MCML cells at corner {corner}, {settings['about']}.",
-        "   Pins, functions and areas only, no timing arcs yet. Input capacitances are",
-        f"   a placeholder of {PLACEHOLDER_CAPACITANCE} pF, not a measured figure. */",
+        "   Characterised by quelm.characterise on the netlists of signoff extract, with VBN",
+        "   fed by CML_BIAS and 100 uA. Input slews run from a CML_BUF_X4 edge into one input",
+        "   to a CML_BUF_X1 edge into 40 fF, loads from one CML_BUF_X1 input (1 fF) to the",
+        "   CML_BUF_X4 design-point load (40 fF). Leakage is the static supply power, which for",
+        "   a current-mode cell is VDD times its tail current. CML_BIAS draws nothing from VDD,",
+        "   its datasheet states the power that IREF delivers into it. */",
         "",
         f"library ({library}) {{",
         "  delay_model : table_lookup;",
@@ -177,12 +231,21 @@ def format_liberty(corner, cells, command):
     for key, value in thresholds(settings["vdd"]).items():
         lines.append(f"  {key} : {percent(value)};")
     lines.append("  slew_derate_from_library : 1;")
+    lines.append("")
+    lines += template_lines(slews, loads)
 
     # One group per cell
     for cell in cells:
+        measured = data["cells"].get(cell["name"])
+        if measured is None:
+            raise LibertyError(f"{cell['name']}: the characterised data holds no such cell")
         lines.append("")
         lines.append(f"  cell ({cell['name']}) {{")
         lines.append(f"    area : {number(cell['area'])};")
+        lines.append(f"    cell_leakage_power : {table_number(measured['cell_leakage'])};")
+        for when, value in measured["leakage"].items():
+            lines += ["    leakage_power () {", f"      value : {table_number(value)};",
+                      f'      when : "{when}";', "    }"]
         for supply, kind in ((POWER, "primary_power"), (GROUND, "primary_ground")):
             lines.append(f"    pg_pin ({supply}) {{")
             lines.append(f"      voltage_name : {supply};")
@@ -192,11 +255,18 @@ def format_liberty(corner, cells, command):
             lines.append(f"    pin ({pin['name']}) {{")
             lines.append(f"      direction : {pin['direction']};")
             if pin["direction"] != "output":
-                lines.append(f"      capacitance : {PLACEHOLDER_CAPACITANCE};")
+                if pin["name"] not in measured["capacitance"]:
+                    raise LibertyError(f"{cell['name']}: no measured capacitance of input {pin['name']}")
+                lines.append(f"      capacitance : {table_number(measured['capacitance'][pin['name']])};")
             if pin["function"] is not None:
                 lines.append(f'      function : "{pin["function"]}";')
+                lines.append(f"      max_capacitance : {table_number(max(loads))};")
             lines.append(f"      related_power_pin : {POWER};")
             lines.append(f"      related_ground_pin : {GROUND};")
+            if pin["function"] is not None:
+                if pin["name"] not in measured["arcs"]:
+                    raise LibertyError(f"{cell['name']}: no characterised arc into output {pin['name']}")
+                lines += arc_lines(measured["arcs"][pin["name"]], slews, loads)
             lines.append("    }")
         lines.append("  }")
 
@@ -204,52 +274,15 @@ def format_liberty(corner, cells, command):
     return "\n".join(lines) + "\n"
 
 
-def write_liberty(corner, output, lef_dir="lef", cells_dir="cells", command=None):
-    """Write the Liberty of one corner and return its cells"""
+def write_liberty(corner, output, lef_dir, cells_dir, command, data):
+    """Write the Liberty of one corner from characterised data and return its cells"""
     if corner not in CORNERS:
         raise LibertyError(f"unknown corner {corner}, expected one of {', '.join(CORNERS)}")
-    if command is None:
-        command = shlex.join(["python3", "-m", "quelm.liberty", "--corner", corner,
-                              "-o", str(output)])
     cells = [cell_view(name, lef_dir, cells_dir) for name in CELLS]
-    text = format_liberty(corner, cells, command)
+    text = format_liberty(corner, cells, command, data)
 
     # Write only a complete file
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text, encoding="utf-8")
     return cells
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m quelm.liberty",
-                                     description="Write the minimal Liberty of the drawn cells.")
-    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
-    parser.add_argument("-o", "--output", required=True, help="Liberty file to write")
-    parser.add_argument("--lef-dir", default="lef", help="folder of CELL.lef (default lef)")
-    parser.add_argument("--cells-dir", default="cells",
-                        help="folder of CELL/CELL.cdl (default cells)")
-    args = parser.parse_args(argv)
-
-    # Name the command as it was given
-    command = ["python3", "-m", "quelm.liberty", "--corner", args.corner, "-o", args.output]
-    if args.lef_dir != "lef":
-        command += ["--lef-dir", args.lef_dir]
-    if args.cells_dir != "cells":
-        command += ["--cells-dir", args.cells_dir]
-
-    # Build and write the library
-    try:
-        cells = write_liberty(args.corner, args.output, args.lef_dir, args.cells_dir,
-                              shlex.join(command))
-    except LibertyError as error:
-        print(f"liberty: error: {error}", file=sys.stderr)
-        return 1
-    for cell in cells:
-        print(f"liberty: {cell['name']} area {number(cell['area'])} um2, {len(cell['pins'])} pins")
-    print(f"liberty: wrote {CORNERS[args.corner]['library']} to {args.output}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,20 +1,25 @@
-"""Tests of the minimal Liberty writer"""
+# Tests of the Liberty writer
 
+import copy
+import json
+import math
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 import quelm.liberty as liberty
-from quelm.liberty import LibertyError, main, write_liberty
+from quelm.liberty import LibertyError, write_liberty
+from quelm.liberty_reader import Library
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"
 LEF_DIR = CASES / "lef"
 CELLS_DIR = ROOT / "cells"
+DATA = json.loads((CASES / "data.json").read_text(encoding="utf-8"))
+COMMAND = "python3 -m quelm.characterise --corners tt ss --out-dir OUT"
 
 # Thresholds by hand, 100 (VDD - d) / VDD
 HAND = {
@@ -22,6 +27,11 @@ HAND = {
     "ss": {"delay": 81.4815, "lower": 70.3704, "upper": 92.5926},   # 88/1.08, 76/1.08, 100/1.08
 }
 LIBRARIES = {"tt": ("quelm_tt_1p20V_25C", "1.2", "25"), "ss": ("quelm_ss_1p08V_125C", "1.08", "125")}
+
+# Groups of each output pin, and the senses of the arcs
+DELAY_GROUPS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_GROUPS = ("rise_power", "fall_power")
+SENSES = {"X": "positive_unate", "X_N": "negative_unate"}
 
 
 def attribute(text, name):
@@ -45,11 +55,29 @@ def pin_group(text, pin):
     return text[start:end]
 
 
-def write(tmp_path, corner, lef_dir=LEF_DIR, cells_dir=CELLS_DIR):
+def write(tmp_path, corner, lef_dir=LEF_DIR, cells_dir=CELLS_DIR, data=DATA):
     """Write one corner's library and return its text"""
     output = tmp_path / f"{corner}.lib"
-    write_liberty(corner, output, lef_dir, cells_dir)
+    write_liberty(corner, output, lef_dir, cells_dir, COMMAND, data)
     return output.read_text()
+
+
+def refused(tmp_path, message, corner="tt", lef_dir=LEF_DIR, cells_dir=CELLS_DIR, data=DATA):
+    """Check that writing fails with the message and leaves no file"""
+    output = tmp_path / f"{corner}.lib"
+    with pytest.raises(LibertyError, match=message) as caught:
+        write_liberty(corner, output, lef_dir, cells_dir, COMMAND, data)
+    print(f"liberty: refused, {caught.value}")
+    assert not output.exists()
+
+
+def test_case_data_has_distinct_numbers():
+    # Every table entry differs from every other, so that a swap shows
+    values = [value for arc in DATA["cells"]["CML_BUF_X1"]["arcs"].values()
+              for group in DELAY_GROUPS + POWER_GROUPS for row in arc[group] for value in row]
+    print(f"liberty: {len(values)} table values in the case data")
+    assert len(values) == 2 * 6 * 25
+    assert len(set(values)) == len(values)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -75,8 +103,9 @@ def test_library_header(tmp_path, corner):
     lines = text.splitlines()
 
     # Check the first line, the header comment and the library name
-    assert lines[0].startswith(f"/* Written by python3 -m quelm.liberty --corner {corner} -o ")
-    assert "no timing arcs yet" in text
+    assert lines[0] == f"/* Written by {COMMAND} */"
+    assert f"/* Quelm MCML cells at corner {corner}, " in text
+    assert "no timing arcs yet" not in text
     assert f"library ({name}) {{" in lines
 
     # Check nominal values, units and the voltage map
@@ -113,15 +142,18 @@ def test_area_is_lef_size(tmp_path):
 def test_buffer_pins(tmp_path):
     cell = cell_group(write(tmp_path, "ss"), "CML_BUF_X1")
 
-    # Check supplies, directions, functions and the placeholder capacitance
+    # Check supplies, directions and functions
     assert "pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_power;" in cell
     assert "pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;" in cell
     pins = re.findall(r"^    pin \((\w+)\)", cell, re.MULTILINE)
     assert pins == ["A", "A_N", "X", "X_N", "VBN"]
     for pin in ("A", "A_N", "VBN"):
+        assert attribute(pin_group(cell, pin), "direction") == "input"
+    for pin in ("X", "X_N"):
         group = pin_group(cell, pin)
-        assert attribute(group, "direction") == "input"
-        assert attribute(group, "capacitance") == "0.005"
+        assert attribute(group, "direction") == "output"
+        assert "      capacitance :" not in group
+        assert attribute(group, "max_capacitance") == "0.04"
     assert attribute(pin_group(cell, "X"), "function") == "A"
     assert attribute(pin_group(cell, "X_N"), "function") == "!A"
     for pin in pins:
@@ -130,22 +162,162 @@ def test_buffer_pins(tmp_path):
         assert attribute(group, "related_ground_pin") == "VSS"
 
 
+def test_capacitances_are_written_as_given(tmp_path):
+    text = write(tmp_path, "tt")
+
+    # Read each input's capacitance in its own pin group
+    for cell, pin, given in (("CML_BUF_X1", "A", "0.00512"), ("CML_BUF_X1", "A_N", "0.00634"),
+                             ("CML_BUF_X1", "VBN", "0.0117"), ("CML_BIAS", "IREF", "0.0456")):
+        written = attribute(pin_group(cell_group(text, cell), pin), "capacitance")
+        print(f"liberty: {cell} {pin} capacitance {written}, given {given}")
+        assert written == given
+        assert float(written) == DATA["cells"][cell]["capacitance"][pin]
+
+
+def test_leakage_is_written_as_given(tmp_path):
+    text = write(tmp_path, "tt")
+    buffer = cell_group(text, "CML_BUF_X1")
+    assert attribute(buffer, "cell_leakage_power") == "115003"
+    assert attribute(cell_group(text, "CML_BIAS"), "cell_leakage_power") == "0"
+    assert "leakage_power ()" not in cell_group(text, "CML_BIAS")
+
+    # Pair each state with its value
+    states = re.findall(r'leakage_power \(\) \{\s*value : (\S+);\s*when : "([^"]+)";\s*\}', buffer)
+    print(f"liberty: leakage states {states}")
+    assert states == [("120004", "A & !A_N"), ("110002", "!A & A_N")]
+
+
 def test_bias_pins(tmp_path):
     cell = cell_group(write(tmp_path, "tt"), "CML_BIAS")
     assert re.findall(r"^    pin \((\w+)\)", cell, re.MULTILINE) == ["IREF", "VBN"]
     assert attribute(pin_group(cell, "IREF"), "direction") == "input"
     assert attribute(pin_group(cell, "VBN"), "direction") == "output"
     assert "function" not in cell
+    assert "timing" not in cell
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_tables_are_in_their_pin_and_group(tmp_path, corner):
+    output = tmp_path / f"{corner}.lib"
+    write_liberty(corner, output, LEF_DIR, CELLS_DIR, COMMAND, DATA)
+    library = Library(output)
+    slews, loads = DATA["slews"], DATA["loads"]
+
+    # Check the templates, rows by input slew and columns by load
+    for name in (liberty.DELAY_TEMPLATE, liberty.ENERGY_TEMPLATE):
+        template = library.templates[name]
+        assert template.attribute("variable_1") in ("input_net_transition", "input_transition_time")
+        assert template.attribute("variable_2") == "total_output_net_capacitance"
+        assert [float(value) for value in template.arguments("index_1")[0].split(",")] == slews
+        assert [float(value) for value in template.arguments("index_2")[0].split(",")] == loads
+
+    # Compare every table of both outputs with the data, row by row
+    for pin, sense in SENSES.items():
+        arc = DATA["cells"]["CML_BUF_X1"]["arcs"][pin]
+        timing = library.arc("CML_BUF_X1", pin, "A")
+        assert timing.attribute("timing_sense") == sense
+        assert timing.attribute("timing_type") == "combinational"
+        power = library.internal_power("CML_BUF_X1", pin, "A")
+        for parent, groups in ((timing, DELAY_GROUPS), (power, POWER_GROUPS)):
+            for group in groups:
+                table = parent.child(group)
+                assert [float(value) for value in table.arguments("index_1")[0].split(",")] == slews
+                assert [float(value) for value in table.arguments("index_2")[0].split(",")] == loads
+                rows = [[float(value) for value in row.split(",")] for row in table.arguments("values")]
+                assert rows == arc[group], f"{pin} {group}"
+
+                # Look up one point off the diagonal through the template's axes
+                scale = library.energy if group in POWER_GROUPS else library.time
+                found = library.table(parent, group, scale).at(slew=slews[1] * 1e-9, load=loads[3] * 1e-12) / scale
+                assert found == pytest.approx(arc[group][1][3], rel=1e-9)
+            print(f"liberty: {corner} {pin} {', '.join(groups)} as given")
+
+    # Check one row as text, the first one of X cell_rise
+    text = output.read_text()
+    group = text[text.index("    pin (X) {"):]
+    group = group[group.index("cell_rise ("):]
+    assert group.split("values ( \\\n", 1)[1].splitlines()[0].strip() == '"1.1, 1.101, 1.102, 1.103, 1.104", \\'
+
+
+def without(path):
+    """A copy of the case data with one key removed, path as a list of keys"""
+    data = copy.deepcopy(DATA)
+    inner = data
+    for key in path[:-1]:
+        inner = inner[key]
+    del inner[path[-1]]
+    return data
+
+
+@pytest.mark.parametrize("path, message", [
+    (["cells", "CML_BUF_X1", "capacitance", "A"], "CML_BUF_X1: no measured capacitance of input A"),
+    (["cells", "CML_BUF_X1", "capacitance", "VBN"], "CML_BUF_X1: no measured capacitance of input VBN"),
+    (["cells", "CML_BIAS", "capacitance", "IREF"], "CML_BIAS: no measured capacitance of input IREF"),
+], ids=["A", "VBN", "IREF"])
+def test_missing_capacitance_fails(tmp_path, path, message):
+    refused(tmp_path, message, data=without(path))
+
+
+@pytest.mark.parametrize("pin", ["X", "X_N"])
+def test_missing_arc_fails(tmp_path, pin):
+    refused(tmp_path, f"CML_BUF_X1: no characterised arc into output {pin}",
+            data=without(["cells", "CML_BUF_X1", "arcs", pin]))
+
+
+def test_missing_cell_fails(tmp_path):
+    refused(tmp_path, "CML_BIAS: the characterised data holds no such cell", data=without(["cells", "CML_BIAS"]))
+
+
+def reshaped(pin, group, change):
+    data = copy.deepcopy(DATA)
+    change(data["cells"]["CML_BUF_X1"]["arcs"][pin][group])
+    return data
+
+
+@pytest.mark.parametrize("pin, group, change", [
+    ("X", "cell_rise", lambda table: table.pop()),
+    ("X_N", "fall_transition", lambda table: table.append(list(table[-1]))),
+    ("X", "rise_power", lambda table: table[2].pop()),
+    ("X_N", "cell_fall", lambda table: table[4].append(9.9)),
+], ids=["row missing", "row added", "column missing", "column added"])
+def test_table_of_the_wrong_shape_fails(tmp_path, pin, group, change):
+    refused(tmp_path, f"{group}: table of .* does not match the 5 by 5 grid", data=reshaped(pin, group, change))
+
+
+def with_value(path, value):
+    data = copy.deepcopy(DATA)
+    inner = data
+    for key in path[:-1]:
+        inner = inner[key]
+    inner[path[-1]] = value
+    return data
+
+
+@pytest.mark.parametrize("path, value", [
+    (["cells", "CML_BUF_X1", "arcs", "X", "cell_rise", 2, 3], math.nan),
+    (["cells", "CML_BUF_X1", "arcs", "X_N", "fall_power", 0, 0], -math.inf),
+    (["cells", "CML_BUF_X1", "capacitance", "VBN"], math.inf),
+    (["cells", "CML_BUF_X1", "leakage", "!A & A_N"], math.nan),
+    (["cells", "CML_BUF_X1", "cell_leakage"], math.inf),
+    (["cells", "CML_BIAS", "capacitance", "IREF"], math.nan),
+    (["slews", 4], math.nan),
+    (["cells", "CML_BUF_X1", "arcs", "X", "cell_fall", 1, 1], "0.04"),
+], ids=["delay", "energy", "capacitance", "leakage state", "cell leakage", "bias capacitance", "index", "text"])
+def test_value_that_is_no_finite_number_fails(tmp_path, path, value):
+    refused(tmp_path, "is not a finite number", data=with_value(path, value))
+
+
+@pytest.mark.parametrize("axis, order", [("slews", [0.01, 0.08, 0.03, 0.16, 0.32]), ("loads", [0.001, 0.003, 0.01, 0.01, 0.04])],
+                         ids=["slews out of order", "loads repeated"])
+def test_index_that_does_not_rise_fails(tmp_path, axis, order):
+    refused(tmp_path, "rise", data=with_value([axis], order))
 
 
 def test_missing_lef_fails(tmp_path):
     lef_dir = tmp_path / "lef"
     lef_dir.mkdir()
     shutil.copy(LEF_DIR / "CML_BUF_X1.lef", lef_dir)
-    output = tmp_path / "tt.lib"
-    with pytest.raises(LibertyError, match="CML_BIAS.lef: LEF of CML_BIAS not found"):
-        write_liberty("tt", output, lef_dir, CELLS_DIR)
-    assert not output.exists()
+    refused(tmp_path, "CML_BIAS.lef: LEF of CML_BIAS not found", lef_dir=lef_dir)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -153,56 +325,39 @@ def test_missing_lef_fails(tmp_path):
     ("garbled_size", "garbled SIZE 2,4 BY 7.560"),
 ])
 def test_bad_lef_fails(tmp_path, case, message):
-    with pytest.raises(LibertyError, match=message):
-        write_liberty("tt", tmp_path / "tt.lib", CASES / case, CELLS_DIR)
+    refused(tmp_path, message, lef_dir=CASES / case)
 
 
 def test_missing_schematic_fails(tmp_path):
-    with pytest.raises(LibertyError, match="schematic not found"):
-        write_liberty("tt", tmp_path / "tt.lib", LEF_DIR, tmp_path)
+    refused(tmp_path, "schematic not found", cells_dir=tmp_path)
 
 
 def test_unknown_corner_fails(tmp_path):
-    with pytest.raises(LibertyError, match="unknown corner nokit"):
-        write_liberty("nokit", tmp_path / "x.lib", LEF_DIR, CELLS_DIR)
+    refused(tmp_path, "unknown corner nokit", corner="nokit")
 
 
 def test_output_without_function_fails(tmp_path, monkeypatch):
     cells = {"CML_BUF_X1": {"functions": {"X": "A"}, "no_function": []}}
     monkeypatch.setattr(liberty, "CELLS", cells)
-    with pytest.raises(LibertyError, match="output X_N has no function"):
-        write_liberty("tt", tmp_path / "tt.lib", LEF_DIR, CELLS_DIR)
+    refused(tmp_path, "output X_N has no function")
 
 
 def test_function_of_no_input_fails(tmp_path, monkeypatch):
     cells = {"CML_BUF_X1": {"functions": {"X": "B", "X_N": "!A"}, "no_function": []}}
     monkeypatch.setattr(liberty, "CELLS", cells)
-    with pytest.raises(LibertyError, match="function of X reads B"):
-        write_liberty("tt", tmp_path / "tt.lib", LEF_DIR, CELLS_DIR)
+    refused(tmp_path, "function of X reads B")
 
 
 def test_written_twice_is_identical(tmp_path):
-    output = tmp_path / "tt.lib"
-    command = [sys.executable, "-m", "quelm.liberty", "--corner", "tt", "-o", str(output),
-               "--lef-dir", str(LEF_DIR)]
-
-    # Run the command twice and compare bytes
+    # Write the same data twice and compare bytes
     outputs = []
     for run in (1, 2):
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        print(f"liberty: run {run}: {result.stdout.strip()}")
-        assert result.returncode == 0, result.stderr
+        output = tmp_path / f"run_{run}.lib"
+        write_liberty("tt", output, LEF_DIR, CELLS_DIR, COMMAND, json.loads(json.dumps(DATA)))
+        print(f"liberty: run {run} wrote {output.stat().st_size} bytes")
         outputs.append(output.read_bytes())
     assert outputs[0] == outputs[1]
-    assert outputs[0].decode().splitlines()[0] == (
-        f"/* Written by python3 -m quelm.liberty --corner tt -o {output} --lef-dir {LEF_DIR} */")
-
-
-def test_cli_fails_on_missing_lef(tmp_path, capsys):
-    output = tmp_path / "tt.lib"
-    assert main(["--corner", "tt", "-o", str(output), "--lef-dir", str(tmp_path)]) == 1
-    assert "LEF of CML_BUF_X1 not found" in capsys.readouterr().err
-    assert not output.exists()
+    assert outputs[0].decode().splitlines()[0] == f"/* Written by {COMMAND} */"
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -210,11 +365,12 @@ def test_opensta_reads_without_warning(tmp_path, corner):
     sta = shutil.which("sta")
     assert sta, "sta (OpenSTA) not found"
     output = tmp_path / f"{corner}.lib"
-    write_liberty(corner, output, LEF_DIR, CELLS_DIR)
+    write_liberty(corner, output, LEF_DIR, CELLS_DIR, COMMAND, DATA)
 
-    # Read the library and count its cells
+    # Read the library, count its cells and report one arc
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {output}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    script.write_text(f"read_liberty {output}\nputs \"cells [llength [get_lib_cells */*]]\"\n"
+                      f"report_lib_cell {LIBRARIES[corner][0]}/CML_BUF_X1\n")
     result = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True)
     log = result.stdout + result.stderr
     print(log)
@@ -222,13 +378,17 @@ def test_opensta_reads_without_warning(tmp_path, corner):
     assert "cells 2" in log
     assert not re.search(r"warning|error", log, re.IGNORECASE), log
 
+    # Check the senses that OpenSTA takes from the arcs
+    assert " A -> X\n  combinational\n  ^ -> ^\n  v -> v\n" in log
+    assert " A -> X_N\n  combinational\n  ^ -> v\n  v -> ^\n" in log
+
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_yosys_reads_without_warning(tmp_path, corner):
     yosys = shutil.which("yosys")
     assert yosys, "yosys not found"
     output = tmp_path / f"{corner}.lib"
-    write_liberty(corner, output, LEF_DIR, CELLS_DIR)
+    write_liberty(corner, output, LEF_DIR, CELLS_DIR, COMMAND, DATA)
 
     # Read the library as cell types only
     result = subprocess.run([yosys, "-p", f"read_liberty -lib {output}"], capture_output=True,

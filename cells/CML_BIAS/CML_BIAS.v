@@ -1,6 +1,6 @@
 // CML_BIAS functional model
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module CML_BIAS (VBN, IREF);
   output VBN;

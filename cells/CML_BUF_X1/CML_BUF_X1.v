@@ -1,6 +1,6 @@
 // CML_BUF_X1 functional model
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module CML_BUF_X1 (X, X_N, A, A_N, VBN);
   output X, X_N;
@@ -9,5 +9,13 @@ module CML_BUF_X1 (X, X_N, A, A_N, VBN);
   // function, with A_N the complement of A
   buf (X, A);
   not (X_N, A);
+  // specify begin
+  // Written by make verilog, from quelm_tt_1p20V_25C
+  // at an input slew of 0.08 ns and a load of 0.01 pF on each output
+  specify
+    (A => X) = (0.0419, 0.0472);
+    (A => X_N) = (0.0413, 0.0467);
+  endspecify
+  // specify end
 endmodule
 `endcelldefine

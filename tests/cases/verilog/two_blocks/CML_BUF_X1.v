@@ -1,0 +1,23 @@
+// CML_BUF_X1 functional model with two marked specify blocks
+
+`timescale 1ns/1ps
+`celldefine
+module CML_BUF_X1 (X, X_N, A, A_N, VBN);
+  output X, X_N;
+  input A, A_N, VBN;
+
+  // function, with A_N the complement of A
+  buf (X, A);
+  not (X_N, A);
+  // specify begin
+  specify
+    (A => X) = (0.0419, 0.0472);
+  endspecify
+  // specify end
+  // specify begin
+  specify
+    (A => X_N) = (0.0413, 0.0467);
+  endspecify
+  // specify end
+endmodule
+`endcelldefine
