@@ -1,0 +1,1 @@
+# Case: rule file with no values

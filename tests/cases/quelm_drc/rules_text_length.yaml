@@ -1,0 +1,8 @@
+# Case: rule file with a word for a length
+cell_height: 7.56
+site_width: 0.48
+rail_layer: Metal1
+guard_ring_min_width: wide
+hold_drain_min_spacing: 2.00
+bias_net: VBN
+bias_layer: Metal2

@@ -1,0 +1,9 @@
+# Case: rule file that gives guard_ring_min_width twice
+cell_height: 7.56
+site_width: 0.48
+rail_layer: Metal1
+guard_ring_min_width: 0.30
+hold_drain_min_spacing: 2.00
+bias_net: VBN
+bias_layer: Metal2
+guard_ring_min_width: 0.20

@@ -1,0 +1,227 @@
+"""Tests of the Quelm rule deck"""
+
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from quelm import batch, layout
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "rules" / "quelm.drc"
+RULE_FILE = ROOT / "rules" / "quelm_rules.yaml"
+CASES = ROOT / "tests" / "cases" / "quelm_drc"
+
+# Every rule the deck must report, in its order
+RULES = [
+    "Q.template.a", "Q.template.b", "Q.template.c", "Q.template.d",
+    "Q.ring.a", "Q.ring.b", "Q.ring.c", "Q.ring.d",
+    "Q.bias.a", "Q.bias.b", "Q.bias.c",
+    "Q.pins.a", "Q.pins.b", "Q.pins.c",
+]
+
+# Drawn cases and the rules that must carry markers, none for a pass
+VERDICTS = [
+    ("ring_0p30", set()),
+    ("ring_0p29", {"Q.ring.b"}),
+    ("ring_gap_10nm", {"Q.ring.a"}),
+    ("ring_missing", {"Q.ring.a"}),
+    ("ring_without_metal1", {"Q.ring.c"}),
+    ("ring_not_tied", {"Q.ring.d"}),
+    ("gate_outside_ring", {"Q.ring.a"}),
+    ("vbn_shared_track", {"Q.bias.b"}),
+    ("vbn_on_rail", {"Q.bias.c"}),
+    ("vbn_joined_rail", {"Q.bias.c"}),
+    ("vbn_two_tracks", {"Q.bias.a"}),
+    ("vbn_label_off_metal", {"Q.bias.a", "Q.pins.a"}),
+    ("vbn_unlabelled", {"Q.pins.a"}),
+    ("pair_two_apart", {"Q.pins.b"}),
+    ("pin_off_track", {"Q.pins.a"}),
+    ("metal2_under_pin", {"Q.pins.c"}),
+    ("height_7p55", {"Q.template.a"}),
+    ("height_7p57", {"Q.template.a"}),
+    ("width_off_grid", {"Q.template.b"}),
+    ("no_vss_label", {"Q.template.c", "Q.ring.d"}),
+    ("shape_outside", {"Q.template.d"}),
+    ("cells_abutted", {"Q.template.d"}),
+    ("batch_apart", set()),
+    ("batch_one_open", {"Q.ring.a"}),
+]
+
+# Rule files that must stop the deck, with what it must say
+BAD_RULE_FILES = [
+    ("rules_garbled.yaml", "is not YAML"),
+    ("rules_empty.yaml", "holds no mapping of values"),
+    ("rules_missing_value.yaml", "is missing the value guard_ring_min_width"),
+    ("rules_misspelt_value.yaml", "has unknown values: guard_ring_min_widht"),
+    ("rules_text_length.yaml", 'gives guard_ring_min_width = "wide"'),
+    ("rules_zero_length.yaml", "gives guard_ring_min_width = 0"),
+    ("rules_off_grid.yaml", "hold_drain_min_spacing = 2.0005 um is off the 0.001 um grid"),
+    ("rules_unknown_layer.yaml", 'gives bias_layer = "Metal9"'),
+    ("rules_value_twice.yaml", "gives guard_ring_min_width more than once"),
+]
+
+
+def draw(case, folder):
+    """Run a case script and return the GDS it drew."""
+    gds = folder / f"{case}.gds"
+    print(f"drawing {case}", flush=True)
+    done = subprocess.run([sys.executable, str(CASES / f"{case}.py"), str(gds)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert gds.is_file()
+    return gds
+
+
+def run_deck(gds, folder, rules=RULE_FILE):
+    """Run the deck and return its exit code, its output and the report."""
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    report = Path(folder) / f"{Path(gds).stem}.lyrdb"
+    command = [klayout, "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"rules={rules}", "-rd", f"report={report}"]
+    print(f"running the deck on {Path(gds).name} with {Path(rules).name}", flush=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr, report
+
+
+def marker_counts(output):
+    """Markers of every rule from the deck's rule lines."""
+    counts = {name: int(count) for name, count in re.findall(r"^Rule (Q\.\S+) : .* : (\d+) marker\(s\)$", output, re.M)}
+    assert sorted(counts, key=RULES.index) == RULES, f"rules missing from the output: {set(RULES) - set(counts)}"
+    return counts
+
+
+def report_items(report):
+    """Number of markers in a KLayout report database."""
+    tree = ElementTree.parse(report)
+    return len(tree.getroot().findall("./items/item"))
+
+
+@pytest.mark.parametrize("case, failing", VERDICTS, ids=[case for case, _ in VERDICTS])
+def test_case_verdict(case, failing, tmp_path):
+    gds = draw(case, tmp_path)
+    code, output, report = run_deck(gds, tmp_path)
+    counts = marker_counts(output)
+    flagged = {name for name, count in counts.items() if count}
+    print(f"{case}: markers in {sorted(flagged) or 'no rule'}", flush=True)
+    assert flagged == failing, output
+
+    # Check the exit code, the verdict line and one marker line per failing rule
+    if failing:
+        assert code == 1, output
+        assert "Quelm deck: FAIL" in output
+        for name in failing:
+            assert re.search(rf"^  \S+: {re.escape(name)}: ", output, re.M), output
+    else:
+        assert code == 0, output
+        assert "Quelm deck: PASS" in output
+
+    # Check that the report holds every printed marker
+    assert report_items(report) == sum(counts.values())
+
+
+def test_batch_judges_each_cell_on_its_own(tmp_path):
+    gds = draw("batch_one_open", tmp_path)
+    code, output, _ = run_deck(gds, tmp_path)
+    assert code == 1
+    assert "QUELM_OPEN: Q.ring.a" in output
+    assert "QUELM_CLOSED: Q.ring.a" not in output
+
+
+def test_rules_print_their_values(tmp_path):
+    gds = draw("ring_0p30", tmp_path)
+    code, output, _ = run_deck(gds, tmp_path)
+    assert code == 0, output
+    for line in ["Rule Q.template.a : Cell height : 7.56 um", "Rule Q.template.b : Cell width a multiple of the site width : 0.48 um",
+                 "Rule Q.ring.b : Min. guard ring width : 0.3 um", "Rule Q.template.c : VSS and VDD rails along the bottom and top edges : Metal1"]:
+        assert line in output
+
+
+@pytest.mark.parametrize("rules, message", BAD_RULE_FILES, ids=[rules for rules, _ in BAD_RULE_FILES])
+def test_bad_rule_file_fails(rules, message, tmp_path):
+    gds = draw("ring_0p30", tmp_path)
+    code, output, _ = run_deck(gds, tmp_path, CASES / rules)
+    assert code != 0
+    assert message in output, output
+    assert "Quelm deck: PASS" not in output
+
+
+def test_missing_rule_file_fails(tmp_path):
+    gds = draw("ring_0p30", tmp_path)
+    code, output, _ = run_deck(gds, tmp_path, tmp_path / "quelm_rules.yaml")
+    assert code != 0
+    assert "cannot read the rule file" in output
+
+
+def test_missing_layout_fails(tmp_path):
+    code, output, _ = run_deck(tmp_path / "nothing.gds", tmp_path)
+    assert code != 0
+    assert "no layout" in output
+
+
+def test_report_without_folder_fails(tmp_path):
+    gds = draw("ring_0p30", tmp_path)
+    code, output, _ = run_deck(gds, tmp_path / "nowhere")
+    assert code != 0
+    assert "no folder for the report" in output
+
+
+def test_layout_without_boundary_fails(tmp_path):
+    gds = draw("no_boundary", tmp_path)
+    code, output, _ = run_deck(gds, tmp_path)
+    assert code != 0
+    assert "no cell boundary on 189/4" in output
+    assert "Quelm deck: PASS" not in output
+
+
+@pytest.fixture(scope="module")
+def drawn_batch(tmp_path_factory):
+    """Build the drawn cells from their macros and place them in a batch."""
+    folder = tmp_path_factory.mktemp("drawn")
+    cells = batch.drawn_cells()
+    print(f"building {', '.join(cells)} in {folder}", flush=True)
+    gds_files = [layout.build(cell, folder) for cell in cells]
+    return cells, batch.batch(gds_files, folder / "quelm_batch.gds")
+
+
+def test_drawn_cells_pass(drawn_batch, tmp_path):
+    cells, gds = drawn_batch
+    assert {"CML_BUF_X1", "CML_BIAS"} <= set(cells)
+    code, output, report = run_deck(gds, tmp_path)
+    print(output, flush=True)
+    assert code == 0, output
+    assert all(count == 0 for count in marker_counts(output).values())
+    assert f"{len(cells)} cell(s) ({', '.join(sorted(cells))})" in output
+    assert "Quelm deck: PASS" in output
+    assert report_items(report) == 0
+
+
+def test_batch_places_cells_apart(drawn_batch):
+    cells, gds = drawn_batch
+    placed = db.Layout()
+    placed.read(str(gds))
+    top = placed.top_cell()
+    assert top.name == batch.TOP
+
+    # Check the boundaries, one per cell and more than a site apart
+    boundary = placed.layer(*batch.BOUNDARY)
+    boxes = sorted((db.Region(top.begin_shapes_rec(boundary)).each()), key=lambda polygon: polygon.bbox().left)
+    assert len(boxes) == len(cells)
+    gap = round(batch.GAP_SITES * batch.SITE / placed.dbu)
+    for left, right in zip(boxes, boxes[1:]):
+        assert right.bbox().left - left.bbox().right == gap
+    assert all(box.bbox().bottom == 0 for box in boxes)
+
+
+def test_batch_without_cell_gds_fails(tmp_path):
+    with pytest.raises(batch.BatchError, match="no GDS"):
+        batch.batch([tmp_path / "CML_BUF_X1.gds"], tmp_path / "quelm_batch.gds")
+
+
+def test_batch_without_cells_fails(tmp_path):
+    with pytest.raises(batch.BatchError, match="no cell GDS given"):
+        batch.batch([], tmp_path / "quelm_batch.gds")
