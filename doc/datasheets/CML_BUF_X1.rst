@@ -1,0 +1,273 @@
+.. Written by python3 -m quelm.datasheet
+
+CML_BUF_X1
+==========
+
+CML_BUF_X1 is a current-mode logic buffer, X = A, for a differential signal.
+One pair of sg13_lv_nmos devices (3 um wide, 0.13 um long, 2 fingers) steers
+the current of a tail device (4 um, 0.26 um, 2 fingers) into one of two rppd
+loads of 4.14 kohm tied to VDD. The tail mirrors the reference current of
+CML_BIAS through VBN, one to one. The cell is built for a tail current of 100
+uA, a swing of 400 mV and 10 fF on each output. It has no PMOS device and no
+NWell.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 38 20 20
+
+   * - Pin
+     - Direction
+     - Meaning
+     - Capacitance at tt (fF)
+     - Capacitance at ss (fF)
+   * - A
+     - input
+     - data input, true side
+     - 5.493
+     - 5.392
+   * - A_N
+     - input
+     - data input, complement of A
+     - 5.506
+     - 5.404
+   * - X
+     - output
+     - output, X = A
+     - not an input
+     - not an input
+   * - X_N
+     - output
+     - output, complement of X
+     - not an input
+     - not an input
+   * - VBN
+     - input
+     - tail bias from CML_BIAS
+     - 12.15
+     - 11.82
+   * - VDD
+     - power
+     - supply
+     - not an input
+     - not an input
+   * - VSS
+     - ground
+     - ground
+     - not an input
+     - not an input
+
+Normal use
+----------
+
+Drive A and A_N with a differential signal at VDD-referenced levels, high at
+VDD and low at VDD - 400 mV. Every Quelm output gives these levels, so you can
+chain the cells without a level shifter. Tie VBN to the VBN net of one CML_BIAS
+that takes IREF = 100 uA. X is high while A is above A_N, and X_N is its
+complement. Load each output with about 10 fF, the load at which the figures
+below hold.
+
+The cell draws its tail current from VDD whenever VBN is biased, whether it
+switches or not. Its power is therefore VDD times the tail current at every
+toggle rate.
+
+Figures
+-------
+
+Each figure names the run that made it. A signoff run figure comes from the
+extracted layout, driven by a CML_BUF_X1 and loaded with 10 fF on each output.
+A Liberty figure comes from the Liberty of that corner.
+
+tt, 1.20 V and 25 C
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 8 42
+
+   * - Figure
+     - Value
+     - Unit
+     - Made by
+   * - Swing of each output, the one furthest from 400 mV
+     - 395.0
+     - mV
+     - signoff run signoff/quelm.toml, bench buf_x1, tt
+   * - Tail current with IREF = 100 uA
+     - 96.76
+     - uA
+     - signoff run signoff/quelm.toml, bench buf_x1, tt
+   * - Headroom of the tail drain above its knee
+     - 247.1
+     - mV
+     - signoff run signoff/quelm.toml, bench buf_x1, tt
+   * - Delay A to X at the zero crossings, slower edge
+     - 47.35
+     - ps
+     - signoff run signoff/quelm.toml, bench buf_x1, tt
+   * - Liberty delay A to X at 10 fF, slower edge and output
+     - 50.89
+     - ps
+     - make lib, quelm_tt_1p20V_25C
+   * - Input slew of that Liberty delay
+     - 116.2
+     - ps
+     - make lib, quelm_tt_1p20V_25C
+   * - Highest toggle rate with half the DC swing
+     - 6.307
+     - GHz
+     - signoff run signoff/quelm.toml, bench buf_x1, tt
+   * - Static power, VDD times the tail current
+     - 116.1
+     - uW
+     - make lib, quelm_tt_1p20V_25C
+   * - Input capacitance, the larger of A and A_N
+     - 5.506
+     - fF
+     - make lib, quelm_tt_1p20V_25C
+   * - Area
+     - 58.06
+     - um2
+     - make lib, quelm_tt_1p20V_25C
+
+ss, 1.08 V and 125 C
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 8 42
+
+   * - Figure
+     - Value
+     - Unit
+     - Made by
+   * - Swing of each output, the one furthest from 400 mV
+     - 407.7
+     - mV
+     - signoff run signoff/quelm.toml, bench buf_x1, ss
+   * - Tail current with IREF = 100 uA
+     - 89.96
+     - uA
+     - signoff run signoff/quelm.toml, bench buf_x1, ss
+   * - Headroom of the tail drain above its knee
+     - 96.60
+     - mV
+     - signoff run signoff/quelm.toml, bench buf_x1, ss
+   * - Delay A to X at the zero crossings, slower edge
+     - 53.30
+     - ps
+     - signoff run signoff/quelm.toml, bench buf_x1, ss
+   * - Liberty delay A to X at 10 fF, slower edge and output
+     - 55.34
+     - ps
+     - make lib, quelm_ss_1p08V_125C
+   * - Input slew of that Liberty delay
+     - 130.1
+     - ps
+     - make lib, quelm_ss_1p08V_125C
+   * - Highest toggle rate with half the DC swing
+     - 5.506
+     - GHz
+     - signoff run signoff/quelm.toml, bench buf_x1, ss
+   * - Static power, VDD times the tail current
+     - 97.16
+     - uW
+     - make lib, quelm_ss_1p08V_125C
+   * - Input capacitance, the larger of A and A_N
+     - 5.404
+     - fF
+     - make lib, quelm_ss_1p08V_125C
+   * - Area
+     - 58.06
+     - um2
+     - make lib, quelm_ss_1p08V_125C
+
+The zero-crossing delay is taken where the differential input and output cross
+zero. The Liberty delay is taken single-ended where an output crosses VDD - 200
+mV, at the input slew that a CML_BUF_X1 gives into the same load, as set out
+below. The two differ because the output common mode moves during an edge.
+
+The critical charge of CML_BUF_X1 is not measured yet.
+
+Beside the kit's buffers
+------------------------
+
+The table sets CML_BUF_X1 beside the kit's sg13g2_buf_1 and sg13g2_buf_4, each
+with 10 fF on its output and CML_BUF_X1 with 10 fF on each output. The kit's
+figures are read from its own Liberty, sg13g2_stdcell_typ_1p20V_25C and
+sg13g2_stdcell_slow_1p08V_125C, and those of CML_BUF_X1 from quelm_tt_1p20V_25C
+and quelm_ss_1p08V_125C of make lib.
+
+You read each buffer's tables at the input slew that a copy of the same buffer
+gives into 10 fF. It is found by feeding the slower output transition back as
+the input slew until it settles. The kit measures slew from 20 to 80% of VDD
+and delay at 50% of VDD. The Quelm Liberty measures slew from VDD - 320 mV to
+VDD - 80 mV and delay at VDD - 200 mV, which is 20 to 80% and 50% of its swing.
+Each delay is the slower of the rise and fall delays.
+
+The power of CML_BUF_X1 is its static power, VDD times the tail current as its
+cell_leakage_power gives it, and it does not change with the toggle rate. The
+power of a kit buffer at a toggle rate f is its cell_leakage_power plus f times
+the energy of one cycle. That energy is the internal energy of the rising and
+the falling edge from its internal_power tables, plus C VDD squared for the 10
+fF load. A toggle rate f is f full cycles a second, one rise and one fall each.
+Each power is at tt, and neither counts the stage that drives the input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - CML_BUF_X1
+     - sg13g2_buf_1
+     - sg13g2_buf_4
+   * - Area (um2)
+     - 58.06
+     - 7.258
+     - 14.52
+   * - Input slew taken at tt (ps)
+     - 116.2
+     - 51.43
+     - 28.08
+   * - Input slew taken at ss (ps)
+     - 130.1
+     - 79.54
+     - 44.04
+   * - Delay at tt (ps)
+     - 50.89
+     - 90.18
+     - 83.29
+   * - Delay at ss (ps)
+     - 55.34
+     - 147.6
+     - 134.9
+   * - Input capacitance at tt (fF)
+     - 5.506
+     - 2.263
+     - 3.702
+   * - Power at 0.5 GHz, tt (uW)
+     - 116.1
+     - 12.92
+     - 25.29
+   * - Power at 1 GHz, tt (uW)
+     - 116.1
+     - 25.84
+     - 50.57
+   * - Power at 2 GHz, tt (uW)
+     - 116.1
+     - 51.68
+     - 101.1
+   * - Power at 4 GHz, tt (uW)
+     - 116.1
+     - 103.4
+     - 202.3
+
+CML_BUF_X1 takes 8.0 times the area of sg13g2_buf_1 and 4.0 times the area of
+sg13g2_buf_4.
+
+At tt CML_BUF_X1 draws less than sg13g2_buf_1 above 4.49 GHz and less than
+sg13g2_buf_4 above 2.30 GHz. It draws less than both above 4.49 GHz, set by
+sg13g2_buf_1, which lies below its own toggle rate of 6.31 GHz at tt. Below
+that rate sg13g2_buf_1 draws less.

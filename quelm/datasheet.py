@@ -1,0 +1,605 @@
+# Cell datasheets
+
+import argparse
+import csv
+import math
+import shlex
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+from quelm import design_points
+from quelm import kit
+from quelm.kit import KitError
+from quelm.liberty_reader import Library, LibertyReadError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Inputs and output of make datasheets
+VALUES = Path("build/signoff/quelm/spec/values.csv")
+CONFIG = Path("signoff/quelm.toml")
+LIBRARY_DIR = Path("lib")
+OUT = Path("doc/datasheets")
+
+# Quelm libraries and their corners
+CORNERS = {
+    "tt": {"library": "quelm_tt_1p20V_25C", "about": "tt, 1.20 V and 25 C"},
+    "ss": {"library": "quelm_ss_1p08V_125C", "about": "ss, 1.08 V and 125 C"},
+}
+
+# Toggle rates of the comparison with the kit
+COMPARISON_GHZ = [0.5, 1, 2, 4]
+COMPARISON_CORNER = "tt"
+
+# Columns of values.csv as signoff writes them
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# Bench figures of each cell, with their units in values.csv
+BUFFER_FIGURES = {
+    "swing": ("buf_x1.swing_mv", "mV"),
+    "tail": ("buf_x1.tail_ua", "uA"),
+    "headroom": ("buf_x1.headroom_mv", "mV"),
+    "delay": ("buf_x1.delay_ps", "ps"),
+    "toggle": ("buf_x1.toggle_ghz", "GHz"),
+}
+BIAS_FIGURES = {
+    "mirror": ("bias.iout_ua", "uA"),
+    "iref_voltage": ("bias.iref_mv", "mV"),
+}
+
+# Pins and what they mean
+MEANINGS = {
+    "CML_BUF_X1": {
+        "A": "data input, true side",
+        "A_N": "data input, complement of A",
+        "X": "output, X = A",
+        "X_N": "output, complement of X",
+        "VBN": "tail bias from CML_BIAS",
+        "VDD": "supply",
+        "VSS": "ground",
+    },
+    "CML_BIAS": {
+        "IREF": "reference current in, the diode's drain",
+        "VBN": "tail bias out to every logic cell",
+        "VDD": "supply rail, passes through",
+        "VSS": "ground",
+    },
+}
+DIRECTIONS = {"input": "input", "output": "output", "primary_power": "power", "primary_ground": "ground"}
+
+
+class DatasheetError(Exception):
+    """A figure that the datasheet cannot state"""
+
+
+# Numbers
+
+def show(value, digits=4):
+    """A figure with four significant digits and no exponent"""
+    if not math.isfinite(value):
+        raise DatasheetError(f"the figure {value!r} is not a finite number")
+    if value == 0:
+        return "0"
+    decimals = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    return f"{value:.{decimals}f}"
+
+
+# Configuration and bench values
+
+def spec_rows(config):
+    """(rows, corners) of a signoff configuration and the files it includes.
+
+    rows maps each [[spec]] row to its figure, corners each corner to its VDD.
+    """
+    rows, corners = {}, {}
+    pending = [Path(config)]
+    seen = set()
+    while pending:
+        path = pending.pop(0)
+        if path.resolve() in seen:
+            continue
+        seen.add(path.resolve())
+        try:
+            with open(path, "rb") as stream:
+                settings = tomllib.load(stream)
+        except FileNotFoundError:
+            raise DatasheetError(f"{path}: the signoff configuration is not there") from None
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: the signoff configuration cannot be read ({error})") from None
+
+        # Follow the includes, which are relative to the project's root
+        include = settings.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            pending.append(ROOT / name)
+
+        # Collect rows and corners
+        for row in settings.get("spec", []):
+            if "name" not in row or "figure" not in row:
+                raise DatasheetError(f"{path}: a [[spec]] row lacks a name or a figure")
+            rows[row["name"]] = row["figure"]
+        for corner in settings.get("corner", []):
+            if "name" in corner and "vdd" in corner:
+                vdd = corner["vdd"]
+                if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
+                    raise DatasheetError(f"{path}: the corner {corner['name']} has vdd = {vdd!r}, not a positive number")
+                corners[corner["name"]] = float(vdd)
+    return rows, corners
+
+
+class Values:
+    """Bench figures of a signoff run, read from its values.csv"""
+
+    def __init__(self, path, config):
+        self.path = Path(path)
+        self.config = Path(config)
+        self.rows, self.corners = spec_rows(config)
+        try:
+            with open(self.path, newline="", encoding="utf-8") as stream:
+                lines = list(csv.reader(stream))
+        except FileNotFoundError:
+            raise DatasheetError(f"{self.path}: values.csv is not there; run signoff run {self.config} first") from None
+        except (OSError, UnicodeDecodeError, csv.Error) as error:
+            raise DatasheetError(f"{self.path}: values.csv cannot be read ({error})") from None
+
+        # Check the header and each line
+        if not lines or lines[0] != VALUES_HEADER:
+            raise DatasheetError(f"{self.path}: the first line is {lines[0] if lines else 'missing'}, not {','.join(VALUES_HEADER)}")
+        self.lines = []
+        for number, line in enumerate(lines[1:], start=2):
+            if len(line) != len(VALUES_HEADER):
+                raise DatasheetError(f"{self.path}:{number}: {len(line)} fields, not {len(VALUES_HEADER)}")
+            row, where, text, unit, netlist = line
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{self.path}:{number}: the value {text!r} of {row} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{self.path}:{number}: the value {text!r} of {row} is not a finite number")
+            self.lines.append({"row": row, "where": where, "value": value, "unit": unit, "netlist": netlist, "line": number})
+
+    def get(self, figure, unit, corner):
+        """(value, source) of a bench figure at a corner"""
+        rows = sorted(name for name, bound in self.rows.items() if bound == figure)
+        if not rows:
+            raise DatasheetError(f"no [[spec]] row of {self.config} binds {figure}, so {self.path} cannot hold it. "
+                                 f"Add a row of the project that bounds {figure}")
+        found = [line for line in self.lines if line["row"] in rows and line["where"] == corner]
+        if not found:
+            raise DatasheetError(f"{self.path} holds no value of {figure} at {corner} (rows {', '.join(rows)}); "
+                                 f"run signoff run {self.config}")
+
+        # Refuse a wrong unit or rows that disagree
+        for line in found:
+            if line["unit"] != unit:
+                raise DatasheetError(f"{self.path}:{line['line']}: {line['row']} is in {line['unit']!r}, not {unit}")
+        values = {line["value"] for line in found}
+        if max(values) - min(values) > 1e-9 * max(abs(value) for value in values):
+            listed = ", ".join(f"{line['value']:g} ({line['row']})" for line in found)
+            raise DatasheetError(f"{self.path} gives {figure} at {corner} as {listed}")
+        netlists = {line["netlist"] for line in found}
+        if len(netlists) != 1:
+            raise DatasheetError(f"{self.path} gives {figure} at {corner} on the netlists {', '.join(sorted(netlists))}")
+
+        # Name the run, and a netlist other than the extracted layout
+        netlist = netlists.pop()
+        source = f"signoff run {self.config}, bench {figure.split('.')[0]}, {corner}"
+        if netlist != "layout":
+            source += f", {netlist} netlist"
+        return found[0]["value"], source
+
+    def vdd(self, corner):
+        if corner not in self.corners:
+            raise DatasheetError(f"{self.config} gives no VDD for the corner {corner}")
+        return self.corners[corner]
+
+
+# Libraries
+
+def made_by(library_dir):
+    """What made the Liberty files of a folder, for the figures they give"""
+    return "make lib" if Path(library_dir) == LIBRARY_DIR else str(library_dir)
+
+
+def quelm_libraries(library_dir, values):
+    """The Quelm Liberty of each corner, checked against the corner's VDD"""
+    libraries = {}
+    for corner, about in CORNERS.items():
+        path = Path(library_dir) / f"{about['library']}.lib"
+        try:
+            library = Library(path)
+            vdd = library.voltage_of_library()
+        except LibertyReadError as error:
+            raise DatasheetError(str(error)) from None
+        if abs(vdd - values.vdd(corner)) > 1e-9:
+            raise DatasheetError(f"{path}: nom_voltage {vdd:g} V is not the {values.vdd(corner):g} V of the corner {corner}")
+        library.source = f"{made_by(library_dir)}, {about['library']}"
+        libraries[corner] = library
+    return libraries
+
+
+def kit_libraries():
+    """The kit's standard-cell Liberty of each corner"""
+    libraries = {}
+    for corner in CORNERS:
+        try:
+            libraries[corner] = kit.read_library(kit.library_path(corner))
+        except KitError as error:
+            raise DatasheetError(str(error)) from None
+    return libraries
+
+
+def pins(cell, libraries):
+    """Rows of the pin table, with each input's capacitance at every corner"""
+    meanings = MEANINGS[cell]
+    listed = None
+    rows = []
+    for corner, library in libraries.items():
+        found = [name for name, _ in library.pins(cell)]
+        if sorted(found) != sorted(meanings):
+            raise DatasheetError(f"{library.path}: {cell} has the pins {' '.join(found)}, the datasheet describes {' '.join(meanings)}")
+        listed = listed or library.pins(cell)
+    signals = [(name, direction) for name, direction in listed if direction in ("input", "output")]
+    supplies = [(name, direction) for name, direction in listed if direction not in ("input", "output")]
+    for name, direction in signals + supplies:
+        if direction not in DIRECTIONS:
+            raise DatasheetError(f"{cell} pin {name} has the direction {direction}, which the datasheet does not know")
+        row = [name, DIRECTIONS[direction], meanings[name]]
+        for corner, library in libraries.items():
+            if direction == "input":
+                row.append(show(library.pin_capacitance(cell, name) * 1e15))
+            else:
+                row.append("not an input")
+        rows.append(row)
+    return rows
+
+
+# Figures of each cell
+
+def buffer_data(values, libraries, kits):
+    """Every figure of the CML_BUF_X1 datasheet"""
+    cell = "CML_BUF_X1"
+    point = design_points.sizes(cell)
+    load = point["load_ff"] * 1e-15
+    data = {"cell": cell, "point": point, "iref_ua": design_points.sizes("CML_BIAS")["iref_ua"], "corners": {}, "kit": {},
+            "sources": {corner: library.source for corner, library in libraries.items()}}
+    try:
+        data["pins"] = pins(cell, libraries)
+        for corner, library in libraries.items():
+            figures = {}
+
+            # Take the bench figures
+            for key, (figure, unit) in BUFFER_FIGURES.items():
+                figures[key] = values.get(figure, unit, corner)
+
+            # Read the Liberty at the design-point load
+            try:
+                slew = kit.own_slew(library, cell, ["X", "X_N"], "A", load)
+                rise, fall = kit.delays(library, cell, ["X", "X_N"], "A", slew, load)
+            except (LibertyReadError, KitError) as error:
+                raise DatasheetError(f"the Liberty delay at {point['load_ff']} fF at {corner} is missing or unreadable, {error}") from None
+            source = library.source
+            figures["slew"] = (slew * 1e12, source)
+            figures["liberty_delay"] = (max(rise, fall) * 1e12, source)
+            try:
+                figures["static"] = (library.leakage_power(cell) * 1e6, source)
+            except LibertyReadError as error:
+                raise DatasheetError(f"the static power at {corner} is missing or unreadable, {error}") from None
+            figures["input"] = (max(library.pin_capacitance(cell, pin) for pin in ("A", "A_N")) * 1e15, source)
+            figures["area"] = (library.area(cell), source)
+            data["corners"][corner] = figures
+
+        # Read the kit's buffers at the same load
+        for name in kit.KIT_BUFFERS:
+            data["kit"][name] = {corner: kit.buffer_figures(library, name, load) for corner, library in kits.items()}
+    except (LibertyReadError, KitError) as error:
+        raise DatasheetError(str(error)) from None
+    for figures in data["corners"].values():
+        if figures["static"][0] <= 0:
+            raise DatasheetError(f"the static power of {cell} is {figures['static'][0]:g} uW, not positive")
+
+    # Compare the power at tt
+    static_w = data["corners"][COMPARISON_CORNER]["static"][0] * 1e-6
+    data["crossovers"] = {name: kit.crossover(static_w, figures[COMPARISON_CORNER]) for name, figures in data["kit"].items()}
+    data["greatest"] = kit.greatest_crossover(data["crossovers"])
+    return data
+
+
+def bias_data(values, libraries):
+    """Every figure of the CML_BIAS datasheet"""
+    cell = "CML_BIAS"
+    point = design_points.sizes(cell)
+    data = {"cell": cell, "point": point, "corners": {}}
+    try:
+        data["pins"] = pins(cell, libraries)
+        for corner, library in libraries.items():
+            figures = {}
+            for key, (figure, unit) in BIAS_FIGURES.items():
+                figures[key] = values.get(figure, unit, corner)
+
+            # Multiply IREF by the voltage of its pin
+            voltage, source = figures["iref_voltage"]
+            if voltage <= 0:
+                raise DatasheetError(f"the IREF pin sits at {voltage:g} mV at {corner}, not a positive voltage")
+            figures["iref_power"] = (point["iref_ua"] * voltage / 1000, f"IREF of the design point times the IREF voltage of {source}")
+            source = library.source
+            figures["input"] = (library.pin_capacitance(cell, "IREF") * 1e15, source)
+            figures["area"] = (library.area(cell), source)
+            data["corners"][corner] = figures
+    except LibertyReadError as error:
+        raise DatasheetError(str(error)) from None
+    return data
+
+
+# reStructuredText
+
+def paragraph(*sentences):
+    """Sentences joined and wrapped into one paragraph"""
+    return textwrap.fill(" ".join(sentences), width=79, break_long_words=False, break_on_hyphens=False)
+
+
+def heading(text, mark):
+    return f"{text}\n{mark * len(text)}"
+
+
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def figure_table(rows, figures):
+    """A table of one corner's figures with the run that made each"""
+    body = [[label, show(figures[key][0]), unit, figures[key][1]] for key, label, unit in rows]
+    return list_table(["Figure", "Value", "Unit", "Made by"], body, [40, 10, 8, 42])
+
+
+def pin_table(data):
+    header = ["Pin", "Direction", "Meaning"] + [f"Capacitance at {corner} (fF)" for corner in CORNERS]
+    return list_table(header, data["pins"], [10, 12, 38, 20, 20])
+
+
+def document(command, cell, blocks):
+    """The datasheet text, its first line naming the command that wrote it"""
+    return "\n\n".join([f".. Written by {command}", heading(cell, "=")] + blocks) + "\n"
+
+
+def buffer_text(data, command):
+    point = data["point"]
+    pair, tail, load = point["pair"], point["tail"], point["load"]
+    swing, tail_ua, load_ff, iref = point["swing_mv"], point["tail_ua"], point["load_ff"], data["iref_ua"]
+    rows = [
+        ("swing", f"Swing of each output, the one furthest from {swing} mV", "mV"),
+        ("tail", f"Tail current with IREF = {iref} uA", "uA"),
+        ("headroom", "Headroom of the tail drain above its knee", "mV"),
+        ("delay", "Delay A to X at the zero crossings, slower edge", "ps"),
+        ("liberty_delay", f"Liberty delay A to X at {load_ff} fF, slower edge and output", "ps"),
+        ("slew", "Input slew of that Liberty delay", "ps"),
+        ("toggle", "Highest toggle rate with half the DC swing", "GHz"),
+        ("static", "Static power, VDD times the tail current", "uW"),
+        ("input", "Input capacitance, the larger of A and A_N", "fF"),
+        ("area", "Area", "um2"),
+    ]
+    blocks = [
+        paragraph(
+            "CML_BUF_X1 is a current-mode logic buffer, X = A, for a differential signal.",
+            f"One pair of sg13_lv_nmos devices ({pair['w']:g} um wide, {pair['l']:g} um long, {pair['ng']} fingers)",
+            f"steers the current of a tail device ({tail['w']:g} um, {tail['l']:g} um, {tail['ng']} fingers)",
+            f"into one of two rppd loads of {load['r_ohm'] / 1000:.2f} kohm tied to VDD.",
+            "The tail mirrors the reference current of CML_BIAS through VBN, one to one.",
+            f"The cell is built for a tail current of {tail_ua} uA, a swing of {swing} mV",
+            f"and {load_ff} fF on each output. It has no PMOS device and no NWell."),
+        heading("Pins", "-"),
+        pin_table(data),
+        heading("Normal use", "-"),
+        paragraph(
+            "Drive A and A_N with a differential signal at VDD-referenced levels,",
+            f"high at VDD and low at VDD - {swing} mV.",
+            "Every Quelm output gives these levels, so you can chain the cells without a level shifter.",
+            f"Tie VBN to the VBN net of one CML_BIAS that takes IREF = {iref} uA.",
+            "X is high while A is above A_N, and X_N is its complement.",
+            f"Load each output with about {load_ff} fF, the load at which the figures below hold."),
+        paragraph(
+            "The cell draws its tail current from VDD whenever VBN is biased, whether it switches or not.",
+            "Its power is therefore VDD times the tail current at every toggle rate."),
+        heading("Figures", "-"),
+        paragraph(
+            "Each figure names the run that made it.",
+            "A signoff run figure comes from the extracted layout,",
+            f"driven by a CML_BUF_X1 and loaded with {load_ff} fF on each output.",
+            "A Liberty figure comes from the Liberty of that corner."),
+    ]
+    for corner, figures in data["corners"].items():
+        blocks += [heading(CORNERS[corner]["about"], "~"), figure_table(rows, figures)]
+    blocks += [
+        paragraph(
+            "The zero-crossing delay is taken where the differential input and output cross zero.",
+            "The Liberty delay is taken single-ended where an output crosses VDD - 200 mV,",
+            "at the input slew that a CML_BUF_X1 gives into the same load, as set out below.",
+            "The two differ because the output common mode moves during an edge."),
+        paragraph("The critical charge of CML_BUF_X1 is not measured yet."),
+    ]
+    return document(command, data["cell"], blocks + comparison_blocks(data))
+
+
+def comparison_blocks(data):
+    load_ff = data["point"]["load_ff"]
+    names = list(data["kit"])
+    ours, theirs = data["corners"], data["kit"]
+    here = COMPARISON_CORNER
+
+    # Set the figures side by side
+    rows = [["Area (um2)", show(ours["tt"]["area"][0])] + [show(theirs[name]["tt"]["area_um2"]) for name in names]]
+    for corner in CORNERS:
+        rows.append([f"Input slew taken at {corner} (ps)", show(ours[corner]["slew"][0])]
+                    + [show(theirs[name][corner]["slew_s"] * 1e12) for name in names])
+    for corner in CORNERS:
+        rows.append([f"Delay at {corner} (ps)", show(ours[corner]["liberty_delay"][0])]
+                    + [show(theirs[name][corner]["delay_s"] * 1e12) for name in names])
+    rows.append([f"Input capacitance at {here} (fF)", show(ours[here]["input"][0])]
+                + [show(theirs[name][here]["input_f"] * 1e15) for name in names])
+    static_uw = ours[here]["static"][0]
+    for ghz in COMPARISON_GHZ:
+        rows.append([f"Power at {ghz:g} GHz, {here} (uW)", show(static_uw)]
+                    + [show(kit.cmos_power(theirs[name][here], ghz * 1e9) * 1e6) for name in names])
+    table = list_table(["Figure", data["cell"]] + names, rows, [40, 20] + [20] * len(names))
+
+    # State the area ratios
+    area = ours["tt"]["area"][0]
+    ratios = " and ".join(f"{show(area / theirs[name]['tt']['area_um2'], 2)} times the area of {name}" for name in names)
+
+    # State where the power crosses
+    crossings = []
+    for name in names:
+        hertz = data["crossovers"][name]
+        if hertz is None:
+            crossings.append(f"less than {name} at every toggle rate")
+        else:
+            crossings.append(f"less than {name} above {show(hertz / 1e9, 3)} GHz")
+    greatest_name, greatest = data["greatest"]
+    toggle_ghz = ours[here]["toggle"][0]
+    if greatest is None:
+        verdict = "It draws less than every kit buffer here at every toggle rate."
+    elif greatest / 1e9 < toggle_ghz:
+        verdict = (f"It draws less than both above {show(greatest / 1e9, 3)} GHz, set by {greatest_name}, "
+                   f"which lies below its own toggle rate of {show(toggle_ghz, 3)} GHz at {here}. "
+                   f"Below that rate {greatest_name} draws less.")
+    else:
+        verdict = (f"It would draw less than both only above {show(greatest / 1e9, 3)} GHz, set by {greatest_name}, "
+                   f"which lies beyond its own toggle rate of {show(toggle_ghz, 3)} GHz at {here}.")
+
+    kit_names = " and ".join(kit.KIT_LIBRARIES[corner] for corner in CORNERS)
+    ours_names = " and ".join(data["sources"][corner] for corner in CORNERS)
+    ours_names = ours_names.replace("make lib, ", "") + " of make lib" if "make lib" in ours_names else ours_names
+    return [
+        heading("Beside the kit's buffers", "-"),
+        paragraph(
+            f"The table sets CML_BUF_X1 beside the kit's {' and '.join(names)},",
+            f"each with {load_ff} fF on its output and CML_BUF_X1 with {load_ff} fF on each output.",
+            f"The kit's figures are read from its own Liberty, {kit_names},",
+            f"and those of CML_BUF_X1 from {ours_names}."),
+        paragraph(
+            f"You read each buffer's tables at the input slew that a copy of the same buffer gives into {load_ff} fF.",
+            "It is found by feeding the slower output transition back as the input slew until it settles.",
+            "The kit measures slew from 20 to 80% of VDD and delay at 50% of VDD.",
+            "The Quelm Liberty measures slew from VDD - 320 mV to VDD - 80 mV and delay at VDD - 200 mV,",
+            "which is 20 to 80% and 50% of its swing.",
+            "Each delay is the slower of the rise and fall delays."),
+        paragraph(
+            "The power of CML_BUF_X1 is its static power, VDD times the tail current as its",
+            "cell_leakage_power gives it, and it does not change with the toggle rate.",
+            "The power of a kit buffer at a toggle rate f is its cell_leakage_power",
+            "plus f times the energy of one cycle.",
+            "That energy is the internal energy of the rising and the falling edge from its internal_power tables,",
+            f"plus C VDD squared for the {load_ff} fF load.",
+            "A toggle rate f is f full cycles a second, one rise and one fall each.",
+            f"Each power is at {here}, and neither counts the stage that drives the input."),
+        table,
+        paragraph(f"CML_BUF_X1 takes {ratios}."),
+        paragraph(f"At {here} CML_BUF_X1 draws {' and '.join(crossings)}.", verdict),
+    ]
+
+
+def bias_text(data, command):
+    point = data["point"]
+    diode, resistor, capacitor = point["diode"], point["filter"], point["cap"]
+    iref = point["iref_ua"]
+    rows = [
+        ("mirror", "Current of one CML_BUF_X1 tail device at a 0.35 V drain", "uA"),
+        ("iref_voltage", "Voltage of the IREF pin", "mV"),
+        ("iref_power", f"Power that IREF = {iref} uA delivers into the cell", "uW"),
+        ("input", "Input capacitance of IREF", "fF"),
+        ("area", "Area", "um2"),
+    ]
+    blocks = [
+        paragraph(
+            "CML_BIAS makes VBN, the tail bias of every Quelm logic cell,",
+            "from a reference current IREF that you feed in from outside the block.",
+            f"IREF flows into a diode-connected sg13_lv_nmos ({diode['w']:g} um wide, {diode['l']:g} um long,",
+            f"{diode['ng']} fingers).",
+            f"An rppd of {resistor['r_ohm'] / 1000:.2f} kohm and a MOS capacitor",
+            f"({capacitor['w']:g} um by {capacitor['l']:g} um) to VSS filter the diode's voltage onto VBN.",
+            "Every tail device has the diode's length and a width in proportion to its current,",
+            "so a CML_BUF_X1 tail mirrors IREF one to one.",
+            "The filter also slows a strike on the diode before it reaches VBN."),
+        heading("Pins", "-"),
+        pin_table(data),
+        heading("Normal use", "-"),
+        paragraph(
+            f"Feed IREF = {iref} uA into the IREF pin and route VBN to the VBN pin of every logic cell,",
+            f"up to the tails of {point['vbn_cells']} CML_BUF_X1 cells.",
+            "VBN is a high-impedance net that every cell shares,",
+            "so a disturbance on it reaches all of them at once.",
+            "Keep it short and away from switching nets."),
+        paragraph(
+            "CML_BIAS draws nothing from VDD, which only passes through on its rail.",
+            "The power that it takes is what IREF delivers into it,",
+            "IREF times the voltage of the IREF pin, and the figures below state that power."),
+        heading("Figures", "-"),
+        paragraph(
+            "Each figure names the run that made it.",
+            "A signoff run figure comes from the extracted layout with IREF fed from an ideal source.",
+            "A Liberty figure comes from the Liberty of that corner."),
+    ]
+    for corner, figures in data["corners"].items():
+        blocks += [heading(CORNERS[corner]["about"], "~"), figure_table(rows, figures)]
+    blocks.append(paragraph("The critical charge of CML_BIAS is not measured yet."))
+    return document(command, data["cell"], blocks)
+
+
+# Command line
+
+def write(values_path=VALUES, config=CONFIG, library_dir=LIBRARY_DIR, out=OUT, command="python3 -m quelm.datasheet"):
+    """Write both datasheets, or none when a figure is missing. Returns the paths written."""
+    values = Values(values_path, config)
+    libraries = quelm_libraries(library_dir, values)
+    errors, texts = [], {}
+
+    # Make each cell's text, collecting every failure
+    try:
+        kits = kit_libraries()
+        texts["CML_BUF_X1"] = buffer_text(buffer_data(values, libraries, kits), command)
+    except DatasheetError as error:
+        errors.append(f"CML_BUF_X1: {error}")
+    try:
+        texts["CML_BIAS"] = bias_text(bias_data(values, libraries), command)
+    except DatasheetError as error:
+        errors.append(f"CML_BIAS: {error}")
+    if errors:
+        raise DatasheetError("no datasheet written\n  " + "\n  ".join(errors))
+
+    # Write them together
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell, text in texts.items():
+        path = out / f"{cell}.rst"
+        path.write_text(text, encoding="utf-8")
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python3 -m quelm.datasheet", description="Write the cell datasheets")
+    parser.add_argument("--values", default=str(VALUES), help="values.csv of a signoff run")
+    parser.add_argument("--config", default=str(CONFIG), help="the signoff configuration that made it")
+    parser.add_argument("--lib-dir", default=str(LIBRARY_DIR), help="folder of the Quelm Liberty files")
+    parser.add_argument("--out", default=str(OUT), help="folder of the datasheets")
+    args = parser.parse_args(argv)
+    command = " ".join(["python3 -m quelm.datasheet"] + ([shlex.join(argv)] if argv else []))
+    print(f"datasheet: reading {args.values} and the Liberty in {args.lib_dir}", flush=True)
+    try:
+        written = write(args.values, args.config, args.lib_dir, args.out, command)
+    except (DatasheetError, design_points.DesignPointError) as error:
+        print(f"datasheet: ERROR: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"datasheet: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

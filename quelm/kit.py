@@ -1,0 +1,151 @@
+# The kit's buffers beside the Quelm buffer
+
+import os
+from pathlib import Path
+
+from quelm.liberty_reader import Library, LibertyReadError
+
+KIT = "ihp-sg13g2"
+KIT_LIBRARY_DIR = Path("libs.ref", "sg13g2_stdcell", "lib")
+
+# Kit libraries of the Quelm corners, the architecture, section Electrical design
+KIT_LIBRARIES = {
+    "tt": "sg13g2_stdcell_typ_1p20V_25C",
+    "ss": "sg13g2_stdcell_slow_1p08V_125C",
+}
+
+# Kit buffers set beside CML_BUF_X1
+KIT_BUFFERS = ["sg13g2_buf_1", "sg13g2_buf_4"]
+
+# Fixed-point search of the input slew
+SLEW_TOLERANCE_S = 1e-16
+SLEW_STEPS = 100
+
+
+class KitError(Exception):
+    """A kit figure that cannot be read or compared"""
+
+
+def library_path(corner, pdk_root=None, kit=KIT):
+    """Path of the kit's standard-cell Liberty at a Quelm corner"""
+    if kit != KIT:
+        raise KitError(f"the kit {kit} is not the one Quelm is built on, {KIT}")
+    if corner not in KIT_LIBRARIES:
+        raise KitError(f"the corner {corner} is none of {', '.join(KIT_LIBRARIES)}")
+    root = pdk_root or os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
+    path = Path(root, kit, KIT_LIBRARY_DIR, f"{KIT_LIBRARIES[corner]}.lib")
+    if not path.is_file():
+        raise KitError(f"{path}: the kit's Liberty is not there; is PDK_ROOT the folder that holds {kit}?")
+    return path
+
+
+def read_library(path):
+    """A Liberty library, with a reader error turned into a kit error"""
+    try:
+        return Library(path)
+    except LibertyReadError as error:
+        raise KitError(str(error)) from None
+
+
+# Figures at one point
+
+def own_slew(library, cell, outputs, related, load_f):
+    """The input slew that a copy of the cell gives into load_f, in s.
+
+    Start at the table's least slew and feed the slowest output transition back
+    as the input slew until it settles. A buffer driven by its own kind sees
+    this slew.
+    """
+    tables = []
+    for output in outputs:
+        arc = library.arc(cell, output, related)
+        tables += [library.table(arc, "rise_transition", library.time),
+                   library.table(arc, "fall_transition", library.time)]
+    slew = min(table.axes["slew"][0] for table in tables)
+    for _ in range(SLEW_STEPS):
+        following = max(table.at(slew=slew, load=load_f) for table in tables)
+        if abs(following - slew) < SLEW_TOLERANCE_S:
+            return following
+        slew = following
+    raise KitError(f"the own slew of {cell} into {load_f * 1e15:g} fF does not settle in {SLEW_STEPS} steps")
+
+
+def delays(library, cell, outputs, related, slew_s, load_f):
+    """(rise, fall) delay in s, each the slower over the outputs"""
+    rise, fall = [], []
+    for output in outputs:
+        arc = library.arc(cell, output, related)
+        rise.append(library.table(arc, "cell_rise", library.time).at(slew=slew_s, load=load_f))
+        fall.append(library.table(arc, "cell_fall", library.time).at(slew=slew_s, load=load_f))
+    return max(rise), max(fall)
+
+
+def internal_energy(library, cell, output, related, slew_s, load_f):
+    """(rise, fall) internal energy of one output's edges in J"""
+    group = library.internal_power(cell, output, related)
+    rise = library.table(group, "rise_power", library.energy).at(slew=slew_s, load=load_f)
+    fall = library.table(group, "fall_power", library.energy).at(slew=slew_s, load=load_f)
+    return rise, fall
+
+
+def buffer_figures(library, cell, load_f, output="X", related="A"):
+    """Area, input capacitance, slew, delays, leakage and energies of a kit buffer"""
+    try:
+        slew = own_slew(library, cell, [output], related, load_f)
+        rise, fall = delays(library, cell, [output], related, slew, load_f)
+        energy_rise, energy_fall = internal_energy(library, cell, output, related, slew, load_f)
+        figures = {
+            "area_um2": library.area(cell),
+            "input_f": library.pin_capacitance(cell, related),
+            "leakage_w": library.leakage_power(cell),
+            "vdd_v": library.voltage_of_library(),
+            "slew_s": slew,
+            "delay_rise_s": rise,
+            "delay_fall_s": fall,
+            "delay_s": max(rise, fall),
+            "energy_rise_j": energy_rise,
+            "energy_fall_j": energy_fall,
+        }
+    except LibertyReadError as error:
+        raise KitError(str(error)) from None
+
+    # Refuse a cycle that costs nothing
+    figures["energy_cycle_j"] = energy_rise + energy_fall + load_f * figures["vdd_v"] ** 2
+    if figures["energy_cycle_j"] <= 0:
+        raise KitError(f"{cell} in {library.path} costs {figures['energy_cycle_j']:g} J a cycle, not a positive energy")
+    return figures
+
+
+# Power against toggle rate
+
+def cmos_power(figures, frequency_hz):
+    """Leakage plus the toggle rate times the energy of one cycle, in W"""
+    if frequency_hz < 0:
+        raise KitError(f"the toggle rate {frequency_hz:g} Hz is negative")
+    return figures["leakage_w"] + frequency_hz * figures["energy_cycle_j"]
+
+
+def crossover(static_w, figures):
+    """Toggle rate in Hz above which a static power static_w is below the CMOS buffer's.
+
+    None when static_w is below the CMOS leakage, so that the static power is
+    the lower one at every rate.
+    """
+    if static_w <= 0:
+        raise KitError(f"the static power {static_w:g} W is not positive")
+    if static_w <= figures["leakage_w"]:
+        return None
+    return (static_w - figures["leakage_w"]) / figures["energy_cycle_j"]
+
+
+def greatest_crossover(crossovers):
+    """(name, Hz) of the greatest crossover, above which the static power is below every buffer's"""
+    if not crossovers:
+        raise KitError("no buffer to compare with")
+    known = {name: hertz for name, hertz in crossovers.items() if hertz is not None}
+    if not known:
+        return None, None
+    name = max(known, key=known.get)
+    return name, known[name]

@@ -1,0 +1,161 @@
+# Stand-in Liberty of the datasheet tests
+
+import math
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+# Corners with VDD and the VDD times tail current of the case values.csv, in nW
+CORNERS = {
+    "tt": {"library": "quelm_tt_1p20V_25C", "vdd": 1.2, "temperature": 25, "tail_ua": 96.7586, "r_scale": 1.0},
+    "ss": {"library": "quelm_ss_1p08V_125C", "vdd": 1.08, "temperature": 125, "tail_ua": 89.9624, "r_scale": 1.1},
+}
+
+# RC rule of the stand-in tables, no measured figure
+LOAD_OHMS = 4139.2
+INNER_FARADS = 5e-15
+RISE_SLEW_SHARE = 0.20
+FALL_SLEW_SHARE = 0.25
+TRANSITION_SLEW_SHARE = 0.10
+EDGE_ENERGY_PJ = 0.0001
+
+# Table points in ns and pF
+SLEWS_NS = [0.01, 0.03, 0.06, 0.1, 0.2]
+LOADS_PF = [0.002, 0.005, 0.01, 0.02, 0.04]
+
+# Placeholder input capacitance and the areas of the committed Liberty
+CAPACITANCE_PF = "0.005"
+AREAS = {"CML_BUF_X1": "58.0608", "CML_BIAS": "47.1744"}
+
+
+def table(kind, template, rule, indent):
+    """One 5 by 5 table group from a rule over slew and load in ns and pF"""
+    pad = " " * indent
+    rows = ", \\\n".join(f'{pad}    "' + ", ".join(f"{rule(slew, load):.6f}" for load in LOADS_PF) + '"'
+                         for slew in SLEWS_NS)
+    return (f"{pad}{kind} ({template}) {{\n"
+            f'{pad}  index_1 ("{", ".join(map(str, SLEWS_NS))}");\n'
+            f'{pad}  index_2 ("{", ".join(map(str, LOADS_PF))}");\n'
+            f"{pad}  values ( \\\n{rows} \\\n{pad}  );\n"
+            f"{pad}}}\n")
+
+
+def arc(pin, unate, rise_share, fall_share, r_scale):
+    """The timing and internal_power groups of one output"""
+    resistance = LOAD_OHMS * r_scale
+
+    # Delay to mid-swing and slew over 20 to 80% of the swing of one RC node
+    def delay(share):
+        return lambda slew, load: math.log(2) * resistance * (INNER_FARADS + load * 1e-12) * 1e9 + share * slew
+
+    def transition(slew, load):
+        return math.log(4) * resistance * (INNER_FARADS + load * 1e-12) * 1e9 + TRANSITION_SLEW_SHARE * slew
+
+    text = (f"    pin ({pin}) {{\n"
+            f"      direction : output;\n"
+            f'      function : "{"A" if unate == "positive_unate" else "!A"}";\n'
+            f"      related_power_pin : VDD;\n"
+            f"      related_ground_pin : VSS;\n"
+            f"      timing () {{\n"
+            f'        related_pin : "A";\n'
+            f"        timing_sense : {unate};\n"
+            f"        timing_type : combinational;\n")
+    text += table("cell_rise", "delay_5x5", delay(rise_share), 8)
+    text += table("cell_fall", "delay_5x5", delay(fall_share), 8)
+    text += table("rise_transition", "delay_5x5", transition, 8)
+    text += table("fall_transition", "delay_5x5", transition, 8)
+    text += "      }\n      internal_power () {\n        related_pin : \"A\";\n"
+    text += table("rise_power", "energy_5x5", lambda slew, load: EDGE_ENERGY_PJ, 8)
+    text += table("fall_power", "energy_5x5", lambda slew, load: EDGE_ENERGY_PJ, 8)
+    return text + "      }\n    }\n"
+
+
+def input_pin(pin):
+    return (f"    pin ({pin}) {{\n      direction : input;\n      capacitance : {CAPACITANCE_PF};\n"
+            f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n    }}\n")
+
+
+def supplies():
+    return ("    pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }\n"
+            "    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n")
+
+
+def library(corner):
+    about = CORNERS[corner]
+    vdd = about["vdd"]
+    leakage_nw = vdd * about["tail_ua"] * 1000
+    delay = 100 * (vdd - 0.2) / vdd
+    lower, upper = 100 * (vdd - 0.32) / vdd, 100 * (vdd - 0.08) / vdd
+    template = ("variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
+                f'    index_1 ("{", ".join(map(str, SLEWS_NS))}");\n    index_2 ("{", ".join(map(str, LOADS_PF))}");')
+    text = f"""/* Written by python3 tests/cases/datasheet/write_stand_in.py */
+/* Stand-in for the characteriser's Liberty at {corner}, a test case of the datasheet.
+   Its tables follow an RC rule over the design-point load, not a simulation,
+   and cell_leakage_power is VDD times the tail current of the case values.csv. */
+
+library ({about['library']}) {{
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+
+  nom_process : 1;
+  nom_voltage : {vdd:g};
+  nom_temperature : {about['temperature']};
+  voltage_map (VDD, {vdd:g});
+  voltage_map (VSS, 0);
+
+  input_threshold_pct_rise : {delay:.4f};
+  input_threshold_pct_fall : {delay:.4f};
+  output_threshold_pct_rise : {delay:.4f};
+  output_threshold_pct_fall : {delay:.4f};
+  slew_lower_threshold_pct_rise : {lower:.4f};
+  slew_lower_threshold_pct_fall : {lower:.4f};
+  slew_upper_threshold_pct_rise : {upper:.4f};
+  slew_upper_threshold_pct_fall : {upper:.4f};
+
+  lu_table_template (delay_5x5) {{
+    {template}
+  }}
+  power_lut_template (energy_5x5) {{
+    {template.replace("input_net_transition", "input_transition_time")}
+  }}
+
+  cell (CML_BUF_X1) {{
+    area : {AREAS['CML_BUF_X1']};
+    cell_leakage_power : {leakage_nw:.1f};
+{supplies()}{input_pin("A")}{input_pin("A_N")}"""
+    text += arc("X", "positive_unate", RISE_SLEW_SHARE, FALL_SLEW_SHARE, about["r_scale"])
+    text += arc("X_N", "negative_unate", FALL_SLEW_SHARE, RISE_SLEW_SHARE, about["r_scale"])
+    text += input_pin("VBN")
+    text += f"""  }}
+
+  cell (CML_BIAS) {{
+    area : {AREAS['CML_BIAS']};
+{supplies()}{input_pin("IREF")}    pin (VBN) {{
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }}
+  }}
+}}
+"""
+    return text
+
+
+def main():
+    # Write one library per corner beside this script
+    for corner, about in CORNERS.items():
+        path = HERE / "lib" / f"{about['library']}.lib"
+        path.parent.mkdir(exist_ok=True)
+        path.write_text(library(corner), encoding="utf-8")
+        print(f"stand-in: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
