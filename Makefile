@@ -3,6 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 
+# ngspice workers of the characteriser, one thread each
+JOBS ?= 2
+
 # Cells drawn so far, the rest stand in signoff/pending
 CELLS := CML_BUF_X1 CML_BIAS
 CORNERS := tt_1p20V_25C ss_1p08V_125C
@@ -10,9 +13,10 @@ CORNERS := tt_1p20V_25C ss_1p08V_125C
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 LIB := $(CORNERS:%=$(BUILD)/lib/quelm_%.lib)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 MACROS := layout/quelm.rb cells/design_points.yaml quelm/design_points.py quelm/layout.py
 
-.PHONY: all check-points gds lef lib views test pytest signoff clean
+.PHONY: all check-points gds lef extract lib verilog views test pytest signoff clean
 
 all: check-points gds lef lib
 
@@ -30,34 +34,56 @@ $(BUILD)/gds/$(1).gds: cells/$(1)/$(1).rb $(MACROS)
 $(BUILD)/lef/$(1).lef: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl quelm/lef.py
 	@mkdir -p $(BUILD)/lef
 	$(PYTHON) -m quelm.lef $$< cells/$(1)/$(1).cdl -o $$@
+
+$(BUILD)/extracted/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl
+	signoff extract signoff/quelm.toml $(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
 # Abstracts from the layout
 lef: $(LEF)
 
-# Liberty, pins and area only until the characteriser lands
+# Extracted netlists, the ones that signoff simulates
+extract: $(EXTRACTED)
+
+# Liberty of both corners, characterised in parallel on the extracted netlists
 lib: $(LIB)
 
-$(BUILD)/lib/quelm_tt_1p20V_25C.lib: $(LEF) quelm/liberty.py
-	@mkdir -p $(BUILD)/lib
-	$(PYTHON) -m quelm.liberty --corner tt --lef-dir $(BUILD)/lef -o $@
+$(LIB) &: $(EXTRACTED) $(LEF) quelm/characterise.py quelm/liberty.py quelm/bench.py quelm/measure.py signoff/quelm.toml
+	$(PYTHON) -m quelm.characterise --jobs $(JOBS)
 
-$(BUILD)/lib/quelm_ss_1p08V_125C.lib: $(LEF) quelm/liberty.py
-	@mkdir -p $(BUILD)/lib
-	$(PYTHON) -m quelm.liberty --corner ss --lef-dir $(BUILD)/lef -o $@
+# Specify delays of the Verilog models from the typical Liberty
+verilog: $(BUILD)/lib/quelm_tt_1p20V_25C.lib
+	$(PYTHON) -m quelm.verilog
 
 # Copy the built LEF and Liberty over the committed ones, which signoff's
 # rebuilt check holds equal to what make builds
-views: lef lib
+views: lef lib verilog
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 
-# Tests in the architecture's CI order, each stage timed
-STAGE = begin=$$(date +%s); echo "=== stage $(1)"; $(2); echo "=== stage $(1): $$(( $$(date +%s) - begin )) s"
+# Datasheets from the last signoff run and the committed Liberty
+.PHONY: datasheets
+datasheets:
+	$(PYTHON) -m quelm.datasheet
+
+# Quelm rule deck on one batch of every drawn cell, failing on any marker
+QUELM_BATCH := $(BUILD)/gds/quelm_batch.gds
+
+.PHONY: quelm-drc
+quelm-drc: $(QUELM_BATCH) rules/quelm.drc rules/quelm_rules.yaml
+	@mkdir -p $(BUILD)/drc
+	klayout -b -r rules/quelm.drc -rd input=$(QUELM_BATCH) -rd rules=rules/quelm_rules.yaml -rd report=$(BUILD)/drc/quelm_batch.lyrdb
+
+$(QUELM_BATCH): $(GDS) quelm/batch.py
+	$(PYTHON) -m quelm.batch $(GDS) -o $@
+
+# Tests in the architecture's CI order, each stage timed, stopping at the first that fails
+STAGE = begin=$$(date +%s); echo "=== stage $(1)"; $(2) || { echo "=== stage $(1) failed"; exit 1; }; echo "=== stage $(1): $$(( $$(date +%s) - begin )) s"
 
 test:
 	@$(call STAGE,central cells,$(MAKE) --no-print-directory all)
+	@$(call STAGE,quelm deck,$(MAKE) --no-print-directory quelm-drc)
 	@$(call STAGE,project tests,$(PYTHON) -m pytest -q tests)
 	@$(call STAGE,signoff,signoff run signoff/quelm.toml)
 

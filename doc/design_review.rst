@@ -158,7 +158,14 @@ Second review of the plan
        and report that as the bias critical charge. The VBN strike stays as a
        labelled sensitivity test. The drawn CML_BIAS confirms the case. Its
        only diffusion on the bias path is the diode's drain on IREF.
-     - Row ``plan:upset:bias_iref``, and the Upset study plan.
+     - Row ``plan:upset:bias_iref``, and the Upset study plan. A schematic
+       bias cell with ten X1 tails on VBN at tt
+       (``tests/cases/review/bias_iref_strike.sp``, run by hand with ngspice)
+       shows the case. A 20 fC strike on IREF pulls IREF down by 106 mV, VBN
+       by 24 mV about 320 ps later through the filter, and every tail from
+       96.5 to 78.4 uA. The same charge put directly on VBN pulls it down by
+       93 mV and the tails to 37.8 uA, so the VBN strike overstates the
+       disturbance about three times.
    * - S4
      - The collapse test trips on the ordinary data edge after the strike, and
        ending it at the sample misses later lost bits.
@@ -183,3 +190,89 @@ Second review of the plan
        and 96.8 uA with B = 0, and swings X by 396 mV and X_N by 377 mV, so the
        figure depends on the state. Row ``plan:bench:and2_states`` keeps the
        rule open for the and2 bench.
+
+Review of the changed upset study
+---------------------------------
+
+The second review changed the upset study (S1 to S4 above), and the changed
+plan was read once more for wrong or missing critical charges and budget
+failures. Its five findings are below. None of them can be tested before the
+upset benches and ``make study`` exist, so each keeps a ``plan:upset:`` row in
+``signoff/pending`` until the named test or run covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A time scan that ranks strike times by the differential left after one
+       sub-critical probe charge picks late strikes. On a schematic latch at
+       1 GHz it published 13.2 fC for the hold drain where another scanned
+       time upset at 10.75 fC.
+     - high
+     - Strike times are ranked by the charge that upsets them. A ladder in
+       steps of the square root of 2 runs only the times not yet upset, the
+       first rung that upsets marks the candidates, and bisection refines
+       them. No time closer than 150 ps to the sample is scanned, and a time
+       that upsets at 0.95 times the reported charge is a listed
+       disagreement.
+     - Not built yet (step 7). A test of the scan on a made-up response in
+       which a sub-critical probe ranks the times wrongly will cover it, with
+       the 0.95 times check at every scanned time. Row
+       ``plan:upset:time_scan_rank``.
+   * - U2
+     - A struck CML_BUF_X1 output upsets its capturing latch only in a window
+       of charge and time (about 47 to 85 fC, 350 to 170 ps before closing, in
+       a schematic probe). A scan 250 ps apart and a doubling bracket step
+       over it and report no upset up to 200 fC.
+     - high
+     - Combinational nets are scanned every 25 ps over the 400 ps before the
+       capturing latch closes, the ladder steps by the square root of 2, a
+       flip is not assumed monotonic in charge and both ends of a window are
+       reported, and the collapse rule applies to the capturing latch for
+       every struck net.
+     - Not built yet (steps 7 and 9). buf_x1_upset on the extracted
+       CML_BUF_X1 feeding a CML_DFF must find the window, and a test of the
+       ladder on a made-up response with a narrow window must report both
+       ends. Row ``plan:upset:combinational_window``.
+   * - U3
+     - With ten buffers on VBN and nothing capturing their outputs, an IREF
+       strike can only end in "no upset up to 200 fC", which would have been
+       published as the bias critical charge. The block's VBN carries about 17
+       X1-equivalent tails and 9 latches.
+     - high
+     - IREF is struck with the routed block's own cells on VBN, running with
+       their data and clock. An upset is a wrong bit at any flip-flop's sample
+       or a collapse of any latch, and the load is stated beside the figure.
+     - Not built yet (step 9, with the block of every cell). The bias upset
+       bench on the routed block's netlist will cover it. Row
+       ``plan:upset:iref_block_load``.
+   * - U4
+     - The time-scanned locked rows alone cost about 1,200 s on one core, and
+       all nets with scans about 5.7 core-hours, against 60 minutes for all of
+       CI on two cores.
+     - high
+     - Scans and all-net searches run in ``make study``. The benches that
+       signoff runs for the locked rows search at the worst strike time that
+       the study committed, without the scan, and the study's fixed re-run
+       catches a design change that moves that time.
+     - Not built yet (steps 6 and 8). The stage times that ``.ci/run``
+       prints will cover it once dlat_upset and dff_upset run in CI. Row
+       ``plan:upset:ci_budget``.
+   * - U5
+     - The study's count took one hold stage per CML_DFF and fewer runs per
+       scanned search than the scan needs, and CML_BUF_X4's bench carries four
+       flip-flops. Recomputed, the study took about 34 core-hours, not 24,
+       before U1 and U2 added runs.
+     - medium
+     - The budget is restated at about 48 core-hours (6 hours on eight
+       cores). ``make study`` projects it from timed runs of each bench type,
+       runs any subset, and its job list can go to a batch scheduler.
+     - Not built yet (step 8). The projection that ``make study`` prints
+       before it starts, set beside the time the run took, will cover it. Row
+       ``plan:upset:study_budget``.

@@ -11,8 +11,8 @@ its layout and measure it again after extraction.
 
 | Cell | Function | Inputs | Outputs | State |
 | --- | --- | --- | --- | --- |
-| CML_BUF_X1 | X = A | A, A_N | X, X_N | drawn, timing arcs still open |
-| CML_BIAS | VBN for IREF = 100 uA | IREF | VBN | drawn |
+| CML_BUF_X1 | X = A | A, A_N | X, X_N | drawn, characterised at tt and ss, 16 sites |
+| CML_BIAS | VBN for IREF = 100 uA | IREF | VBN | drawn, pin capacitance characterised, 13 sites |
 | CML_DLAT | Q follows D while GATE = 1 | D, D_N, GATE, GATE_N | Q, Q_N | not drawn yet |
 | CML_DFF | Q takes D at the rise of CLK | D, D_N, CLK, CLK_N | Q, Q_N | not drawn yet |
 | CML_BUF_X4 | X = A, four times the current | A, A_N | X, X_N | not drawn yet |
@@ -51,19 +51,25 @@ and run the tests and then the whole sign-off with
     make test
 
 `make` checks the design points and writes one GDS per cell under `build/gds/`,
-the LEF abstracts under `build/lef/` and the Liberty files under `build/lib/`.
-`make test` runs `python3 -m pytest -q tests` and then
+the LEF abstracts under `build/lef/`, the extracted netlists under
+`build/extracted/` and the Liberty files under `build/lib/`. `make test` runs
+the Quelm rule deck, then `python3 -m pytest -q tests`, and last
 `signoff run signoff/quelm.toml`. The committed views in `lef/` and `lib/` must
 equal the built ones, which signoff's rebuilt check holds. After you change a
-cell, `make views` copies the new views over the committed ones.
+cell, `make views` copies the new views over the committed ones and rewrites
+the specify delays of the Verilog models.
 
 | Target | Result |
 | --- | --- |
 | `make check-points` | the design points checked, with every cell's device sizes |
 | `make gds` | `build/gds/CELL.gds` from `cells/CELL/CELL.rb` |
 | `make lef` | `build/lef/CELL.lef` from the GDS |
-| `make lib` | `build/lib/quelm_tt_1p20V_25C.lib` and `build/lib/quelm_ss_1p08V_125C.lib`, pins and area only |
-| `make views` | the built LEF and Liberty copied into `lef/` and `lib/` |
+| `make extract` | `build/extracted/CELL.spice` by `signoff extract`, the netlists that signoff simulates |
+| `make lib` | `build/lib/quelm_tt_1p20V_25C.lib` and `build/lib/quelm_ss_1p08V_125C.lib`, characterised on the extracted netlists |
+| `make verilog` | the specify delays of `cells/CELL/CELL.v` from the typical Liberty |
+| `make views` | the built LEF and Liberty copied into `lef/` and `lib/`, and `make verilog` |
+| `make quelm-drc` | the Quelm rule deck on all drawn cells side by side |
+| `make datasheets` | `doc/datasheets/CELL.rst` from the last `signoff run` and the Liberty |
 | `make pytest` | the project's own tests |
 | `make signoff` | `signoff run signoff/quelm.toml` |
 
@@ -91,6 +97,41 @@ via_stack) for its design point.
 | NMOS | in the lower band, inside one closed ring on Activ, pSD, Cont and Metal1 tied to VSS |
 | Loads | folded rppd in the upper band, heads tied to VDD |
 | Pins | vertical Metal2 stripes on the 0.48 um track grid, pairs on adjacent tracks |
+
+## Liberty
+
+`make lib` runs `python3 -m quelm.characterise`, which simulates the netlists
+that `signoff extract` writes, with the kit's models of each corner and VBN fed
+by the same CML_BIAS fixture that `signoff/quelm.toml` gives signoff. The two
+corners run in parallel, one ngspice process of one thread per worker
+(`make lib JOBS=4` gives more workers).
+
+| Item | What the Liberty holds |
+| --- | --- |
+| Input drive | A and A_N ramp straight and together between VDD - 0.4 V and VDD |
+| Delay | from A to X or X_N, each crossing VDD - 200 mV |
+| Slew | between VDD - 320 mV and VDD - 80 mV, the ramp lasting slew / 0.6 |
+| Thresholds | written as shares of each corner's VDD |
+| Input slews | 10, 30, 80, 160 and 320 ps |
+| Loads | 1, 3, 10, 20 and 40 fF on each output |
+| Pin capacitance | charge over swing, A and A_N on their edges, VBN and IREF on a 20 mV step |
+| Leakage | VDD times the cell's own supply current, the whole tail current |
+| Internal energy | supply energy of an edge above the static current, less half C VDD squared for each output, shared between X and X_N |
+
+A power tool adds half C VDD squared for every output toggle, as for a CMOS
+cell. A current-mode output swings only 0.4 V and its pair hands the charge
+from one load to the other, so the internal energy is negative and the sum
+that the tool forms is the supply energy that ngspice measures. CML_BIAS draws
+nothing from VDD, and its datasheet gives the power that IREF delivers into it.
+
+signoff's arcs check re-simulates the leakage, the pin capacitances and the
+energies within its bounds. It drives each input of a pair with the Liberty
+thresholds taken as shares of the 0.4 V input swing rather than of VDD, so its
+input ramp is three times slower than the table's slew and its delays and
+slews disagree with the tables. Those items stand in `signoff/pending` with a
+reason that starts with `tool:`, and `tests/test_characterise.py` re-simulates
+a grid point at each corner and a chain of two buffers against the tables in
+their place.
 
 ## Repository
 
