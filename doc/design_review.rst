@@ -43,9 +43,16 @@ First review
      - Liberty thresholds are single-ended at VDD - 200 mV, slews at
        VDD - 320 mV and VDD - 80 mV, written as shares of each corner's VDD.
        The crossing delay stays a bench figure.
-     - ``test_thresholds_by_hand`` in ``tests/test_liberty.py``. The arcs come
-       with the characteriser, and signoff's arcs check will cover them. Until
-       then ``quelm:arcs:CML_BUF_X1/*/run`` stands in ``signoff/pending``.
+     - ``test_thresholds_by_hand`` in ``tests/test_liberty.py``, and
+       ``quelm.characterise``, which measures every table at these
+       thresholds. An ngspice ``.meas`` run of the grid point at 80 ps and
+       10 fF agrees with the tables within 0.1 ps at tt and ss, and a chain of
+       two extracted CML_BUF_X1 agrees with the table delay within 4.1% (rise)
+       and 5.3% (fall) at tt (``tests/test_characterise.py``). signoff's arcs
+       check passes the leakage, pin capacitances and energies, but it reads
+       the input thresholds as shares of the 0.4 V input swing, not of VDD,
+       so its delays and slews stand in ``signoff/pending`` under two rows
+       whose reason starts with ``tool:``.
    * - R3
      - A diode-connected bias puts IREF and VBN on one net, which the CDL and
        the block netlist cannot express.
@@ -104,8 +111,10 @@ First review
      - Liberty grids sized for CML, each expensive item once inside the whole
        ``signoff run``, stage times printed by ``.ci/run``.
      - ``.ci/run`` on a clean clone with an empty HOME, held to two cores with
-       ``taskset -c 0,1``, printed 9 s to build the views, 30 s for the project
-       tests and 34 s for ``signoff run``, 76 s in all.
+       ``taskset -c 0,1``. With the characteriser (5 by 5 tables, both corners
+       in parallel) it printed 23 s to build and characterise the cells, 2 s
+       for the Quelm deck, 113 s for the project tests and 29 s for
+       ``signoff run``, 170 s in all.
    * - R11
      - Runs per critical charge and time per run were understated.
      - medium
