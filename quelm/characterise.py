@@ -108,9 +108,10 @@ def netlists(extracted):
 
 
 def opening(title, corner, paths):
+    """Title, models, netlists, supplies and the fixture that every deck starts with."""
     lines = [f"* {title}", header(corner)]
     lines += [f'.include "{path}"' for path in paths.values()]
-    return lines
+    return lines + ["vdd vdd 0 {vdd}", "vvss vss 0 0"] + fixture()
 
 
 def fixture(configuration=CONFIGURATION):
@@ -159,7 +160,7 @@ def table_deck(corner, paths, slew_ns, loads_pf):
     vdd = vdd_of(corner)
     length, rise, fall, stop = window(slew_ns)
     lines = opening(f"{BUFFER} tables at {corner}, input slew {slew_ns} ns", corner, paths)
-    lines += ["vdd vdd 0 {vdd}", "vvss vss 0 0"] + fixture() + [
+    lines += [
         ramp("va", "a", vdd - INPUT_SWING_V, vdd, rise, length, True, fall),
         ramp("van", "a_n", vdd - INPUT_SWING_V, vdd, rise, length, False, fall),
         f"xdut a a_n x x_n vbn vdd vss {BUFFER}",
@@ -182,7 +183,7 @@ def vbn_deck(corner, paths):
     """The buffer's VBN pin held at the fixture's level, then stepped up."""
     vdd = vdd_of(corner)
     lines = opening(f"{BUFFER} VBN capacitance at {corner}", corner, paths)
-    lines += ["vdd vdd 0 {vdd}", "vvss vss 0 0"] + fixture() + [
+    lines += [
         # Copy the fixture's VBN and add the step on the way to the pin
         "evbn vbn_copy 0 vbn 0 1",
         f"vstep vbn_pin vbn_copy pwl(0 0 {FIRST_EDGE_S:.6e} 0 {FIRST_EDGE_S + BIAS_RAMP_S:.6e} {BIAS_STEP_V})",
@@ -200,7 +201,7 @@ def vbn_deck(corner, paths):
 def iref_deck(corner, paths):
     """CML_BIAS with IREF held at the level that 100 uA gives, then stepped up."""
     lines = opening(f"{BIAS} IREF capacitance and supply current at {corner}", corner, paths)
-    lines += ["vdd vdd 0 {vdd}", "vvss vss 0 0"] + fixture() + [
+    lines += [
         # Copy the fixture's IREF level and add the step on the way to the pin
         "eiref iref_copy 0 fixture_iref 0 1",
         f"vstep iref_pin iref_copy pwl(0 0 {FIRST_EDGE_S:.6e} 0 {FIRST_EDGE_S + BIAS_RAMP_S:.6e} {BIAS_STEP_V})",
