@@ -142,9 +142,12 @@ def terminals(macros, instances, nets, pins):
                 metal = [(layer, box) for layer, box in shapes[pin] if layer in METALS]
                 if not metal:
                     raise CheckError(f"the pin {pin} of {macro} has no shape on Metal1 to Metal5")
+
+                # Probe every shape of the pin, since one shape alone may be the one reached
                 move = placement(size, point, orientation)
-                layer, box = metal[0]
-                found[net].append((f"{name}/{pin}", layer, move * box))
+                for number, (layer, box) in enumerate(metal, 1):
+                    label = f"{name}/{pin}" if len(metal) == 1 else f"{name}/{pin} shape {number}"
+                    found[net].append((label, layer, move * box))
     # Count a terminal once where a net stands in both NETS and SPECIALNETS
     return {net: list({name: (name, layer, box) for name, layer, box in found[net]}.values()) for net in found}
 

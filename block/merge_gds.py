@@ -116,15 +116,26 @@ def check_cells(layout, top, cells, gds_folder, lef_folder):
 
 
 def lef_size(path, cell):
-    """SIZE of one macro in nm."""
-    inside = False
+    """SIZE of one macro in nm, with its ORIGIN and FOREIGN at 0 0."""
+    inside, size = False, None
     for line in path.read_text().splitlines():
         words = line.replace(";", " ").split()
         if words[:2] == ["MACRO", cell]:
             inside = True
+        elif inside and words[:2] == ["END", cell]:
+            break
         elif inside and words[:1] == ["SIZE"]:
-            return round(float(words[1]) * 1000), round(float(words[3]) * 1000)
-    raise MergeError(f"{path} gives no SIZE for {cell}")
+            size = round(float(words[1]) * 1000), round(float(words[3]) * 1000)
+
+        # Refuse an offset origin, because the check compares each boundary at 0 0
+        elif inside and words[:1] in (["ORIGIN"], ["FOREIGN"]):
+            offset = words[2:4] if words[0] == "FOREIGN" else words[1:3]
+            if len(offset) == 2 and any(float(value) != 0 for value in offset):
+                raise MergeError(f"{path} gives {cell} the {words[0]} offset {offset[0]} {offset[1]}, "
+                                 f"while the merge places each cell's GDS at the abstract's origin")
+    if size is None:
+        raise MergeError(f"{path} gives no SIZE for {cell}")
+    return size
 
 
 def check_labels(layout, top, def_path):

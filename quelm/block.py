@@ -427,7 +427,40 @@ def pair_names(design):
         raise BlockError(f"{design.path}: " + ", ".join(sorted(missing)))
     if not pairs:
         raise BlockError(f"{design.path}: no net name ends in _N or _n, so there is no differential pair")
+    check_pin_pairs(design, pairs)
     return [(positive, pairs[positive]) for positive in sorted(pairs)]
+
+
+def check_pin_pairs(design, pairs):
+    """Fail where the two pins of a cell's pair are not on the two nets of one pair"""
+
+    # Map each pin to its net and each cell to its pins
+    net_of_pin, pins_of_cell = {}, {}
+    for net in design.nets.values():
+        for component, pin in net.connections:
+            cell = "PIN" if component == "PIN" else design.components.get(component)
+            if cell is None or component == "*":
+                continue
+            net_of_pin[(component, pin)] = net.name
+            pins_of_cell.setdefault(cell, set()).add(pin)
+
+    # Look up the partner of every positive pin. A positive net whose partner pin sits
+    # on a net of another name is caught here, which the names alone cannot show.
+    wrong = []
+    for (component, pin), net in sorted(net_of_pin.items()):
+        cell = "PIN" if component == "PIN" else design.components[component]
+        partner_pins = [pin + suffix for suffix in NEGATIVE_SUFFIXES if pin + suffix in pins_of_cell[cell]]
+        if not partner_pins:
+            continue
+        where = "top-level pin" if component == "PIN" else f"pin of {component}"
+        partner_pin = partner_pins[0]
+        partner_net = net_of_pin.get((component, partner_pin))
+        if partner_net is None:
+            wrong.append(f"{where} {partner_pin} connects no net while {pin} is on {net}")
+        elif pairs.get(net) != partner_net:
+            wrong.append(f"{where} {pin} is on {net} and {partner_pin} on {partner_net}, which are not one pair")
+    if wrong:
+        raise BlockError(f"{design.path}: " + ", ".join(wrong))
 
 
 def measured(design, name, role):

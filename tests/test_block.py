@@ -143,6 +143,25 @@ def test_missing_partner_fails(tmp_path):
     refused(edited(tmp_path, "    - n1 ( b1 X )", "    - m1 ( b1 X )"), "n1_n has no partner net n1")
 
 
+def test_positive_net_without_partner_fails(tmp_path):
+    # Rename the negative net so that n1 looks single-ended by its name
+    path = edited(tmp_path, "    - n1_n ( b1 X_N )", "    - q1 ( b1 X_N )")
+    refused(path, "pin of b1 X is on n1 and X_N on q1, which are not one pair")
+
+
+def test_crossed_pins_fail(tmp_path):
+    # Move A_N of b2 from n1_n onto the top-level net A_N
+    path = edited(tmp_path, "( b1 A_N ) + USE", "( b1 A_N ) ( b2 A_N ) + USE")
+    path = edited(tmp_path, "( b1 X_N ) ( b2 A_N )", "( b1 X_N )", source=path)
+    refused(path, "pin of b2 A is on n1 and A_N on A_N, which are not one pair")
+
+
+def test_unconnected_partner_pin_fails(tmp_path):
+    # Leave A_N of b2 on no net, while b1 shows that the cell has that pin
+    path = edited(tmp_path, "( b1 X_N ) ( b2 A_N )", "( b1 X_N )")
+    refused(path, "pin of b2 A_N connects no net while A is on n1")
+
+
 def test_missing_bias_net_fails(tmp_path):
     refused(edited(tmp_path, "    - VBN ( bias VBN )", "    - VBIAS ( bias VBN )"), "no net VBN")
 

@@ -210,6 +210,18 @@ def test_pin_missing_from_gds_fails(tmp_path):
     print("block checks: B not drawn, open net b with 3 unreached pins")
 
 
+def test_second_pin_shape_missing_from_gds_fails(tmp_path):
+    # Give A a second LEF shape above the first, which the GDS does not draw. The
+    # stub of net a covers that shape of the flipped u3, so two shapes stay unreached.
+    lef = cell_lef(tmp_path, [("        RECT 0.620 0.600 0.820 3.000 ;\n",
+                               "        RECT 0.620 0.600 0.820 3.000 ;\n        RECT 0.620 3.200 0.820 3.600 ;\n")])
+    done = check_nets(draw_block(tmp_path / "block.gds"), write_def(tmp_path), lef=lef)
+    assert done.returncode == 1
+    assert "nets: a is open, 2 of 7 terminals off its largest piece: u1/A shape 2, u2/A shape 2" in done.stdout
+    assert summary(done) == "nets: 2 nets, open nets 1, unreached pins 2, shorts 0"
+    print("block checks: second shape of A not drawn, open net a with 2 unreached shapes")
+
+
 def test_unflipped_cell_fails(tmp_path):
     # Draw u3 unflipped, so that both its pins lie off the DEF's FS placement
     done = check_nets(draw_block(tmp_path / "block.gds", flip=False), write_def(tmp_path))
@@ -319,6 +331,20 @@ def test_merge_lef_size_differs(tmp_path, size):
     assert "are of different layouts" in done.stderr
     assert not output.exists()
     print(f"block checks: LEF SIZE {size} against the 1.92 by 7.56 um boundary fails")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  FOREIGN TINY 0 0 ;", "  FOREIGN TINY 0.48 0 ;"),
+    ("  ORIGIN 0 0 ;", "  ORIGIN 0 -0.24 ;"),
+])
+def test_merge_offset_abstract_fails(tmp_path, old, new):
+    # Shift the abstract's origin against the GDS
+    lef = cell_lef(tmp_path, [(old, new)])
+    done, output = merge(write_def(tmp_path), cell_gds(tmp_path), lef=lef)
+    assert done.returncode == 1
+    assert "while the merge places each cell's GDS at the abstract's origin" in done.stderr
+    assert not output.exists()
+    print(f"block checks: {new.strip()} fails")
 
 
 def test_merge_cell_differs(tmp_path):
