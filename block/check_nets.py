@@ -184,6 +184,21 @@ def extract(gds, top_name):
     return l2n, made
 
 
+def probe(l2n, layer, box):
+    """Cluster of the metal under a pin shape, or None where part of the shape is bare."""
+
+    # Probe the centre and each corner 5 nm inside, since a shorter drawn shape
+    # still covers the centre
+    inset = min(5, box.width() // 2, box.height() // 2)
+    inner = box.enlarged(-inset, -inset)
+    points = [box.center(), inner.p1, inner.p2, kdb.Point(inner.left, inner.top), kdb.Point(inner.right, inner.bottom)]
+    found = set()
+    for point in points:
+        piece = l2n.probe_net(layer, kdb.DPoint(point.x / 1000, point.y / 1000))
+        found.add(piece.cluster_id if piece else None)
+    return found.pop() if len(found) == 1 else None
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path, help="merged block GDS")
@@ -212,13 +227,12 @@ def main():
     # Extract the merged layout
     l2n, layers = extract(args.gds, args.top)
 
-    # Probe every terminal at the centre of its shape
+    # Probe every terminal at the centre and the corners of its shape
     owner, unreached, opened = {}, [], []
     for net, found in sorted(wanted.items()):
         pieces = defaultdict(list)
         for name, layer, box in found:
-            piece = l2n.probe_net(layers[layer], kdb.DPoint(box.center().x / 1000, box.center().y / 1000))
-            pieces[piece.cluster_id if piece else None].append(name)
+            pieces[probe(l2n, layers[layer], box)].append(name)
         loose = pieces.pop(None, [])
         largest = max(pieces.values(), key=len, default=[])
         cut = loose + [name for names in pieces.values() if names is not largest for name in names]

@@ -222,6 +222,17 @@ def test_second_pin_shape_missing_from_gds_fails(tmp_path):
     print("block checks: second shape of A not drawn, open net a with 2 unreached shapes")
 
 
+def test_pin_shorter_in_gds_fails(tmp_path):
+    # Draw A 0.9 um shorter at its foot than the LEF gives it, still under the
+    # vias and the centre of the LEF shape
+    gds = draw_block(tmp_path / "block.gds", pins={"A": (620, 1500, 820, 3000), "B": CELL_PINS["B"]})
+    done = check_nets(gds, write_def(tmp_path))
+    assert done.returncode == 1
+    assert "nets: a is open, 3 of 4 terminals off its largest piece: u1/A, u2/A, u3/A" in done.stdout
+    assert summary(done) == "nets: 2 nets, open nets 1, unreached pins 3, shorts 0"
+    print("block checks: A drawn shorter than its LEF shape, open net a with 3 unreached pins")
+
+
 def test_unflipped_cell_fails(tmp_path):
     # Draw u3 unflipped, so that both its pins lie off the DEF's FS placement
     done = check_nets(draw_block(tmp_path / "block.gds", flip=False), write_def(tmp_path))
