@@ -149,7 +149,16 @@ Second review of the plan
      - Every combinational cell gets an upset bench and design-point variants.
        Its output feeds a CML_DFF data input, or the clock input for buffers,
        and the strike time is swept over the cycle.
-     - Row ``plan:upset:combinational``, and the Upset study plan.
+     - Row ``plan:upset:combinational``, and the Upset study plan. A
+       schematic CML_BUF_X1 driving the D of a schematic CML_DLAT at tt and
+       1 GHz (``tests/cases/review/buf_x1_output_strike.sp``, run by hand with
+       ngspice) shows the case. A strike of 48 fC on X, 200 ps before the
+       latch closes, leaves X below X_N at the closing edge and takes
+       Q - Q_N down to -40 mV in the hold phase, where a real latch resolves
+       by its offset. The nominal run recovers to +323 mV at the sample, and
+       no charge from 12 to 192 fC at 300 to 500 ps flips it, because a large
+       strike also pulls X_N down through the buffer's tail and turns the
+       track pair off. Only the collapse rule finds this charge.
    * - S2
      - A fixed strike 20 ps after closing can reinforce the stored bit through
        the track pair, and a strike on D only matters before closing.
@@ -157,7 +166,14 @@ Second review of the plan
      - For every net but the hold drains, sweep the strike time from before
        the closing edge to the end of hold, after D has changed too, and report
        the least charge.
-     - Row ``plan:upset:strike_time``, and the Upset study plan.
+     - Row ``plan:upset:strike_time``, and the Upset study plan. A
+       schematic CML_DLAT at tt and 1 GHz
+       (``tests/cases/review/dlat_track_strike.sp``, run by hand with ngspice)
+       closes at 500 ps on D = Q = 1, and D falls at 750 ps. Struck on TRACK,
+       it needs 50.6 fC at 520 ps, 21.9 fC at 650 ps, 14.4 fC at 770 ps and
+       19.0 fC at 850 ps. A direct strike on the high hold drain Q at 520 ps
+       needs 12.4 fC. The fixed time overstates the track pair's figure by a
+       factor of 3.5.
    * - S3
      - VBN has no junction (tail gates, the capacitor's gate and a poly body),
        so a strike there cannot happen, while the diode's drain on IREF can be
@@ -182,7 +198,12 @@ Second review of the plan
      - Read each affected latch's own storage differential, only during its
        hold phases, against the unstruck run, over all cycles until the bias
        and tail current have recovered.
-     - Row ``plan:upset:collapse``, and the Upset study plan.
+     - Row ``plan:upset:collapse``, and the Upset study plan. The unstruck
+       run of ``tests/cases/review/dlat_track_strike.sp`` crosses
+       Q - Q_N = 0 at 1108 ps, after the strike time, on the ordinary edge
+       when GATE opens again, so a test over any time after the strike trips
+       with no charge. The double exponential with 16 ps and 161 ps has
+       delivered 42% of its charge 105 ps after the strike, as the case says.
    * - S5
      - swing_mv and tail_ua took the smallest value, so their upper limits
        were never tested.
