@@ -125,7 +125,7 @@ def terminals(macros, instances, nets, pins):
             if instance == "PIN":
                 if pin not in pins:
                     raise CheckError(f"the net {net} names the pin {pin}, which the PINS section lacks")
-                found[net] += pin_terminals(pin, pins[pin])
+                found[net] += shape_terminals(f"PIN {pin}", pins[pin])
                 continue
             chosen = instances if instance == "*" else {instance: instances.get(instance)}
             for name, place in chosen.items():
@@ -145,18 +145,16 @@ def terminals(macros, instances, nets, pins):
 
                 # Probe every shape of the pin, since one shape alone may be the one reached
                 move = placement(size, point, orientation)
-                for number, (layer, box) in enumerate(metal, 1):
-                    label = f"{name}/{pin}" if len(metal) == 1 else f"{name}/{pin} shape {number}"
-                    found[net].append((label, layer, move * box))
+                found[net] += shape_terminals(f"{name}/{pin}", [(layer, move * box) for layer, box in metal])
     # Count a terminal once where a net stands in both NETS and SPECIALNETS
     return {net: list({name: (name, layer, box) for name, layer, box in found[net]}.values()) for net in found}
 
 
-def pin_terminals(pin, shapes):
-    """One terminal for each shape of a top-level pin, since each must join the net."""
+def shape_terminals(label, shapes):
+    """One terminal for each shape of a pin, since each must join the net."""
     if len(shapes) == 1:
-        return [(f"PIN {pin}", *shapes[0])]
-    return [(f"PIN {pin} shape {number}", layer, box) for number, (layer, box) in enumerate(shapes, 1)]
+        return [(label, *shapes[0])]
+    return [(f"{label} shape {number}", layer, box) for number, (layer, box) in enumerate(shapes, 1)]
 
 
 def extract(gds, top_name):

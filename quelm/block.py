@@ -427,7 +427,6 @@ def pair_names(design):
         raise BlockError(f"{design.path}: " + ", ".join(sorted(missing)))
     if not pairs:
         raise BlockError(f"{design.path}: no net name ends in _N or _n, so there is no differential pair")
-    check_pin_pairs(design, pairs)
     return [(positive, pairs[positive]) for positive in sorted(pairs)]
 
 
@@ -438,26 +437,24 @@ def check_pin_pairs(design, pairs):
     net_of_pin, pins_of_cell = {}, {}
     for net in design.nets.values():
         for component, pin in net.connections:
-            cell = "PIN" if component == "PIN" else design.components.get(component)
-            if cell is None or component == "*":
-                continue
-            net_of_pin[(component, pin)] = net.name
+            if component != "PIN" and component not in design.components:
+                raise BlockError(f"{design.path}:{net.line}: net {net.name} connects {component}, which is not in COMPONENTS")
+            cell = design.components.get(component, "PIN")
+            net_of_pin[(component, pin)] = (cell, net.name)
             pins_of_cell.setdefault(cell, set()).add(pin)
 
     # Look up the partner of every positive pin. A positive net whose partner pin sits
     # on a net of another name is caught here, which the names alone cannot show.
-    wrong = []
-    for (component, pin), net in sorted(net_of_pin.items()):
-        cell = "PIN" if component == "PIN" else design.components[component]
-        partner_pins = [pin + suffix for suffix in NEGATIVE_SUFFIXES if pin + suffix in pins_of_cell[cell]]
-        if not partner_pins:
+    partner_of, wrong = dict(pairs), []
+    for (component, pin), (cell, net) in sorted(net_of_pin.items()):
+        partner_pin = next((pin + suffix for suffix in NEGATIVE_SUFFIXES if pin + suffix in pins_of_cell[cell]), None)
+        if partner_pin is None:
             continue
         where = "top-level pin" if component == "PIN" else f"pin of {component}"
-        partner_pin = partner_pins[0]
-        partner_net = net_of_pin.get((component, partner_pin))
+        _, partner_net = net_of_pin.get((component, partner_pin), (cell, None))
         if partner_net is None:
             wrong.append(f"{where} {partner_pin} connects no net while {pin} is on {net}")
-        elif pairs.get(net) != partner_net:
+        elif partner_of.get(net) != partner_net:
             wrong.append(f"{where} {pin} is on {net} and {partner_pin} on {partner_net}, which are not one pair")
     if wrong:
         raise BlockError(f"{design.path}: " + ", ".join(wrong))
@@ -479,9 +476,11 @@ def measure(path):
     """Pairs, worst pair and bias net of a routed DEF"""
     design = read_design(path)
 
-    # Measure both nets of each pair
+    # Check the pins of each pair, then measure both nets of each pair
+    names = pair_names(design)
+    check_pin_pairs(design, names)
     pairs = []
-    for positive, negative in pair_names(design):
+    for positive, negative in names:
         first = measured(design, positive, "pair")
         second = measured(design, negative, "pair")
         pairs.append({

@@ -162,6 +162,12 @@ def test_unconnected_partner_pin_fails(tmp_path):
     refused(path, "pin of b2 A_N connects no net while A is on n1")
 
 
+def test_pair_pin_on_unknown_component_fails(tmp_path):
+    # Name an instance on n1 that COMPONENTS does not hold
+    path = edited(tmp_path, "    - n1 ( b1 X ) ( b2 A )", "    - n1 ( b1 X ) ( b9 A )")
+    refused(path, "net n1 connects b9, which is not in COMPONENTS")
+
+
 def test_missing_bias_net_fails(tmp_path):
     refused(edited(tmp_path, "    - VBN ( bias VBN )", "    - VBIAS ( bias VBN )"), "no net VBN")
 
