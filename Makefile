@@ -14,7 +14,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 LIB := $(CORNERS:%=$(BUILD)/lib/quelm_%.lib)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
-MACROS := layout/quelm.rb cells/design_points.yaml quelm/design_points.py quelm/layout.py
+MACROS := layout/quelm.rb layout/latch_core.rb cells/design_points.yaml quelm/design_points.py quelm/layout.py
 
 .PHONY: all check-points gds lef extract lib verilog views test pytest signoff clean
 

@@ -10,14 +10,19 @@ vdut vdd_dut 0 {vdd}
 iref vdd iref @{iref_ua}u
 xbias iref vbn vdd 0 CML_BIAS
 
-* DC DUT. Data 1 holds D high. Shut 0 holds GATE high (track) and shut 1
-* holds GATE low (hold), so that a sweep of vshut from 0 to 1 closes the latch
-* on what it tracked. ngspice starts each point of a sweep from the one before,
-* which is what keeps the stored bit in the bistable hold states.
+* DC DUT. Data 1 holds D high while the latch tracks. Phase 0 holds GATE high
+* (track), phase 1 GATE low (hold), and phase 2 GATE low with D turned over
+* against the stored bit. A sweep of vphase from 0 to 1 then closes the latch on
+* what it tracked, and a sweep on to 2 turns D over in the hold phase. ngspice
+* starts each point of a sweep from the one before, which is what keeps the
+* stored bit in the bistable hold states.
 vdata data 0 1
-vshut shut 0 0
-bd d 0 v = {vdd} - @{swing_v} * (1 - v(data))
-bdn d_n 0 v = {vdd} - @{swing_v} * v(data)
+vphase phase 0 0
+bshut shut 0 v = min(max(v(phase), 0), 1)
+bturn turn 0 v = min(max(v(phase) - 1, 0), 1)
+bbit bit 0 v = v(data) + (1 - 2 * v(data)) * v(turn)
+bd d 0 v = {vdd} - @{swing_v} * (1 - v(bit))
+bdn d_n 0 v = {vdd} - @{swing_v} * v(bit)
 bg g 0 v = {vdd} - @{swing_v} * v(shut)
 bgn g_n 0 v = {vdd} - @{swing_v} * (1 - v(shut))
 xdut d d_n g g_n q q_n vbn vdd_dut 0 CML_DLAT
@@ -52,13 +57,19 @@ set numdgt=10
 * bisects the toggle rate
 if @{fixed_runs}
 
-  * Close the latch on D high, then on D low
+  * Close the latch on D high, then turn D low in the hold phase
   alter vdata dc = 1
-  dc vshut 0 1 @{shut_step}
+  dc vphase 0 1 @{shut_step}
   wrdata dc_high.txt v(q) v(q_n) i(vdut) v(xdut.@{tail_node}) v(vbn) v(d) v(d_n) v(g) v(g_n)
+  dc vphase 0 2 @{shut_step}
+  wrdata dc_high_then_low.txt v(q) v(q_n) i(vdut) v(xdut.@{tail_node}) v(vbn) v(d) v(d_n) v(g) v(g_n)
+
+  * Close the latch on D low, then turn D high in the hold phase
   alter vdata dc = 0
-  dc vshut 0 1 @{shut_step}
+  dc vphase 0 1 @{shut_step}
   wrdata dc_low.txt v(q) v(q_n) i(vdut) v(xdut.@{tail_node}) v(vbn) v(d) v(d_n) v(g) v(g_n)
+  dc vphase 0 2 @{shut_step}
+  wrdata dc_low_then_high.txt v(q) v(q_n) i(vdut) v(xdut.@{tail_node}) v(vbn) v(d) v(d_n) v(g) v(g_n)
 
   * Sweep the knee device's drain
   dc vknee 0 @{knee_stop} @{knee_step}

@@ -40,19 +40,21 @@ First review
      - Liberty delays taken at the differential crossing differ from the
        single-ended re-simulation by 10 to 31%.
      - high
-     - Liberty thresholds are single-ended at VDD - 200 mV, slews at
-       VDD - 320 mV and VDD - 80 mV, written as shares of each corner's VDD.
-       The crossing delay stays a bench figure.
-     - ``test_thresholds_by_hand`` in ``tests/test_liberty.py``, and
-       ``quelm.characterise``, which measures every table at these
-       thresholds. An ngspice ``.meas`` run of the grid point at 80 ps and
-       10 fF agrees with the tables within 0.1 ps at tt and ss, and a chain of
-       two extracted CML_BUF_X1 agrees with the table delay within 4.1% (rise)
-       and 5.3% (fall) at tt (``tests/test_characterise.py``). signoff's arcs
-       check passes the leakage, pin capacitances and energies, but it reads
-       the input thresholds as shares of the 0.4 V input swing, not of VDD,
-       so its delays and slews stand in ``signoff/pending`` under two rows
-       whose reason starts with ``tool:``.
+     - Liberty thresholds are single-ended at VDD - 200 mV for delays, and
+       slews lie between 20% and 80% of each edge's own swing (VDD - 320 mV
+       and VDD - 80 mV for a full 0.4 V edge). Each threshold is written in
+       the frame in which signoff's arcs check reads it, the input delay
+       threshold as 50 of the 0.4 V input swing, the output delay threshold
+       as a share of VDD and the slew thresholds as 20 and 80. The crossing
+       delay stays a bench figure.
+     - ``test_thresholds_by_hand`` and
+       ``test_thresholds_name_the_same_voltages_in_their_frames`` in
+       ``tests/test_liberty.py``, the hand-made edges of
+       ``tests/test_characterise.py``, and signoff's arcs check, which
+       re-simulates every delay and slew table. In a run of that check alone
+       (``signoff run signoff/quelm.toml --only arcs``) on the extracted
+       CML_BUF_X1 and CML_DLAT, all 96 of their delay and slew items pass,
+       each slew within 0.8% of signoff's ngspice run.
    * - R3
      - A diode-connected bias puts IREF and VBN on one net, which the CDL and
        the block netlist cannot express.
@@ -359,3 +361,82 @@ figures come from ``make views`` and ``make extract`` on the redrawn cell.
        those edges, where it merges with the neighbour's. The template refuses
        a ring whose pSD leaves the cell.
      - signoff's drc and abutment on both cells, and ``make quelm-drc``.
+
+Review of the latch core and the flip-flop plan
+-----------------------------------------------
+
+The first drawn CML_DLAT missed its delay rows by far, and the plan for the
+latch core, CML_DFF and the register changed. The review of that change found
+L1 to L5 below. They keep the review's names, which this section's title tells
+apart from the layout review of step 1. The figures come from ``signoff run
+signoff/quelm.toml --only spec`` on the extracted cells of step 5a, and from a
+schematic scan of 36 sizings at tt and ss with 3 fF of wiring on each output
+and 1 fF between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A hold pair of 2 um keeps the bit with D equal to it but leaves 31 to
+       36 mV of headroom and 75 to 83% of the held differential at ss once D
+       is turned over against it, the state that CML_DFF's slave holds for a
+       whole clock phase. The bench read only the first state.
+     - high
+     - The dlat bench reaches the hold with D turned over through a track
+       phase, counts it in swing, tail current and headroom, and prints
+       held_share, the weaker stored bit's held differential with D turned
+       over against the one with D equal. The scan chose the smallest hold
+       pair that keeps 0.85 and 60 mV at ss, 2.5 um in 4 fingers (0.88 and
+       69 mV). The study variants' headroom run holds the same state.
+     - Row ``dlat_held_share`` (0.880 at ss, 0.961 at tt) and
+       ``dlat_headroom`` (69.5 mV at ss). The droop, order and never-stored
+       cases of ``tests/test_bench_dlat.py``, and
+       ``test_hold_pair_that_loses_the_bit_with_d_turned_over_fails`` in
+       ``tests/test_variants.py``.
+   * - L2
+     - CML_DFF's CLK pin is about 26 fF, and one CML_BUF_X1 clocking four
+       flip-flops leaves 0.33 V of clock at ss and loses bits.
+     - high
+     - The release-one register is clocked by a CML_BUF_X1 root driving one
+       CML_BUF_X1 leaf per flip-flop, and a transistor-level run of the
+       register's clock checks each flip-flop's share of the swing at the
+       sample.
+     - Not built yet (step 5b). ``make block-spice`` will cover it. Row
+       ``plan:block:register_clock``.
+   * - L3
+     - A model that drives x on any illegal pair stores x at every closing
+       edge, because rise and fall delays differ by a few picoseconds.
+     - high
+     - Each model keeps the last legal value through an illegal state shorter
+       than its Liberty's largest rise and fall gap, and drives x only for a
+       longer one or at start-up.
+     - Not built yet (step 5b). ``make block-sim`` will cover it. Row
+       ``plan:verilog:illegal_pair``.
+   * - L4
+     - With every threshold written as a share of VDD, signoff's arcs check
+       drove the inputs on a slower ramp and read other voltages, so every
+       delay and slew item of CML_BUF_X1 and CML_DLAT stood under a 'tool:'
+       row that could never close.
+     - high
+     - The Liberty states each threshold in the frame in which signoff reads
+       it, and the characteriser measures the output slews as signoff's deck
+       does. The 'tool:' rows and the project's own re-simulation of what
+       signoff judges are gone.
+     - signoff's arcs check of CML_BUF_X1 and CML_DLAT in ``signoff run``.
+   * - L5
+     - One row of the planned devices in 4 fingers is about 35 sites before
+       the ring, so the plan's 30 sites did not add up, and two 30-site cores
+       were over CML_DFF's target.
+     - medium
+     - The latch core keeps one row of devices. The hold devices take 4
+       fingers, which halves their width, and the drawn CML_DLAT is 38 sites
+       with the 12 um tail, within the 39 allowed. The aim of 30 needs a
+       second row of devices in the lower band.
+     - The LEF's size. Row ``plan:area:CML_DLAT`` keeps the aim open. CML_DFF
+       comes in step 5b.

@@ -167,6 +167,17 @@ module Quelm
       x
     end
 
+    # Draw a Metal2 stripe on track k as pin_stripe does, with no pin or label
+    def stripe(k, reach = [])
+      x = track(k)
+      ys = @vias[dbu(x)] or raise "#{@name}: stripe on track #{k} has no via"
+      ys += reach
+      bottom, top = ys.min - VIA_PAD_LONG / 2, ys.max + VIA_PAD_LONG / 2
+      half = METAL2_WIDTH / 2
+      box(:metal2, x - half, bottom, x + half, top)
+      x
+    end
+
     # Draw a Metal2 jumper on track k over the vias placed on it, with no pin
     def jumper(k)
       x = track(k)

@@ -7,7 +7,7 @@ MACRO CML_BUF_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN CML_BUF_X1 0 0 ;
-  SIZE 6.240 BY 7.560 ;
+  SIZE 8.160 BY 7.560 ;
   SYMMETRY X Y ;
   SITE QuelmSite ;
   PIN A
@@ -31,7 +31,7 @@ MACRO CML_BUF_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.020 0.855 3.220 5.240 ;
+        RECT 3.020 0.855 3.220 5.270 ;
     END
   END X
   PIN X_N
@@ -39,7 +39,7 @@ MACRO CML_BUF_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.540 0.855 2.740 5.240 ;
+        RECT 2.540 0.855 2.740 5.270 ;
     END
   END X_N
   PIN VBN
@@ -47,7 +47,7 @@ MACRO CML_BUF_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.940 0.370 5.140 1.090 ;
+        RECT 6.380 0.370 6.580 1.090 ;
     END
   END VBN
   PIN VDD
@@ -56,7 +56,7 @@ MACRO CML_BUF_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 7.340 6.240 7.780 ;
+        RECT 0.000 7.340 8.160 7.780 ;
     END
   END VDD
   PIN VSS
@@ -65,15 +65,15 @@ MACRO CML_BUF_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 6.240 0.220 ;
+        RECT 0.000 -0.220 8.160 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.105 0.220 6.135 0.405 ;
-      RECT 0.105 0.405 0.405 3.970 ;
-      RECT 0.105 3.970 6.135 4.270 ;
-      RECT 0.370 4.470 0.830 7.340 ;
+      RECT 0.105 0.220 8.055 0.405 ;
+      RECT 0.105 0.405 0.405 4.000 ;
+      RECT 0.105 4.000 8.055 4.300 ;
+      RECT 0.370 4.500 0.830 7.340 ;
       RECT 1.095 1.110 1.305 1.175 ;
       RECT 1.095 1.175 1.760 1.335 ;
       RECT 1.095 1.335 1.305 1.400 ;
@@ -93,23 +93,26 @@ MACRO CML_BUF_X1
       RECT 1.980 2.450 3.670 2.610 ;
       RECT 1.980 2.960 4.010 3.120 ;
       RECT 1.980 3.470 3.480 3.630 ;
-      RECT 2.410 4.450 2.870 4.750 ;
+      RECT 2.410 4.480 2.870 4.780 ;
       RECT 2.495 0.895 2.785 0.920 ;
       RECT 2.495 1.080 2.785 1.105 ;
       RECT 2.495 3.445 2.785 3.470 ;
       RECT 2.495 3.630 2.785 3.655 ;
       RECT 2.975 2.100 3.265 2.450 ;
-      RECT 2.975 4.950 3.830 5.240 ;
-      RECT 3.370 4.470 3.830 4.950 ;
-      RECT 3.850 1.150 4.010 1.430 ;
+      RECT 2.975 4.980 3.830 5.270 ;
+      RECT 3.370 4.500 3.830 4.980 ;
+      RECT 3.850 1.060 4.010 1.430 ;
       RECT 3.850 1.590 4.010 2.960 ;
-      RECT 3.850 3.120 4.010 3.350 ;
-      RECT 3.850 3.350 5.290 3.510 ;
-      RECT 4.490 0.405 4.650 3.150 ;
-      RECT 4.875 0.585 5.205 0.875 ;
-      RECT 5.130 1.150 5.290 3.350 ;
-      RECT 5.410 4.450 5.870 7.340 ;
-      RECT 5.835 0.405 6.135 3.970 ;
+      RECT 3.850 3.120 4.010 3.660 ;
+      RECT 3.850 3.660 6.570 3.820 ;
+      RECT 4.490 0.405 4.650 3.460 ;
+      RECT 5.130 1.060 5.290 3.660 ;
+      RECT 5.410 4.480 5.870 7.340 ;
+      RECT 5.770 0.405 5.930 3.460 ;
+      RECT 6.315 0.585 6.645 0.875 ;
+      RECT 6.410 1.060 6.570 3.660 ;
+      RECT 7.050 0.405 7.210 3.460 ;
+      RECT 7.755 0.405 8.055 4.000 ;
     LAYER Metal2 ;
       RECT 2.495 0.900 2.540 1.100 ;
       RECT 2.495 3.450 2.540 3.650 ;

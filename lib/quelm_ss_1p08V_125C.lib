@@ -34,15 +34,20 @@ library (quelm_ss_1p08V_125C) {
   voltage_map (VDD, 1.08);
   voltage_map (VSS, 0);
 
-  /* delay at VDD - 200 mV, slew between VDD - 320 mV and VDD - 80 mV */
-  input_threshold_pct_rise : 81.4815;
-  input_threshold_pct_fall : 81.4815;
+  /* Each threshold is written in the frame in which signoff's arcs check reads it.
+     The input delay threshold is a share of the 0.4 V swing between the input's
+     configured levels, VDD - 400 mV and VDD. The output delay threshold is a share
+     of VDD. Both name VDD - 200 mV. The slew thresholds are shares of each edge's
+     own swing, from the level before the edge to the level after it, VDD - 320 mV
+     and VDD - 80 mV for a full 0.4 V edge. */
+  input_threshold_pct_rise : 50.0000;
+  input_threshold_pct_fall : 50.0000;
   output_threshold_pct_rise : 81.4815;
   output_threshold_pct_fall : 81.4815;
-  slew_lower_threshold_pct_rise : 70.3704;
-  slew_lower_threshold_pct_fall : 70.3704;
-  slew_upper_threshold_pct_rise : 92.5926;
-  slew_upper_threshold_pct_fall : 92.5926;
+  slew_lower_threshold_pct_rise : 20.0000;
+  slew_lower_threshold_pct_fall : 20.0000;
+  slew_upper_threshold_pct_rise : 80.0000;
+  slew_upper_threshold_pct_fall : 80.0000;
   slew_derate_from_library : 1;
 
   lu_table_template (quelm_delay_5x5) {
@@ -65,14 +70,14 @@ library (quelm_ss_1p08V_125C) {
   }
 
   cell (CML_BUF_X1) {
-    area : 47.1744;
-    cell_leakage_power : 97162.3;
+    area : 61.6896;
+    cell_leakage_power : 100775;
     leakage_power () {
-      value : 97164.6;
+      value : 100788;
       when : "A & !A_N";
     }
     leakage_power () {
-      value : 97160;
+      value : 100761;
       when : "!A & A_N";
     }
     pg_pin (VDD) {
@@ -85,13 +90,13 @@ library (quelm_ss_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00586004;
+      capacitance : 0.00583594;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.00567511;
+      capacitance : 0.0056578;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -109,44 +114,44 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0261789, 0.0325172, 0.0551894, 0.0878552, 0.153272", \
-            "0.0264133, 0.0318128, 0.0528639, 0.0847897, 0.149758", \
-            "0.0257399, 0.0321854, 0.0538581, 0.0840164, 0.146677", \
-            "0.0254541, 0.032597, 0.0559613, 0.0866725, 0.147013", \
-            "0.0227592, 0.0305121, 0.0565347, 0.0909146, 0.153286" \
+            "0.0243955, 0.030254, 0.0512496, 0.081573, 0.142393", \
+            "0.0230324, 0.028691, 0.0480729, 0.0775496, 0.137843", \
+            "0.0198024, 0.0262066, 0.0471585, 0.0756617, 0.13323", \
+            "0.017675, 0.0245018, 0.0470765, 0.076534, 0.133025", \
+            "0.0115895, 0.0189526, 0.0437655, 0.0768017, 0.13658" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0414111, 0.0541776, 0.098923, 0.162707, 0.290074", \
-            "0.0496689, 0.0597529, 0.10037, 0.162685, 0.290095", \
-            "0.0785263, 0.0834458, 0.113353, 0.169021, 0.291429", \
-            "0.122234, 0.126678, 0.148914, 0.191315, 0.30135", \
-            "0.220341, 0.222979, 0.236147, 0.264596, 0.347031" \
+            "0.0394005, 0.0511933, 0.0930379, 0.152993, 0.272615", \
+            "0.0505907, 0.059362, 0.0960973, 0.153271, 0.272684", \
+            "0.0858509, 0.0902112, 0.11428, 0.163528, 0.275715", \
+            "0.137793, 0.140589, 0.157675, 0.193061, 0.290828", \
+            "0.243401, 0.245395, 0.255544, 0.278639, 0.348922" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0211207, 0.0267624, 0.0477432, 0.0780575, 0.137939", \
-            "0.0238721, 0.027672, 0.0451001, 0.0750991, 0.135251", \
-            "0.0292809, 0.0351506, 0.053049, 0.0763873, 0.134343", \
-            "0.0328728, 0.0399258, 0.0620849, 0.0895705, 0.139575", \
-            "0.0369759, 0.0446686, 0.0702905, 0.103352, 0.161362" \
+            "0.0208773, 0.0259785, 0.0451633, 0.0738779, 0.131345", \
+            "0.0245986, 0.0280465, 0.0433498, 0.0706777, 0.12819", \
+            "0.0312938, 0.0368801, 0.0535735, 0.074279, 0.127332", \
+            "0.0365639, 0.0433549, 0.0646479, 0.0907292, 0.136482", \
+            "0.0439936, 0.0513691, 0.0760034, 0.107849, 0.163368" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0336251, 0.0469119, 0.0906151, 0.150466, 0.268033", \
-            "0.0271677, 0.0393023, 0.08429, 0.146317, 0.266565", \
-            "0.0520083, 0.0566358, 0.0859705, 0.143277, 0.260118", \
-            "0.0997976, 0.103347, 0.119868, 0.158619, 0.264331", \
-            "0.198441, 0.200604, 0.212035, 0.235512, 0.305311" \
+            "0.031471, 0.0445286, 0.0886628, 0.14889, 0.266652", \
+            "0.0245942, 0.034808, 0.0794667, 0.142334, 0.262977", \
+            "0.0499961, 0.0537723, 0.0783927, 0.135747, 0.252212", \
+            "0.0995242, 0.102532, 0.116454, 0.150024, 0.253361", \
+            "0.201102, 0.202939, 0.212799, 0.233018, 0.293574" \
           );
         }
       }
@@ -156,22 +161,22 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00059902, -0.00175737, -0.00581119, -0.0116014, -0.023175", \
-            "-0.000667411, -0.00182602, -0.00588053, -0.0116714, -0.0232466", \
-            "-0.000828322, -0.00198871, -0.00604711, -0.0118412, -0.023421", \
-            "-0.00107586, -0.00223841, -0.00630296, -0.012103, -0.0236915", \
-            "-0.00156329, -0.00272778, -0.0067999, -0.01261, -0.0242156" \
+            "-0.000590758, -0.00174649, -0.00579057, -0.0115642, -0.0230899", \
+            "-0.000679268, -0.0018356, -0.00588135, -0.0116571, -0.023188", \
+            "-0.000882294, -0.00204172, -0.00609486, -0.0118779, -0.0234226", \
+            "-0.00119032, -0.00235317, -0.00641706, -0.0122124, -0.0237797", \
+            "-0.00178928, -0.00295521, -0.00703172, -0.0128462, -0.0244533" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000569287, -0.00172775, -0.00578254, -0.0115752, -0.0231608", \
-            "-0.000636182, -0.00179495, -0.0058502, -0.0116431, -0.0232289", \
-            "-0.000794184, -0.00195459, -0.00601323, -0.0118083, -0.0233958", \
-            "-0.00103809, -0.00220051, -0.00626469, -0.0120646, -0.0236566", \
-            "-0.00152084, -0.00268502, -0.00675597, -0.0125644, -0.0241675" \
+            "-0.000582583, -0.0017395, -0.0057889, -0.011574, -0.0231445", \
+            "-0.000661771, -0.00181909, -0.00586913, -0.0116546, -0.0232251", \
+            "-0.000845227, -0.00200489, -0.00605979, -0.0118483, -0.0234212", \
+            "-0.00112821, -0.00229038, -0.00635259, -0.0121477, -0.023727", \
+            "-0.00169143, -0.00285558, -0.00692589, -0.0127318, -0.024326" \
           );
         }
       }
@@ -190,44 +195,44 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.026162, 0.0324678, 0.0550864, 0.0877182, 0.153005", \
-            "0.0264185, 0.0318253, 0.0528328, 0.0847073, 0.149544", \
-            "0.0259745, 0.0323589, 0.0539278, 0.0840651, 0.146587", \
-            "0.0258319, 0.0329266, 0.0561669, 0.0867904, 0.147063", \
-            "0.0231876, 0.0309222, 0.0568672, 0.0911548, 0.153419" \
+            "0.024322, 0.0301623, 0.0511245, 0.0814132, 0.142069", \
+            "0.0228675, 0.0285944, 0.0479916, 0.0774389, 0.137586", \
+            "0.0199272, 0.0262869, 0.0471611, 0.0756559, 0.133129", \
+            "0.017959, 0.0247494, 0.0472326, 0.0766263, 0.133059", \
+            "0.0119433, 0.0192928, 0.0440522, 0.0770286, 0.136749" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.041756, 0.0544436, 0.0990824, 0.162825, 0.290172", \
-            "0.0502321, 0.0602249, 0.100682, 0.162853, 0.290199", \
-            "0.0789737, 0.0839644, 0.113771, 0.169314, 0.291629", \
-            "0.122526, 0.127024, 0.149325, 0.1917, 0.301631", \
-            "0.220393, 0.223092, 0.236397, 0.26494, 0.347397" \
+            "0.0397646, 0.0514761, 0.0932076, 0.153111, 0.272703", \
+            "0.05105, 0.0597738, 0.096399, 0.153514, 0.272793", \
+            "0.0863019, 0.0906596, 0.114697, 0.163825, 0.27591", \
+            "0.138161, 0.14098, 0.158086, 0.19346, 0.291094", \
+            "0.243632, 0.245662, 0.255895, 0.279041, 0.349341" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0213871, 0.0270906, 0.0481939, 0.0785348, 0.138466", \
-            "0.0240524, 0.0278328, 0.0454175, 0.0755079, 0.135729", \
-            "0.0296449, 0.0354765, 0.0532837, 0.076593, 0.1347", \
-            "0.0333078, 0.0403352, 0.0624193, 0.0898315, 0.13975", \
-            "0.0374167, 0.0451009, 0.0706819, 0.103688, 0.16162" \
+            "0.0210179, 0.0261601, 0.0454502, 0.0742105, 0.131676", \
+            "0.0247106, 0.0281557, 0.0435473, 0.07096, 0.128501", \
+            "0.0315727, 0.0371293, 0.0537481, 0.0744174, 0.127569", \
+            "0.0369104, 0.0436831, 0.0649186, 0.0909381, 0.136598", \
+            "0.0443485, 0.0517193, 0.0763272, 0.108131, 0.16358" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0356376, 0.048852, 0.092325, 0.151991, 0.269322", \
-            "0.0282273, 0.0407839, 0.0858193, 0.147748, 0.267838", \
-            "0.0523569, 0.0569858, 0.0869862, 0.144395, 0.26122", \
-            "0.100089, 0.103665, 0.1202, 0.159327, 0.26518", \
-            "0.1986, 0.200794, 0.212289, 0.235778, 0.305758" \
+            "0.033038, 0.0461544, 0.0901271, 0.150125, 0.26753", \
+            "0.0252899, 0.035879, 0.0807962, 0.143494, 0.263855", \
+            "0.0502351, 0.0540119, 0.0791831, 0.136668, 0.253009", \
+            "0.0997136, 0.102739, 0.116668, 0.15056, 0.254", \
+            "0.201135, 0.202994, 0.212904, 0.233134, 0.293861" \
           );
         }
       }
@@ -237,36 +242,36 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000569287, -0.00172775, -0.00578254, -0.0115752, -0.0231608", \
-            "-0.000636182, -0.00179495, -0.0058502, -0.0116431, -0.0232289", \
-            "-0.000794184, -0.00195459, -0.00601323, -0.0118083, -0.0233958", \
-            "-0.00103809, -0.00220051, -0.00626469, -0.0120646, -0.0236566", \
-            "-0.00152084, -0.00268502, -0.00675597, -0.0125644, -0.0241675" \
+            "-0.000582583, -0.0017395, -0.0057889, -0.011574, -0.0231445", \
+            "-0.000661771, -0.00181909, -0.00586913, -0.0116546, -0.0232251", \
+            "-0.000845227, -0.00200489, -0.00605979, -0.0118483, -0.0234212", \
+            "-0.00112821, -0.00229038, -0.00635259, -0.0121477, -0.023727", \
+            "-0.00169143, -0.00285558, -0.00692589, -0.0127318, -0.024326" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00059902, -0.00175737, -0.00581119, -0.0116014, -0.023175", \
-            "-0.000667411, -0.00182602, -0.00588053, -0.0116714, -0.0232466", \
-            "-0.000828322, -0.00198871, -0.00604711, -0.0118412, -0.023421", \
-            "-0.00107586, -0.00223841, -0.00630296, -0.012103, -0.0236915", \
-            "-0.00156329, -0.00272778, -0.0067999, -0.01261, -0.0242156" \
+            "-0.000590758, -0.00174649, -0.00579057, -0.0115642, -0.0230899", \
+            "-0.000679268, -0.0018356, -0.00588135, -0.0116571, -0.023188", \
+            "-0.000882294, -0.00204172, -0.00609486, -0.0118779, -0.0234226", \
+            "-0.00119032, -0.00235317, -0.00641706, -0.0122124, -0.0237797", \
+            "-0.00178928, -0.00295521, -0.00703172, -0.0128462, -0.0244533" \
           );
         }
       }
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.0114872;
+      capacitance : 0.0338339;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
   }
 
   cell (CML_BIAS) {
-    area : 47.1744;
+    area : 65.3184;
     cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -278,7 +283,7 @@ library (quelm_ss_1p08V_125C) {
     }
     pin (IREF) {
       direction : input;
-      capacitance : 0.0520287;
+      capacitance : 0.06195;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -290,30 +295,30 @@ library (quelm_ss_1p08V_125C) {
   }
 
   cell (CML_DLAT) {
-    area : 141.5232;
-    cell_leakage_power : 95380.1;
+    area : 137.8944;
+    cell_leakage_power : 96550.3;
     leakage_power () {
-      value : 95474.1;
+      value : 98570;
       when : "GATE & !GATE_N & !D & D_N";
     }
     leakage_power () {
-      value : 95475.9;
+      value : 98573.2;
       when : "GATE & !GATE_N & D & !D_N";
     }
     leakage_power () {
-      value : 95462.8;
+      value : 95959.1;
       when : "!GATE & GATE_N & !D & D_N & !Q & Q_N";
     }
     leakage_power () {
-      value : 95203;
+      value : 95120.7;
       when : "!GATE & GATE_N & D & !D_N & !Q & Q_N";
     }
     leakage_power () {
-      value : 95462.5;
+      value : 95958.2;
       when : "!GATE & GATE_N & D & !D_N & Q & !Q_N";
     }
     leakage_power () {
-      value : 95202.5;
+      value : 95120.4;
       when : "!GATE & GATE_N & !D & D_N & Q & !Q_N";
     }
     pg_pin (VDD) {
@@ -330,7 +335,7 @@ library (quelm_ss_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00532053;
+      capacitance : 0.00517436;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -340,18 +345,18 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.08, 0.32");
           index_2 ("0.01, 0.08, 0.32");
           values ( \
-            "0.0494791, 0.053833, 0.0481445", \
-            "0.0415283, 0.0464843, 0.0410645", \
-            "0.0564453, 0.0599446, 0.0587239" \
+            "0.0411784, 0.045044, 0.0269776", \
+            "0.032959, 0.0356934, 0.0169922", \
+            "0.0439942, 0.0448406, 0.0293619" \
           );
         }
         fall_constraint (quelm_constraint_3x3) {
           index_1 ("0.01, 0.08, 0.32");
           index_2 ("0.01, 0.08, 0.32");
           values ( \
-            "0.0525716, 0.0566895, 0.0502197", \
-            "0.0439453, 0.0486979, 0.0429525", \
-            "0.0593506, 0.0623047, 0.0607259" \
+            "0.0402019, 0.0439453, 0.0253174", \
+            "0.03208, 0.0348633, 0.0155762", \
+            "0.0431642, 0.0438966, 0.0280276" \
           );
         }
       }
@@ -362,37 +367,37 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.08, 0.32");
           index_2 ("0.01, 0.08, 0.32");
           values ( \
-            "0.0266927, 0.0340576, 0.0788574", \
-            "0.0470215, 0.0525716, 0.104313", \
-            "0.0597657, 0.0523924, 0.077409" \
+            "0.0395507, 0.0507568, 0.129077", \
+            "0.0689941, 0.0777506, 0.160954", \
+            "0.0705566, 0.0684405, 0.147477" \
           );
         }
         fall_constraint (quelm_constraint_3x3) {
           index_1 ("0.01, 0.08, 0.32");
           index_2 ("0.01, 0.08, 0.32");
           values ( \
-            "0.0247396, 0.03208, 0.0771973", \
-            "0.0452637, 0.0509114, 0.102897", \
-            "0.0560305, 0.0490884, 0.0760741" \
+            "0.0392253, 0.0503174, 0.128662", \
+            "0.0685547, 0.0774739, 0.160954", \
+            "0.0709717, 0.0679686, 0.146142" \
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 0.00519288;
+      capacitance : 0.00522844;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0133867;
+      capacitance : 0.0128181;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE_N) {
       direction : input;
-      capacitance : 0.0133188;
+      capacitance : 0.0141913;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -410,44 +415,44 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0629735, 0.0690276, 0.0907116, 0.122252, 0.18593", \
-            "0.0618963, 0.067022, 0.086985, 0.117491, 0.180383", \
-            "0.0592413, 0.0652833, 0.0844337, 0.112749, 0.173215", \
-            "0.0558762, 0.0616287, 0.0823192, 0.1123, 0.171757", \
-            "0.055625, 0.0623103, 0.0851906, 0.116768, 0.177074" \
+            "0.0534954, 0.0597569, 0.0820609, 0.114322, 0.179254", \
+            "0.0510449, 0.0566269, 0.077681, 0.109151, 0.173467", \
+            "0.0434768, 0.0502356, 0.0731779, 0.102967, 0.165103", \
+            "0.0411946, 0.0477136, 0.0702331, 0.101269, 0.161992", \
+            "0.039578, 0.0466299, 0.0707963, 0.103919, 0.166082" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.113571, 0.126516, 0.171562, 0.23575, 0.363819", \
-            "0.125341, 0.136207, 0.175891, 0.23736, 0.364293", \
-            "0.151746, 0.1598, 0.192825, 0.247866, 0.368315", \
-            "0.207041, 0.21075, 0.231225, 0.274325, 0.382197", \
-            "0.299255, 0.302956, 0.319525, 0.349541, 0.432154" \
+            "0.0919125, 0.104353, 0.148111, 0.210833, 0.336205", \
+            "0.10232, 0.112785, 0.151943, 0.212094, 0.3366", \
+            "0.131866, 0.138783, 0.169545, 0.222794, 0.340467", \
+            "0.191708, 0.194834, 0.212655, 0.252842, 0.356538", \
+            "0.296096, 0.298401, 0.310549, 0.337979, 0.413882" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0516118, 0.0578003, 0.0794938, 0.110835, 0.173836", \
-            "0.0482345, 0.0537878, 0.0737483, 0.103974, 0.166949", \
-            "0.0583636, 0.0625079, 0.0760609, 0.0996637, 0.158143", \
-            "0.0714542, 0.0770879, 0.094844, 0.117134, 0.161103", \
-            "0.0855595, 0.0924423, 0.11512, 0.144352, 0.196192" \
+            "0.0420718, 0.047636, 0.0673415, 0.0962763, 0.155405", \
+            "0.0422128, 0.0470234, 0.0645556, 0.0916616, 0.149774", \
+            "0.054104, 0.0583247, 0.0712536, 0.0918811, 0.143831", \
+            "0.0649419, 0.0707294, 0.0887689, 0.111022, 0.151624", \
+            "0.0762032, 0.0832346, 0.106288, 0.135707, 0.187019" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.113123, 0.126415, 0.172747, 0.237803, 0.365556", \
-            "0.0902037, 0.105352, 0.156666, 0.22599, 0.35823", \
-            "0.0637268, 0.0754341, 0.126179, 0.199994, 0.337673", \
-            "0.10116, 0.105166, 0.126471, 0.187547, 0.322127", \
-            "0.196268, 0.199754, 0.213964, 0.237838, 0.330556" \
+            "0.0850803, 0.0985382, 0.145266, 0.210499, 0.33815", \
+            "0.0641808, 0.0784624, 0.128793, 0.197964, 0.329711", \
+            "0.0551226, 0.0631718, 0.102947, 0.171991, 0.307388", \
+            "0.0976545, 0.101332, 0.11706, 0.164691, 0.291038", \
+            "0.192271, 0.195349, 0.20817, 0.229831, 0.304254" \
           );
         }
       }
@@ -457,22 +462,22 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000581579, -0.0017417, -0.00580258, -0.0116058, -0.0232253", \
-            "-0.000639361, -0.00179949, -0.00586036, -0.0116635, -0.0232828", \
-            "-0.000786304, -0.00194676, -0.0060085, -0.0118124, -0.0234329", \
-            "-0.00101563, -0.00217691, -0.00624091, -0.0120469, -0.0236699", \
-            "-0.00146096, -0.00262368, -0.00669193, -0.0125022, -0.0241293" \
+            "-0.00069889, -0.00185695, -0.00591026, -0.0117011, -0.0232858", \
+            "-0.000769131, -0.00192729, -0.00598089, -0.0117722, -0.0233584", \
+            "-0.000940035, -0.00209897, -0.00615468, -0.0119483, -0.0235395", \
+            "-0.00119926, -0.00235985, -0.00642023, -0.0122188, -0.0238187", \
+            "-0.00169763, -0.00286063, -0.00692868, -0.0127363, -0.0243509" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000510338, -0.00167031, -0.00573054, -0.0115322, -0.0231442", \
-            "-0.000568374, -0.00172836, -0.0057886, -0.0115903, -0.0232026", \
-            "-0.000715954, -0.00187628, -0.00593749, -0.0117402, -0.0233545", \
-            "-0.000945811, -0.00210702, -0.00617065, -0.0119757, -0.0235937", \
-            "-0.00139154, -0.00255423, -0.00662231, -0.012432, -0.0240556" \
+            "-0.000397582, -0.0015558, -0.00560974, -0.0114018, -0.0229918", \
+            "-0.000467254, -0.00162554, -0.00567964, -0.0114719, -0.0230627", \
+            "-0.000636839, -0.0017958, -0.00585173, -0.0116459, -0.0232402", \
+            "-0.000894432, -0.002055, -0.00611536, -0.011914, -0.023515", \
+            "-0.00139118, -0.00255413, -0.00662197, -0.0124291, -0.0240429" \
           );
         }
       }
@@ -484,44 +489,44 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0952262, 0.102539, 0.127322, 0.161256, 0.226738", \
-            "0.0942422, 0.101373, 0.125735, 0.159376, 0.224617", \
-            "0.093048, 0.0998163, 0.123426, 0.156599, 0.221497", \
-            "0.0874232, 0.0945028, 0.118934, 0.152722, 0.217962", \
-            "0.0698872, 0.0782787, 0.106127, 0.143142, 0.212114" \
+            "0.0790473, 0.08624, 0.109982, 0.141864, 0.202917", \
+            "0.0780866, 0.0850409, 0.108289, 0.139854, 0.200643", \
+            "0.0746326, 0.0813904, 0.104359, 0.135883, 0.1967", \
+            "0.0610985, 0.0687591, 0.0940633, 0.127842, 0.190507", \
+            "0.0178669, 0.0279116, 0.0600684, 0.100686, 0.172037" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.131533, 0.14289, 0.184504, 0.245976, 0.371128", \
-            "0.132042, 0.143528, 0.18522, 0.246589, 0.371558", \
-            "0.14058, 0.151303, 0.190804, 0.250115, 0.373518", \
-            "0.155052, 0.165156, 0.202784, 0.26015, 0.380551", \
-            "0.189782, 0.199509, 0.235113, 0.288632, 0.402981" \
+            "0.0984278, 0.110499, 0.153453, 0.215314, 0.339515", \
+            "0.0990191, 0.111171, 0.154141, 0.215899, 0.339939", \
+            "0.107224, 0.118495, 0.159305, 0.219187, 0.341794", \
+            "0.124707, 0.134484, 0.171977, 0.229414, 0.348893", \
+            "0.158125, 0.168162, 0.204349, 0.258651, 0.371724" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.12158, 0.128103, 0.149985, 0.180325, 0.240355", \
-            "0.118977, 0.125574, 0.147711, 0.178284, 0.238527", \
-            "0.115051, 0.121824, 0.144465, 0.175448, 0.236038", \
-            "0.11037, 0.117412, 0.141163, 0.17302, 0.234113", \
-            "0.0962175, 0.10453, 0.131582, 0.166875, 0.232061" \
+            "0.078181, 0.0840288, 0.104048, 0.131706, 0.18575", \
+            "0.0764978, 0.0824383, 0.102602, 0.130307, 0.184344", \
+            "0.0737992, 0.0798364, 0.100187, 0.12802, 0.182076", \
+            "0.0665393, 0.0730799, 0.0946321, 0.12359, 0.178846", \
+            "0.0305053, 0.0395538, 0.0680899, 0.10386, 0.167012" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.128408, 0.140818, 0.18312, 0.242923, 0.363777", \
-            "0.127118, 0.139321, 0.181417, 0.241353, 0.362519", \
-            "0.122886, 0.134956, 0.177116, 0.237641, 0.359655", \
-            "0.120644, 0.132573, 0.174574, 0.23508, 0.357321", \
-            "0.138129, 0.149564, 0.189677, 0.247388, 0.36423" \
+            "0.103124, 0.113713, 0.150853, 0.205643, 0.321025", \
+            "0.0983132, 0.109151, 0.147072, 0.202556, 0.318539", \
+            "0.0914744, 0.102561, 0.141406, 0.197793, 0.314485", \
+            "0.0948288, 0.105143, 0.142114, 0.197026, 0.312305", \
+            "0.119075, 0.129352, 0.165188, 0.216836, 0.324128" \
           );
         }
       }
@@ -531,22 +536,22 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00108991, -0.00225127, -0.00631695, -0.0121281, -0.0237705", \
-            "-0.00113999, -0.00230126, -0.00636663, -0.0121773, -0.0238185", \
-            "-0.00122253, -0.00238385, -0.00644902, -0.012259, -0.0238976", \
-            "-0.00130679, -0.00246833, -0.0065336, -0.0123427, -0.0239778", \
-            "-0.00143729, -0.00259913, -0.00666432, -0.0124715, -0.0240988" \
+            "0.000276941, -0.000897313, -0.00500962, -0.0108901, -0.0226728", \
+            "0.000196999, -0.000977223, -0.00508916, -0.010969, -0.0227505", \
+            "6.34022e-05, -0.00111059, -0.00522129, -0.0110992, -0.022877", \
+            "-0.000101394, -0.00127474, -0.00538246, -0.0112559, -0.0230258", \
+            "-0.000402352, -0.00157768, -0.00568633, -0.011553, -0.0233037" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00104429, -0.00220562, -0.00627113, -0.0120818, -0.0237219", \
-            "-0.00109441, -0.00225566, -0.00632087, -0.0121311, -0.0237701", \
-            "-0.00117709, -0.00233838, -0.00640342, -0.012213, -0.0238496", \
-            "-0.00126147, -0.00242299, -0.00648819, -0.012297, -0.0239303", \
-            "-0.00139168, -0.00255355, -0.00661877, -0.0124258, -0.024052" \
+            "0.000560121, -0.000614126, -0.00472634, -0.0106069, -0.0223915", \
+            "0.000480171, -0.000694001, -0.00480584, -0.0106857, -0.0224691", \
+            "0.00034657, -0.000827363, -0.004938, -0.0108159, -0.0225953", \
+            "0.000181228, -0.000991915, -0.0050993, -0.0109725, -0.0227438", \
+            "-0.000121413, -0.00129653, -0.00540462, -0.0112707, -0.0230217" \
           );
         }
       }
@@ -565,44 +570,44 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0646504, 0.0706797, 0.0922855, 0.123769, 0.187437", \
-            "0.0635819, 0.0686889, 0.0885623, 0.119005, 0.18189", \
-            "0.0619852, 0.0677207, 0.0860737, 0.114252, 0.174714", \
-            "0.0577118, 0.0634114, 0.0839672, 0.113883, 0.173217", \
-            "0.0573033, 0.0639596, 0.0867459, 0.11822, 0.178442" \
+            "0.0552559, 0.0614189, 0.0835287, 0.115671, 0.180521", \
+            "0.0528816, 0.0583443, 0.0791771, 0.110527, 0.174767", \
+            "0.0456077, 0.0522106, 0.0747064, 0.104394, 0.166493", \
+            "0.043266, 0.049673, 0.0719065, 0.102767, 0.163458", \
+            "0.0417323, 0.048742, 0.0727569, 0.105704, 0.167718" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.115041, 0.128206, 0.173636, 0.238041, 0.366298", \
-            "0.126758, 0.137755, 0.177639, 0.239574, 0.366745", \
-            "0.152631, 0.160942, 0.194529, 0.24993, 0.370649", \
-            "0.207269, 0.211237, 0.232377, 0.276002, 0.384304", \
-            "0.299643, 0.303499, 0.32049, 0.350571, 0.433645" \
+            "0.0944531, 0.106963, 0.150758, 0.213428, 0.338704", \
+            "0.104843, 0.115408, 0.154677, 0.214777, 0.33914", \
+            "0.133719, 0.14087, 0.17201, 0.225393, 0.343072", \
+            "0.193006, 0.196284, 0.21463, 0.255173, 0.359049", \
+            "0.29681, 0.299281, 0.311904, 0.339668, 0.416144" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0530439, 0.0591643, 0.0806925, 0.111896, 0.174753", \
-            "0.0493777, 0.0549281, 0.0748606, 0.105023, 0.167877", \
-            "0.0591204, 0.0632237, 0.076811, 0.100535, 0.159047", \
-            "0.0723475, 0.0779341, 0.0955703, 0.117764, 0.161811", \
-            "0.0863752, 0.0932332, 0.115826, 0.144967, 0.196714" \
+            "0.0439185, 0.0494546, 0.069153, 0.0981279, 0.157292", \
+            "0.0436317, 0.0484754, 0.0661348, 0.0933839, 0.151621", \
+            "0.055332, 0.0594723, 0.0723012, 0.0932066, 0.145513", \
+            "0.066705, 0.0724107, 0.0902272, 0.112275, 0.152907", \
+            "0.0784687, 0.0854426, 0.108304, 0.137503, 0.188526" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.113949, 0.127297, 0.173652, 0.238619, 0.366108", \
-            "0.0918519, 0.106872, 0.15788, 0.226956, 0.358829", \
-            "0.0652234, 0.0771601, 0.127824, 0.201126, 0.338284", \
-            "0.101508, 0.105559, 0.127509, 0.188675, 0.322506", \
-            "0.195682, 0.199271, 0.213742, 0.23786, 0.33059" \
+            "0.0908473, 0.104321, 0.150972, 0.216108, 0.343745", \
+            "0.0696568, 0.084119, 0.134559, 0.203606, 0.335319", \
+            "0.0572719, 0.0660258, 0.107701, 0.177399, 0.312975", \
+            "0.0986563, 0.102386, 0.119098, 0.168963, 0.296286", \
+            "0.193666, 0.196806, 0.209782, 0.231569, 0.3085" \
           );
         }
       }
@@ -612,22 +617,22 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000510338, -0.00167031, -0.00573054, -0.0115322, -0.0231442", \
-            "-0.000568374, -0.00172836, -0.0057886, -0.0115903, -0.0232026", \
-            "-0.000715954, -0.00187628, -0.00593749, -0.0117402, -0.0233545", \
-            "-0.000945811, -0.00210702, -0.00617065, -0.0119757, -0.0235937", \
-            "-0.00139154, -0.00255423, -0.00662231, -0.012432, -0.0240556" \
+            "-0.000397582, -0.0015558, -0.00560974, -0.0114018, -0.0229918", \
+            "-0.000467254, -0.00162554, -0.00567964, -0.0114719, -0.0230627", \
+            "-0.000636839, -0.0017958, -0.00585173, -0.0116459, -0.0232402", \
+            "-0.000894432, -0.002055, -0.00611536, -0.011914, -0.023515", \
+            "-0.00139118, -0.00255413, -0.00662197, -0.0124291, -0.0240429" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000581579, -0.0017417, -0.00580258, -0.0116058, -0.0232253", \
-            "-0.000639361, -0.00179949, -0.00586036, -0.0116635, -0.0232828", \
-            "-0.000786304, -0.00194676, -0.0060085, -0.0118124, -0.0234329", \
-            "-0.00101563, -0.00217691, -0.00624091, -0.0120469, -0.0236699", \
-            "-0.00146096, -0.00262368, -0.00669193, -0.0125022, -0.0241293" \
+            "-0.00069889, -0.00185695, -0.00591026, -0.0117011, -0.0232858", \
+            "-0.000769131, -0.00192729, -0.00598089, -0.0117722, -0.0233584", \
+            "-0.000940035, -0.00209897, -0.00615468, -0.0119483, -0.0235395", \
+            "-0.00119926, -0.00235985, -0.00642023, -0.0122188, -0.0238187", \
+            "-0.00169763, -0.00286063, -0.00692868, -0.0127363, -0.0243509" \
           );
         }
       }
@@ -639,44 +644,44 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0953436, 0.102627, 0.127334, 0.161197, 0.226599", \
-            "0.0943484, 0.101446, 0.125728, 0.159298, 0.224461", \
-            "0.0930695, 0.0998062, 0.123336, 0.156445, 0.221277", \
-            "0.0873859, 0.0944397, 0.118798, 0.152485, 0.217626", \
-            "0.0697996, 0.0781705, 0.105949, 0.142876, 0.211725" \
+            "0.0805209, 0.0876812, 0.111362, 0.143212, 0.204257", \
+            "0.0795106, 0.0864437, 0.109648, 0.141192, 0.201979", \
+            "0.0758612, 0.0826262, 0.105622, 0.137172, 0.198023", \
+            "0.0620478, 0.0697333, 0.0951195, 0.128988, 0.191765", \
+            "0.0180057, 0.028127, 0.0604994, 0.101345, 0.172998" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.132433, 0.143912, 0.185783, 0.247444, 0.372796", \
-            "0.132952, 0.144554, 0.186487, 0.248038, 0.373206", \
-            "0.141361, 0.152185, 0.191909, 0.251397, 0.375036", \
-            "0.15557, 0.165739, 0.203532, 0.261066, 0.381718", \
-            "0.190135, 0.199881, 0.235526, 0.289035, 0.403505" \
+            "0.100969, 0.113074, 0.15607, 0.217956, 0.342174", \
+            "0.101528, 0.113723, 0.156756, 0.218547, 0.342607", \
+            "0.109456, 0.120843, 0.161862, 0.221853, 0.344509", \
+            "0.12633, 0.13632, 0.174262, 0.231985, 0.351653", \
+            "0.158914, 0.16913, 0.205845, 0.260668, 0.374332" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.123108, 0.129644, 0.151543, 0.181891, 0.241944", \
-            "0.120533, 0.127136, 0.149279, 0.179854, 0.240118", \
-            "0.116577, 0.12335, 0.145996, 0.176993, 0.237617", \
-            "0.111636, 0.118685, 0.142479, 0.174413, 0.235614", \
-            "0.0972279, 0.105544, 0.132629, 0.16799, 0.233309" \
+            "0.0808167, 0.0865574, 0.106327, 0.133826, 0.18777", \
+            "0.0790845, 0.0849207, 0.104855, 0.132415, 0.18636", \
+            "0.0763151, 0.0822733, 0.102442, 0.130141, 0.184099", \
+            "0.0692596, 0.0757191, 0.0970689, 0.12587, 0.180932", \
+            "0.0340105, 0.0429442, 0.0711721, 0.106645, 0.169437" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.127476, 0.139943, 0.182398, 0.242294, 0.36314", \
-            "0.126289, 0.138554, 0.180787, 0.240789, 0.361923", \
-            "0.122512, 0.134562, 0.176789, 0.237297, 0.359202", \
-            "0.120426, 0.132407, 0.174509, 0.235035, 0.357171", \
-            "0.137928, 0.149411, 0.189665, 0.247556, 0.364556" \
+            "0.106213, 0.117071, 0.154793, 0.210049, 0.325927", \
+            "0.101575, 0.112625, 0.151047, 0.206962, 0.323426", \
+            "0.0946621, 0.105933, 0.145245, 0.202047, 0.319256", \
+            "0.0975251, 0.108046, 0.145504, 0.200904, 0.31678", \
+            "0.121579, 0.131985, 0.16817, 0.220155, 0.327972" \
           );
         }
       }
@@ -686,29 +691,29 @@ library (quelm_ss_1p08V_125C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00104429, -0.00220562, -0.00627113, -0.0120818, -0.0237219", \
-            "-0.00109441, -0.00225566, -0.00632087, -0.0121311, -0.0237701", \
-            "-0.00117709, -0.00233838, -0.00640342, -0.012213, -0.0238496", \
-            "-0.00126147, -0.00242299, -0.00648819, -0.012297, -0.0239303", \
-            "-0.00139168, -0.00255355, -0.00661877, -0.0124258, -0.024052" \
+            "0.000560121, -0.000614126, -0.00472634, -0.0106069, -0.0223915", \
+            "0.000480171, -0.000694001, -0.00480584, -0.0106857, -0.0224691", \
+            "0.00034657, -0.000827363, -0.004938, -0.0108159, -0.0225953", \
+            "0.000181228, -0.000991915, -0.0050993, -0.0109725, -0.0227438", \
+            "-0.000121413, -0.00129653, -0.00540462, -0.0112707, -0.0230217" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00108991, -0.00225127, -0.00631695, -0.0121281, -0.0237705", \
-            "-0.00113999, -0.00230126, -0.00636663, -0.0121773, -0.0238185", \
-            "-0.00122253, -0.00238385, -0.00644902, -0.012259, -0.0238976", \
-            "-0.00130679, -0.00246833, -0.0065336, -0.0123427, -0.0239778", \
-            "-0.00143729, -0.00259913, -0.00666432, -0.0124715, -0.0240988" \
+            "0.000276941, -0.000897313, -0.00500962, -0.0108901, -0.0226728", \
+            "0.000196999, -0.000977223, -0.00508916, -0.010969, -0.0227505", \
+            "6.34022e-05, -0.00111059, -0.00522129, -0.0110992, -0.022877", \
+            "-0.000101394, -0.00127474, -0.00538246, -0.0112559, -0.0230258", \
+            "-0.000402352, -0.00157768, -0.00568633, -0.011553, -0.0233037" \
           );
         }
       }
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.0115481;
+      capacitance : 0.0338035;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

@@ -34,15 +34,20 @@ library (quelm_tt_1p20V_25C) {
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
 
-  /* delay at VDD - 200 mV, slew between VDD - 320 mV and VDD - 80 mV */
-  input_threshold_pct_rise : 83.3333;
-  input_threshold_pct_fall : 83.3333;
+  /* Each threshold is written in the frame in which signoff's arcs check reads it.
+     The input delay threshold is a share of the 0.4 V swing between the input's
+     configured levels, VDD - 400 mV and VDD. The output delay threshold is a share
+     of VDD. Both name VDD - 200 mV. The slew thresholds are shares of each edge's
+     own swing, from the level before the edge to the level after it, VDD - 320 mV
+     and VDD - 80 mV for a full 0.4 V edge. */
+  input_threshold_pct_rise : 50.0000;
+  input_threshold_pct_fall : 50.0000;
   output_threshold_pct_rise : 83.3333;
   output_threshold_pct_fall : 83.3333;
-  slew_lower_threshold_pct_rise : 73.3333;
-  slew_lower_threshold_pct_fall : 73.3333;
-  slew_upper_threshold_pct_rise : 93.3333;
-  slew_upper_threshold_pct_fall : 93.3333;
+  slew_lower_threshold_pct_rise : 20.0000;
+  slew_lower_threshold_pct_fall : 20.0000;
+  slew_upper_threshold_pct_rise : 80.0000;
+  slew_upper_threshold_pct_fall : 80.0000;
   slew_derate_from_library : 1;
 
   lu_table_template (quelm_delay_5x5) {
@@ -65,14 +70,14 @@ library (quelm_tt_1p20V_25C) {
   }
 
   cell (CML_BUF_X1) {
-    area : 47.1744;
-    cell_leakage_power : 116113;
+    area : 61.6896;
+    cell_leakage_power : 122021;
     leakage_power () {
-      value : 116116;
+      value : 122039;
       when : "A & !A_N";
     }
     leakage_power () {
-      value : 116111;
+      value : 122003;
       when : "!A & A_N";
     }
     pg_pin (VDD) {
@@ -85,13 +90,13 @@ library (quelm_tt_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00595896;
+      capacitance : 0.00595997;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (A_N) {
       direction : input;
-      capacitance : 0.00577485;
+      capacitance : 0.00578228;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -109,44 +114,44 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0222873, 0.0276155, 0.0468582, 0.0746797, 0.13044", \
-            "0.0218335, 0.0271596, 0.0447014, 0.0717237, 0.127004", \
-            "0.0212038, 0.0267975, 0.045365, 0.0716297, 0.124543", \
-            "0.0201806, 0.0264927, 0.0470018, 0.0736634, 0.125389", \
-            "0.0159858, 0.0229146, 0.0460326, 0.0763591, 0.130887" \
+            "0.0209681, 0.0259889, 0.0441444, 0.0704669, 0.123314", \
+            "0.0181528, 0.024113, 0.0408991, 0.0663094, 0.118594", \
+            "0.0151014, 0.0207732, 0.0392246, 0.0644718, 0.114122", \
+            "0.0121099, 0.0181723, 0.0382031, 0.0642649, 0.113247", \
+            "0.00433973, 0.0109355, 0.0330774, 0.0624793, 0.11554" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0365799, 0.0478957, 0.0877745, 0.144703, 0.258397", \
-            "0.0468091, 0.0551649, 0.0903837, 0.145041, 0.258393", \
-            "0.0748775, 0.0805983, 0.104994, 0.153081, 0.260823", \
-            "0.117254, 0.121109, 0.140232, 0.177354, 0.272932", \
-            "0.210754, 0.213198, 0.225039, 0.249656, 0.321821" \
+            "0.0351003, 0.0456131, 0.0831608, 0.137046, 0.244689", \
+            "0.0473474, 0.0546664, 0.0868158, 0.137917, 0.244738", \
+            "0.0812192, 0.0859632, 0.105614, 0.148395, 0.248229", \
+            "0.130694, 0.13287, 0.146767, 0.178034, 0.26367", \
+            "0.22936, 0.231192, 0.240067, 0.259651, 0.321279" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0194189, 0.0248174, 0.0450115, 0.0739533, 0.13102", \
-            "0.0221072, 0.0258528, 0.0418802, 0.0706658, 0.128049", \
-            "0.0273277, 0.0328391, 0.0498059, 0.0718873, 0.126839", \
-            "0.0314569, 0.0379585, 0.0585868, 0.0844587, 0.132272", \
-            "0.0369259, 0.0439504, 0.0674752, 0.0981109, 0.152412" \
+            "0.0190595, 0.023793, 0.0417937, 0.0687088, 0.12234", \
+            "0.0228912, 0.0261784, 0.0397792, 0.0653256, 0.11906", \
+            "0.0294419, 0.0346797, 0.0504291, 0.0698312, 0.118485", \
+            "0.0354219, 0.0416731, 0.0614468, 0.0858662, 0.129089", \
+            "0.0442649, 0.0509917, 0.0735564, 0.102948, 0.154554" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0324343, 0.0458184, 0.0891665, 0.148398, 0.264757", \
-            "0.024757, 0.0371299, 0.0825043, 0.143789, 0.263115", \
-            "0.0494135, 0.0539883, 0.0826217, 0.140071, 0.255936", \
-            "0.0947482, 0.0981961, 0.114643, 0.152711, 0.258367", \
-            "0.188098, 0.190208, 0.201337, 0.224708, 0.29403" \
+            "0.0267699, 0.0387425, 0.0789294, 0.133428, 0.239954", \
+            "0.0208191, 0.0291406, 0.0695011, 0.126256, 0.235796", \
+            "0.0464458, 0.0499505, 0.0691094, 0.120061, 0.224375", \
+            "0.0926517, 0.0953971, 0.108246, 0.13454, 0.225233", \
+            "0.186462, 0.188145, 0.197103, 0.215571, 0.265006" \
           );
         }
       }
@@ -156,22 +161,22 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00074225, -0.00217659, -0.00719662, -0.0143675, -0.0287029", \
-            "-0.000805462, -0.0022401, -0.00726082, -0.0144324, -0.0287694", \
-            "-0.000954232, -0.00239033, -0.00741428, -0.0145885, -0.0289303", \
-            "-0.00118484, -0.00262252, -0.00765121, -0.0148303, -0.02918", \
-            "-0.00164034, -0.00307933, -0.00811344, -0.0153002, -0.0296642" \
+            "-0.000735426, -0.00216644, -0.00717447, -0.014326, -0.0286091", \
+            "-0.000833894, -0.00226564, -0.00727551, -0.0144293, -0.0287185", \
+            "-0.00106254, -0.0024973, -0.00751455, -0.0146759, -0.0289804", \
+            "-0.00141335, -0.00285119, -0.0078785, -0.0150519, -0.0293804", \
+            "-0.00209899, -0.00353955, -0.00857828, -0.0157697, -0.0301381" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000715022, -0.00214947, -0.00717018, -0.0143427, -0.0286879", \
-            "-0.00077666, -0.00221141, -0.00723262, -0.0144054, -0.0287508", \
-            "-0.000922354, -0.00235845, -0.00738245, -0.0145571, -0.0289039", \
-            "-0.00114937, -0.00258689, -0.00761505, -0.0147934, -0.029144", \
-            "-0.00160053, -0.00303919, -0.00807205, -0.0152567, -0.0296159" \
+            "-0.000733373, -0.00216543, -0.00717787, -0.0143388, -0.0286606", \
+            "-0.000820848, -0.00225335, -0.00726653, -0.0144277, -0.0287496", \
+            "-0.00102612, -0.00246084, -0.00747861, -0.0146427, -0.0289669", \
+            "-0.00134726, -0.00278408, -0.00780824, -0.0149783, -0.0293084", \
+            "-0.00199184, -0.00343021, -0.00846105, -0.0156405, -0.0299839" \
           );
         }
       }
@@ -190,44 +195,44 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.022258, 0.0275594, 0.0467532, 0.0745459, 0.130241", \
-            "0.0218152, 0.0271468, 0.0446724, 0.071647, 0.12685", \
-            "0.0214246, 0.0269599, 0.0454261, 0.0716668, 0.124497", \
-            "0.0205327, 0.0267987, 0.0471894, 0.0737666, 0.125434", \
-            "0.0163798, 0.0232908, 0.0463349, 0.0765738, 0.131005" \
+            "0.0208939, 0.0258988, 0.0440248, 0.0703206, 0.123073", \
+            "0.018008, 0.0239514, 0.0408215, 0.066212, 0.118411", \
+            "0.0152165, 0.0208482, 0.0392307, 0.0644482, 0.114075", \
+            "0.0123673, 0.0183966, 0.0383451, 0.0643505, 0.113298", \
+            "0.00465467, 0.0112377, 0.033331, 0.0626799, 0.115697" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.036941, 0.0481668, 0.087932, 0.144815, 0.258486", \
-            "0.0473946, 0.0556632, 0.0907053, 0.145269, 0.258495", \
-            "0.0754681, 0.081133, 0.105458, 0.153404, 0.261035", \
-            "0.1176, 0.1215, 0.140695, 0.177783, 0.273232", \
-            "0.21084, 0.213346, 0.225318, 0.250016, 0.322223" \
+            "0.0354718, 0.0458828, 0.083314, 0.137152, 0.244769", \
+            "0.0477758, 0.0550569, 0.087098, 0.138136, 0.244839", \
+            "0.081664, 0.086413, 0.106028, 0.14869, 0.248418", \
+            "0.13107, 0.133261, 0.147168, 0.178433, 0.263942", \
+            "0.229605, 0.23147, 0.240414, 0.260044, 0.321719" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0197033, 0.025174, 0.0454795, 0.0744298, 0.131484", \
-            "0.0223099, 0.0260072, 0.042196, 0.0710684, 0.128469", \
-            "0.027686, 0.0331644, 0.0500515, 0.0720741, 0.127148", \
-            "0.0318707, 0.0383505, 0.0589135, 0.0847206, 0.132423", \
-            "0.0373323, 0.0443501, 0.0678409, 0.0984284, 0.152657" \
+            "0.0192208, 0.0239874, 0.0420923, 0.0690404, 0.122641", \
+            "0.0230223, 0.0262847, 0.0399748, 0.0656011, 0.11934", \
+            "0.0297117, 0.0349248, 0.0506095, 0.0699543, 0.118692", \
+            "0.0357423, 0.0419785, 0.0617043, 0.0860702, 0.129201", \
+            "0.0445759, 0.0512996, 0.0738441, 0.103203, 0.154748" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0345201, 0.0477553, 0.0908163, 0.149833, 0.265926", \
-            "0.0257385, 0.0386469, 0.0839683, 0.145124, 0.264266", \
-            "0.0497605, 0.0543379, 0.0835895, 0.141096, 0.256906", \
-            "0.0950192, 0.098492, 0.114951, 0.153327, 0.259099", \
-            "0.188214, 0.190356, 0.201548, 0.224927, 0.29436" \
+            "0.0281595, 0.0401999, 0.0802142, 0.13449, 0.240688", \
+            "0.0213031, 0.0299814, 0.0706374, 0.127236, 0.236523", \
+            "0.0466627, 0.0501665, 0.0696836, 0.120794, 0.225", \
+            "0.0928087, 0.0955699, 0.108422, 0.134876, 0.225688", \
+            "0.186452, 0.188156, 0.19716, 0.215633, 0.265099" \
           );
         }
       }
@@ -237,36 +242,36 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000715022, -0.00214947, -0.00717018, -0.0143427, -0.0286879", \
-            "-0.00077666, -0.00221141, -0.00723262, -0.0144054, -0.0287508", \
-            "-0.000922354, -0.00235845, -0.00738245, -0.0145571, -0.0289039", \
-            "-0.00114937, -0.00258689, -0.00761505, -0.0147934, -0.029144", \
-            "-0.00160053, -0.00303919, -0.00807205, -0.0152567, -0.0296159" \
+            "-0.000733373, -0.00216543, -0.00717787, -0.0143388, -0.0286606", \
+            "-0.000820848, -0.00225335, -0.00726653, -0.0144277, -0.0287496", \
+            "-0.00102612, -0.00246084, -0.00747861, -0.0146427, -0.0289669", \
+            "-0.00134726, -0.00278408, -0.00780824, -0.0149783, -0.0293084", \
+            "-0.00199184, -0.00343021, -0.00846105, -0.0156405, -0.0299839" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00074225, -0.00217659, -0.00719662, -0.0143675, -0.0287029", \
-            "-0.000805462, -0.0022401, -0.00726082, -0.0144324, -0.0287694", \
-            "-0.000954232, -0.00239033, -0.00741428, -0.0145885, -0.0289303", \
-            "-0.00118484, -0.00262252, -0.00765121, -0.0148303, -0.02918", \
-            "-0.00164034, -0.00307933, -0.00811344, -0.0153002, -0.0296642" \
+            "-0.000735426, -0.00216644, -0.00717447, -0.014326, -0.0286091", \
+            "-0.000833894, -0.00226564, -0.00727551, -0.0144293, -0.0287185", \
+            "-0.00106254, -0.0024973, -0.00751455, -0.0146759, -0.0289804", \
+            "-0.00141335, -0.00285119, -0.0078785, -0.0150519, -0.0293804", \
+            "-0.00209899, -0.00353955, -0.00857828, -0.0157697, -0.0301381" \
           );
         }
       }
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.0119045;
+      capacitance : 0.0357877;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
   }
 
   cell (CML_BIAS) {
-    area : 47.1744;
+    area : 65.3184;
     cell_leakage_power : 0;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -278,7 +283,7 @@ library (quelm_tt_1p20V_25C) {
     }
     pin (IREF) {
       direction : input;
-      capacitance : 0.0542442;
+      capacitance : 0.0644514;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -290,30 +295,30 @@ library (quelm_tt_1p20V_25C) {
   }
 
   cell (CML_DLAT) {
-    area : 141.5232;
-    cell_leakage_power : 114683;
+    area : 137.8944;
+    cell_leakage_power : 117996;
     leakage_power () {
-      value : 114654;
+      value : 119735;
       when : "GATE & !GATE_N & !D & D_N";
     }
     leakage_power () {
-      value : 114667;
+      value : 119741;
       when : "GATE & !GATE_N & D & !D_N";
     }
     leakage_power () {
-      value : 114756;
+      value : 117258;
       when : "!GATE & GATE_N & !D & D_N & !Q & Q_N";
     }
     leakage_power () {
-      value : 114633;
+      value : 116991;
       when : "!GATE & GATE_N & D & !D_N & !Q & Q_N";
     }
     leakage_power () {
-      value : 114756;
+      value : 117257;
       when : "!GATE & GATE_N & D & !D_N & Q & !Q_N";
     }
     leakage_power () {
-      value : 114632;
+      value : 116990;
       when : "!GATE & GATE_N & !D & D_N & Q & !Q_N";
     }
     pg_pin (VDD) {
@@ -330,7 +335,7 @@ library (quelm_tt_1p20V_25C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0054117;
+      capacitance : 0.00525211;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -340,18 +345,18 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.08, 0.32");
           index_2 ("0.01, 0.08, 0.32");
           values ( \
-            "0.0382487, 0.0432862, 0.0348633", \
-            "0.030542, 0.0354167, 0.0273763", \
-            "0.0439942, 0.0476726, 0.0473797" \
+            "0.0319011, 0.0362549, 0.0170166", \
+            "0.0239502, 0.0265625, 0.00660805", \
+            "0.0340333, 0.0349285, 0.0213541" \
           );
         }
         fall_constraint (quelm_constraint_3x3) {
           index_1 ("0.01, 0.08, 0.32");
           index_2 ("0.01, 0.08, 0.32");
           values ( \
-            "0.0410156, 0.0459229, 0.0369385", \
-            "0.0327393, 0.0376302, 0.0292644", \
-            "0.0464844, 0.0500326, 0.0493817" \
+            "0.0310873, 0.035376, 0.0157715", \
+            "0.023291, 0.0257325, 0.00519205", \
+            "0.0332032, 0.0339845, 0.0206869" \
           );
         }
       }
@@ -362,37 +367,37 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.08, 0.32");
           index_2 ("0.01, 0.08, 0.32");
           values ( \
-            "0.0245768, 0.03208, 0.0626709", \
-            "0.0432861, 0.0489746, 0.0868489", \
-            "0.0589356, 0.0509764, 0.0540524" \
+            "0.031901, 0.0430664, 0.0979492", \
+            "0.0569092, 0.0652994, 0.129329", \
+            "0.0680665, 0.0641925, 0.0994302" \
           );
         }
         fall_constraint (quelm_constraint_3x3) {
           index_1 ("0.01, 0.08, 0.32");
           index_2 ("0.01, 0.08, 0.32");
           values ( \
-            "0.0227864, 0.0301025, 0.0610107", \
-            "0.0415284, 0.0473145, 0.0854329", \
-            "0.0552004, 0.0472004, 0.052718" \
+            "0.0315755, 0.042627, 0.0979492", \
+            "0.0566895, 0.0650228, 0.129329", \
+            "0.0684815, 0.0651366, 0.0994302" \
           );
         }
       }
     }
     pin (D_N) {
       direction : input;
-      capacitance : 0.00528394;
+      capacitance : 0.00530238;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE) {
       direction : input;
-      capacitance : 0.0139324;
+      capacitance : 0.0134795;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (GATE_N) {
       direction : input;
-      capacitance : 0.0138292;
+      capacitance : 0.0146639;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
@@ -410,44 +415,44 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0543964, 0.0594483, 0.0777642, 0.104599, 0.15893", \
-            "0.0533318, 0.0573074, 0.0736941, 0.0993857, 0.152838", \
-            "0.0462323, 0.0513177, 0.0703781, 0.0946237, 0.145508", \
-            "0.0460837, 0.0508441, 0.0682558, 0.093466, 0.144639", \
-            "0.0461962, 0.0518574, 0.0712189, 0.0980589, 0.149308" \
+            "0.0467454, 0.0521215, 0.0714108, 0.0994252, 0.155897", \
+            "0.0439485, 0.0486041, 0.0665757, 0.0937391, 0.149538", \
+            "0.033576, 0.0395949, 0.0603174, 0.0871736, 0.140697", \
+            "0.0322184, 0.0378722, 0.0575896, 0.0845918, 0.137693", \
+            "0.0305484, 0.0366131, 0.0574432, 0.0861978, 0.140252" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.103101, 0.11438, 0.15409, 0.211058, 0.325035", \
-            "0.1155, 0.125114, 0.160588, 0.213612, 0.32567", \
-            "0.145977, 0.152388, 0.179544, 0.226434, 0.331452", \
-            "0.207911, 0.210084, 0.224246, 0.258114, 0.349053", \
-            "0.297506, 0.299824, 0.311372, 0.337155, 0.404395" \
+            "0.0834217, 0.0944538, 0.133488, 0.189625, 0.30199", \
+            "0.0945509, 0.103658, 0.138272, 0.191033, 0.302377", \
+            "0.126177, 0.13148, 0.156775, 0.202806, 0.306892", \
+            "0.184644, 0.188593, 0.20215, 0.234668, 0.324057", \
+            "0.285354, 0.286842, 0.295521, 0.317513, 0.382168" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0482412, 0.0541162, 0.0746529, 0.104256, 0.163558", \
-            "0.0437117, 0.0487771, 0.0672198, 0.0956426, 0.155202", \
-            "0.0538589, 0.0577797, 0.0699025, 0.0900156, 0.143861", \
-            "0.0653378, 0.0705844, 0.087187, 0.108074, 0.147093", \
-            "0.0787185, 0.0849705, 0.10573, 0.132715, 0.180841" \
+            "0.0386991, 0.0438428, 0.062063, 0.0888423, 0.143469", \
+            "0.0384893, 0.0427525, 0.0584725, 0.0832307, 0.136913", \
+            "0.0501619, 0.0541261, 0.0662138, 0.0835439, 0.129933", \
+            "0.0600205, 0.0653872, 0.0821717, 0.102895, 0.139591", \
+            "0.0713356, 0.0777131, 0.0987618, 0.125812, 0.173167" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.109956, 0.122915, 0.167939, 0.231065, 0.355139", \
-            "0.0830994, 0.0985429, 0.149814, 0.217916, 0.34713", \
-            "0.0541838, 0.0636016, 0.113001, 0.188305, 0.324013", \
-            "0.0947549, 0.0984276, 0.114404, 0.170323, 0.306572", \
-            "0.186696, 0.189821, 0.202814, 0.22545, 0.309114" \
+            "0.0741295, 0.0862905, 0.128334, 0.186809, 0.301162", \
+            "0.0516, 0.064243, 0.110152, 0.173043, 0.291916", \
+            "0.0476348, 0.0530179, 0.0839738, 0.145447, 0.267775", \
+            "0.0900861, 0.0933446, 0.106043, 0.14002, 0.251875", \
+            "0.180304, 0.182921, 0.194044, 0.213373, 0.268442" \
           );
         }
       }
@@ -457,22 +462,22 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000739461, -0.00217626, -0.00720565, -0.0143925, -0.028775", \
-            "-0.000793533, -0.00223043, -0.00726003, -0.0144471, -0.0288305", \
-            "-0.000933761, -0.00237106, -0.00740191, -0.0145906, -0.028978", \
-            "-0.00114894, -0.002587, -0.00762016, -0.0148116, -0.0292049", \
-            "-0.00155665, -0.00299572, -0.0080321, -0.0152273, -0.0296264" \
+            "-0.000862251, -0.00229585, -0.00731367, -0.0144827, -0.028822", \
+            "-0.000942695, -0.00237647, -0.00739479, -0.0145646, -0.0289061", \
+            "-0.00114422, -0.00257883, -0.00759971, -0.0147728, -0.0291223", \
+            "-0.00144994, -0.00288626, -0.00791219, -0.0150912, -0.0294534", \
+            "-0.00202967, -0.00346812, -0.00850119, -0.0156893, -0.0300687" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000668882, -0.00210492, -0.00713136, -0.0143131, -0.0286808", \
-            "-0.000724271, -0.00216043, -0.00718714, -0.0143692, -0.0287379", \
-            "-0.000868655, -0.00230527, -0.00733342, -0.0145174, -0.0288909", \
-            "-0.00108855, -0.00252602, -0.00755691, -0.0147443, -0.0291252", \
-            "-0.00150028, -0.00293895, -0.00797372, -0.0151659, -0.0295554" \
+            "-0.000544239, -0.00197815, -0.0069972, -0.0141684, -0.0285146", \
+            "-0.000622502, -0.00205652, -0.0070758, -0.0142473, -0.0285948", \
+            "-0.000817081, -0.0022518, -0.00727305, -0.0144468, -0.0287994", \
+            "-0.00111403, -0.0025503, -0.00757599, -0.0147545, -0.0291158", \
+            "-0.00168687, -0.00312513, -0.00815741, -0.015344, -0.0297192" \
           );
         }
       }
@@ -484,44 +489,44 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0842419, 0.0906185, 0.112257, 0.141871, 0.198956", \
-            "0.0834622, 0.0896447, 0.110841, 0.140152, 0.196995", \
-            "0.0825743, 0.0883662, 0.108764, 0.137581, 0.194072", \
-            "0.07754, 0.0835673, 0.104475, 0.133879, 0.190604", \
-            "0.0647185, 0.0717475, 0.095217, 0.126668, 0.18578" \
+            "0.0732374, 0.0798365, 0.10173, 0.131258, 0.187836", \
+            "0.0727548, 0.0791025, 0.100469, 0.129658, 0.185968", \
+            "0.0707491, 0.0767971, 0.0976019, 0.126507, 0.182658", \
+            "0.0617541, 0.0683419, 0.0904517, 0.120591, 0.177839", \
+            "0.0328233, 0.0412789, 0.0686257, 0.103672, 0.166333" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.120058, 0.129887, 0.166359, 0.220726, 0.33189", \
-            "0.120869, 0.130792, 0.167249, 0.221442, 0.332364", \
-            "0.130625, 0.139754, 0.173844, 0.225843, 0.334584", \
-            "0.144118, 0.152579, 0.184786, 0.234846, 0.341217", \
-            "0.176813, 0.184967, 0.215235, 0.261794, 0.36183" \
+            "0.0905241, 0.101092, 0.139047, 0.194098, 0.305115", \
+            "0.0912154, 0.10187, 0.139817, 0.194731, 0.305546", \
+            "0.0999374, 0.109627, 0.145245, 0.1983, 0.307377", \
+            "0.116064, 0.124529, 0.156836, 0.207301, 0.313658", \
+            "0.147552, 0.156144, 0.187449, 0.234885, 0.334541" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.117807, 0.124079, 0.144966, 0.173824, 0.231047", \
-            "0.115285, 0.121618, 0.142736, 0.171819, 0.229248", \
-            "0.111267, 0.117763, 0.139394, 0.168929, 0.226758", \
-            "0.106823, 0.11349, 0.136043, 0.166498, 0.224827", \
-            "0.0976685, 0.105216, 0.129909, 0.162433, 0.223442" \
+            "0.0820612, 0.0875847, 0.10647, 0.132786, 0.184633", \
+            "0.0804852, 0.0861258, 0.105263, 0.131718, 0.183631", \
+            "0.0784591, 0.0842324, 0.103637, 0.130235, 0.182178", \
+            "0.0747937, 0.0808147, 0.100826, 0.128118, 0.180743", \
+            "0.0516924, 0.0597619, 0.0854594, 0.118038, 0.17615" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.120033, 0.132089, 0.173805, 0.233014, 0.352158", \
-            "0.119114, 0.130966, 0.172351, 0.231531, 0.350835", \
-            "0.115008, 0.126598, 0.167866, 0.227446, 0.347483", \
-            "0.110631, 0.122136, 0.163178, 0.222851, 0.343477", \
-            "0.121216, 0.132114, 0.171053, 0.228325, 0.343879" \
+            "0.0937795, 0.103627, 0.137686, 0.187557, 0.292058", \
+            "0.0899026, 0.0997944, 0.134278, 0.184621, 0.289516", \
+            "0.0826705, 0.09276, 0.128109, 0.179312, 0.284875", \
+            "0.0838395, 0.0932979, 0.127023, 0.176875, 0.28128", \
+            "0.105072, 0.114436, 0.14696, 0.193668, 0.290201" \
           );
         }
       }
@@ -531,22 +536,22 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00145658, -0.00289409, -0.00792654, -0.0151194, -0.0295231", \
-            "-0.00150347, -0.00294084, -0.00797301, -0.0151655, -0.0295684", \
-            "-0.0015841, -0.00302145, -0.00805327, -0.015245, -0.0296461", \
-            "-0.00166766, -0.00310523, -0.00813721, -0.0153283, -0.0297267", \
-            "-0.00179616, -0.00323413, -0.00826663, -0.015457, -0.0298507" \
+            "-6.85047e-05, -0.00151396, -0.006575, -0.0138092, -0.028295", \
+            "-0.000152628, -0.00159809, -0.00665889, -0.0138928, -0.0283778", \
+            "-0.000296507, -0.00174204, -0.00680239, -0.0140353, -0.0285185", \
+            "-0.000466771, -0.0019123, -0.00697208, -0.0142034, -0.0286829", \
+            "-0.000775611, -0.00222182, -0.00728096, -0.0145077, -0.0289755" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00143474, -0.00287215, -0.00790432, -0.0150964, -0.0294974", \
-            "-0.00148171, -0.00291904, -0.00795086, -0.0151426, -0.0295427", \
-            "-0.00156259, -0.00299988, -0.00803132, -0.0152225, -0.029621", \
-            "-0.00164638, -0.0030839, -0.00811558, -0.0153062, -0.0297024", \
-            "-0.00177487, -0.00321281, -0.00824516, -0.0154351, -0.0298272" \
+            "0.000257754, -0.00118782, -0.00624892, -0.0134835, -0.0279713", \
+            "0.00017365, -0.00127185, -0.00633274, -0.013567, -0.0280541", \
+            "3.01539e-05, -0.00141536, -0.00647596, -0.0137093, -0.0281943", \
+            "-0.000139624, -0.00158518, -0.00664513, -0.0138768, -0.0283579", \
+            "-0.000449687, -0.00189576, -0.00695461, -0.0141812, -0.0286499" \
           );
         }
       }
@@ -565,44 +570,44 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0556132, 0.0606478, 0.0789066, 0.105707, 0.160057", \
-            "0.0545814, 0.0585412, 0.0748481, 0.100494, 0.15397", \
-            "0.048221, 0.0531689, 0.0717349, 0.0957572, 0.146659", \
-            "0.047485, 0.0522089, 0.0695163, 0.0946754, 0.145839", \
-            "0.0475344, 0.0531821, 0.0725003, 0.0992945, 0.150538" \
+            "0.0483051, 0.0535829, 0.0726807, 0.10058, 0.156972", \
+            "0.0456168, 0.0501354, 0.0678731, 0.0949192, 0.150647", \
+            "0.0354472, 0.0413002, 0.0617729, 0.0884004, 0.141901", \
+            "0.0340903, 0.0396368, 0.059074, 0.0858874, 0.138939", \
+            "0.0324578, 0.0384775, 0.0591592, 0.0877476, 0.141656" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.104062, 0.115537, 0.155553, 0.21267, 0.326749", \
-            "0.11657, 0.126296, 0.161962, 0.215036, 0.32735", \
-            "0.1465, 0.153096, 0.180669, 0.227823, 0.333032", \
-            "0.207968, 0.21027, 0.224853, 0.259115, 0.350392", \
-            "0.297387, 0.299842, 0.311768, 0.337761, 0.405255" \
+            "0.0857163, 0.096814, 0.13589, 0.191998, 0.304312", \
+            "0.0967669, 0.105986, 0.140742, 0.193512, 0.304742", \
+            "0.127729, 0.13327, 0.158973, 0.205164, 0.309295", \
+            "0.186223, 0.190013, 0.203889, 0.236761, 0.326348", \
+            "0.285929, 0.28757, 0.296688, 0.319134, 0.384164" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.049288, 0.0551092, 0.0755212, 0.105014, 0.164196", \
-            "0.0445066, 0.0495805, 0.0680232, 0.0964059, 0.15586", \
-            "0.054406, 0.0582983, 0.0703838, 0.09062, 0.144517", \
-            "0.065986, 0.0711985, 0.0877139, 0.108531, 0.147561", \
-            "0.0793195, 0.0855516, 0.106242, 0.133153, 0.181194" \
+            "0.0404529, 0.0455754, 0.0638033, 0.0906164, 0.145259", \
+            "0.0397411, 0.0440562, 0.059932, 0.0848543, 0.138659", \
+            "0.0513237, 0.0552177, 0.0671146, 0.0846997, 0.131483", \
+            "0.0616514, 0.066947, 0.0835389, 0.104085, 0.140666", \
+            "0.0733857, 0.0797157, 0.100605, 0.127471, 0.174583" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.110385, 0.123416, 0.168557, 0.231716, 0.35576", \
-            "0.0843205, 0.0996489, 0.150716, 0.218714, 0.347815", \
-            "0.0550815, 0.0647888, 0.114427, 0.189331, 0.324782", \
-            "0.0950752, 0.0987806, 0.115089, 0.171513, 0.307293", \
-            "0.186524, 0.189718, 0.202887, 0.225688, 0.309592" \
+            "0.0793175, 0.0914561, 0.133329, 0.191607, 0.305748", \
+            "0.0562839, 0.0692276, 0.115254, 0.177897, 0.296518", \
+            "0.0488912, 0.0548625, 0.0877709, 0.15006, 0.272322", \
+            "0.0909806, 0.0942871, 0.107111, 0.143199, 0.256084", \
+            "0.181369, 0.184053, 0.195342, 0.214807, 0.271476" \
           );
         }
       }
@@ -612,22 +617,22 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000668882, -0.00210492, -0.00713136, -0.0143131, -0.0286808", \
-            "-0.000724271, -0.00216043, -0.00718714, -0.0143692, -0.0287379", \
-            "-0.000868655, -0.00230527, -0.00733342, -0.0145174, -0.0288909", \
-            "-0.00108855, -0.00252602, -0.00755691, -0.0147443, -0.0291252", \
-            "-0.00150028, -0.00293895, -0.00797372, -0.0151659, -0.0295554" \
+            "-0.000544239, -0.00197815, -0.0069972, -0.0141684, -0.0285146", \
+            "-0.000622502, -0.00205652, -0.0070758, -0.0142473, -0.0285948", \
+            "-0.000817081, -0.0022518, -0.00727305, -0.0144468, -0.0287994", \
+            "-0.00111403, -0.0025503, -0.00757599, -0.0147545, -0.0291158", \
+            "-0.00168687, -0.00312513, -0.00815741, -0.015344, -0.0297192" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.000739461, -0.00217626, -0.00720565, -0.0143925, -0.028775", \
-            "-0.000793533, -0.00223043, -0.00726003, -0.0144471, -0.0288305", \
-            "-0.000933761, -0.00237106, -0.00740191, -0.0145906, -0.028978", \
-            "-0.00114894, -0.002587, -0.00762016, -0.0148116, -0.0292049", \
-            "-0.00155665, -0.00299572, -0.0080321, -0.0152273, -0.0296264" \
+            "-0.000862251, -0.00229585, -0.00731367, -0.0144827, -0.028822", \
+            "-0.000942695, -0.00237647, -0.00739479, -0.0145646, -0.0289061", \
+            "-0.00114422, -0.00257883, -0.00759971, -0.0147728, -0.0291223", \
+            "-0.00144994, -0.00288626, -0.00791219, -0.0150912, -0.0294534", \
+            "-0.00202967, -0.00346812, -0.00850119, -0.0156893, -0.0300687" \
           );
         }
       }
@@ -639,44 +644,44 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.0841351, 0.0904926, 0.112082, 0.141649, 0.198678", \
-            "0.083347, 0.0895066, 0.110647, 0.139911, 0.1967", \
-            "0.0824112, 0.0881735, 0.108504, 0.137274, 0.193717", \
-            "0.077324, 0.0833339, 0.104191, 0.133546, 0.190159", \
-            "0.06446, 0.0714727, 0.0948864, 0.126267, 0.18528" \
+            "0.0746427, 0.0812001, 0.103013, 0.132496, 0.189047", \
+            "0.0741024, 0.0804221, 0.10173, 0.130884, 0.187176", \
+            "0.0719543, 0.0779929, 0.0987929, 0.127702, 0.183862", \
+            "0.0628075, 0.0693975, 0.0915317, 0.121711, 0.179015", \
+            "0.0331135, 0.0416412, 0.0691864, 0.104432, 0.167331" \
           );
         }
         rise_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.120655, 0.130583, 0.167261, 0.22178, 0.333101", \
-            "0.121483, 0.131494, 0.168139, 0.222476, 0.333553", \
-            "0.131148, 0.140354, 0.17461, 0.226742, 0.335649", \
-            "0.144492, 0.15299, 0.185286, 0.23545, 0.341998", \
-            "0.177009, 0.185167, 0.215448, 0.262028, 0.362074" \
+            "0.0928411, 0.103429, 0.141393, 0.196444, 0.307458", \
+            "0.0934986, 0.104182, 0.142161, 0.197082, 0.307896", \
+            "0.101914, 0.111714, 0.147522, 0.200664, 0.309772", \
+            "0.11762, 0.126171, 0.158883, 0.209593, 0.316101", \
+            "0.148323, 0.157081, 0.188867, 0.236761, 0.336895" \
           );
         }
         cell_fall (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.118915, 0.125201, 0.146122, 0.175013, 0.23228", \
-            "0.116417, 0.122759, 0.143902, 0.173012, 0.230483", \
-            "0.112377, 0.11888, 0.140533, 0.170101, 0.227984", \
-            "0.107731, 0.114403, 0.136998, 0.167526, 0.225977", \
-            "0.098335, 0.105892, 0.130631, 0.163231, 0.224373" \
+            "0.0845847, 0.0900445, 0.108745, 0.134925, 0.186676", \
+            "0.0829956, 0.0885653, 0.107521, 0.133849, 0.185671", \
+            "0.0808977, 0.0866125, 0.105873, 0.132361, 0.184219", \
+            "0.077327, 0.0832881, 0.103155, 0.130348, 0.182814", \
+            "0.0549393, 0.0629049, 0.0883233, 0.120632, 0.178436" \
           );
         }
         fall_transition (quelm_delay_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "0.118802, 0.130865, 0.172607, 0.231824, 0.35093", \
-            "0.117946, 0.129815, 0.171226, 0.230399, 0.349643", \
-            "0.114185, 0.125768, 0.167013, 0.226516, 0.346416", \
-            "0.109985, 0.121523, 0.162602, 0.222235, 0.342702", \
-            "0.120828, 0.131751, 0.170743, 0.228073, 0.343693" \
+            "0.096518, 0.106644, 0.141301, 0.191622, 0.296564", \
+            "0.0928162, 0.102928, 0.137922, 0.188679, 0.294003", \
+            "0.0855917, 0.0958554, 0.131647, 0.183238, 0.289264", \
+            "0.0862898, 0.0959718, 0.130121, 0.180448, 0.285409", \
+            "0.107295, 0.116762, 0.149579, 0.196625, 0.293666" \
           );
         }
       }
@@ -686,29 +691,29 @@ library (quelm_tt_1p20V_25C) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00143474, -0.00287215, -0.00790432, -0.0150964, -0.0294974", \
-            "-0.00148171, -0.00291904, -0.00795086, -0.0151426, -0.0295427", \
-            "-0.00156259, -0.00299988, -0.00803132, -0.0152225, -0.029621", \
-            "-0.00164638, -0.0030839, -0.00811558, -0.0153062, -0.0297024", \
-            "-0.00177487, -0.00321281, -0.00824516, -0.0154351, -0.0298272" \
+            "0.000257754, -0.00118782, -0.00624892, -0.0134835, -0.0279713", \
+            "0.00017365, -0.00127185, -0.00633274, -0.013567, -0.0280541", \
+            "3.01539e-05, -0.00141536, -0.00647596, -0.0137093, -0.0281943", \
+            "-0.000139624, -0.00158518, -0.00664513, -0.0138768, -0.0283579", \
+            "-0.000449687, -0.00189576, -0.00695461, -0.0141812, -0.0286499" \
           );
         }
         fall_power (quelm_energy_5x5) {
           index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
           index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
           values ( \
-            "-0.00145658, -0.00289409, -0.00792654, -0.0151194, -0.0295231", \
-            "-0.00150347, -0.00294084, -0.00797301, -0.0151655, -0.0295684", \
-            "-0.0015841, -0.00302145, -0.00805327, -0.015245, -0.0296461", \
-            "-0.00166766, -0.00310523, -0.00813721, -0.0153283, -0.0297267", \
-            "-0.00179616, -0.00323413, -0.00826663, -0.015457, -0.0298507" \
+            "-6.85047e-05, -0.00151396, -0.006575, -0.0138092, -0.028295", \
+            "-0.000152628, -0.00159809, -0.00665889, -0.0138928, -0.0283778", \
+            "-0.000296507, -0.00174204, -0.00680239, -0.0140353, -0.0285185", \
+            "-0.000466771, -0.0019123, -0.00697208, -0.0142034, -0.0286829", \
+            "-0.000775611, -0.00222182, -0.00728096, -0.0145077, -0.0289755" \
           );
         }
       }
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.0120797;
+      capacitance : 0.0361787;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

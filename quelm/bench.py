@@ -42,8 +42,14 @@ TOGGLE_MEASURED_PERIODS = 2
 TOGGLE_STEPS_PER_PERIOD = 200
 TOGGLE_LIMIT = 0.5
 
-# DC states of dlat, GATE stepped from open to shut in 20 steps
+# DC states of dlat, the phase stepped in 20 steps from open to shut and in 20
+# more from shut to D turned over
 DLAT_SHUT_STEP = 0.05
+
+# Least differential, as a share of the nominal swing, on which the latch must
+# close for the bit to count as stored. Half the swing is what the toggle runs
+# call a captured bit.
+DLAT_STORED_LEAST = 0.5
 
 # Delay run of dlat, two periods from a hold phase, Q rising then falling
 DLAT_DELAY_PERIODS = 2
@@ -523,9 +529,18 @@ def bias(folder, header, netlist):
 
 # Figures of dlat
 
-# DC states by data bit and GATE level, with the table and row that hold each
+# DC states by data bit and GATE level, with the table and row that hold each.
+# An x marks the hold state with D turned over against the stored bit, so that
+# d1_g0x holds the 1 that the latch tracked while D is 0.
 DLAT_STATES = {"d1_g1": ("dc_high.txt", 0), "d0_g1": ("dc_low.txt", 0),
-               "d1_g0": ("dc_high.txt", -1), "d0_g0": ("dc_low.txt", -1)}
+               "d1_g0": ("dc_high.txt", -1), "d0_g0": ("dc_low.txt", -1),
+               "d1_g0x": ("dc_high_then_low.txt", -1), "d0_g0x": ("dc_low_then_high.txt", -1)}
+
+# Sweeps that turn D over in the hold phase, by stored bit, with D high or low in the track phase
+DLAT_TURNS = {"1": ("dc_high_then_low.txt", True), "0": ("dc_low_then_high.txt", False)}
+
+# Vectors of a DC state
+DLAT_VECTORS = ("v(q)", "v(q_n)", "i(vdut)", "v(vbn)")
 
 
 def dlat_state_table(folder, name, high):
@@ -546,22 +561,103 @@ def dlat_state_table(folder, name, high):
     return table
 
 
-def dlat_dc_figures(folder, nominal, tail_node="tail"):
-    """Swing, tail current and tail drain from the four DC states of dlat.
+def dlat_turn_table(folder, name, high, tail_node="tail"):
+    """One DC sweep of dlat that stores a bit and then turns D over, as (table, row where GATE has shut).
 
-    A swing is the high less the low level of one output over the two data
-    states at one GATE level, so that the tracked and the held levels are each
-    judged on their own.
+    The phase runs from 0 (GATE high, D at the bit) through 1 (GATE low, D
+    still at the bit) to 2 (GATE low, D turned over). The table must hold every
+    vector of a DC state and a row at each of the three phases, D must keep the
+    bit up to phase 1 and end at the full opposite level, and GATE must stay
+    low from phase 1 on.
+    """
+    table = measure.read_table(Path(folder) / name)
+
+    # Check that every vector is there
+    needed = ("v-sweep", "v(d)", "v(d_n)", "v(g)", "v(g_n)") + DLAT_VECTORS + (f"v(xdut.{tail_node.lower()})",)
+    missing = [vector for vector in needed if vector not in table]
+    if missing:
+        raise MeasureError(f"{name} has no column {', '.join(missing)}")
+
+    # Check that the phase runs from open through shut to D turned over
+    phase = measure.column(table, "v-sweep")
+    bit, turned = ("high", "low") if high else ("low", "high")
+    if phase.size < 3 or abs(phase[0]) > 1e-9 or abs(phase[-1] - 2) > 1e-9 or np.any(np.diff(phase) <= 0):
+        raise MeasureError(f"{name} sweeps the phase from {phase[0]:g} to {phase[-1]:g}, not from open (0) "
+                           "through shut (1) to D turned over (2)")
+    closes = np.flatnonzero(np.abs(phase - 1) <= 1e-9)
+    if closes.size != 1:
+        raise MeasureError(f"{name} has no row at phase 1, where GATE has shut and D has not yet turned")
+    close = int(closes[0])
+
+    # Check that D holds the bit up to the close and ends turned over
+    data = measure.column(table, "v(d)") - measure.column(table, "v(d_n)")
+    sign = 1 if high else -1
+    if not np.all(sign * data[:close + 1] > 0):
+        raise MeasureError(f"{name} does not hold D {bit} from the track phase up to phase 1")
+    if not (sign * data[-1] < 0 and abs(data[-1] + data[0]) <= 1e-3):
+        raise MeasureError(f"{name} does not end with D turned {turned}: D - D_N is {data[0]:+.3f} V in the first row "
+                           f"and {data[-1]:+.3f} V in the last")
+
+    # Check that GATE opens first and stays shut from the close on
+    gate = measure.column(table, "v(g)") - measure.column(table, "v(g_n)")
+    if not (gate[0] > 0 and np.all(gate[close:] < 0)):
+        raise MeasureError(f"{name} does not run from GATE high to GATE low from phase 1 on: GATE - GATE_N is "
+                           f"{gate[0]:+.3f} V in the first row and {gate[close:].max():+.3f} V at its highest after phase 1")
+    return table, close
+
+
+def dlat_held(name, table, close, high, nominal):
+    """Held differential of one turn sweep where GATE shuts and where D has turned over, in the stored bit's sense.
+
+    A latch that closes on the wrong bit or on less than DLAT_STORED_LEAST of
+    the nominal swing never stored the bit, and a held differential that
+    reverses at any row after the close is the held state lost. Both are
+    failures with a message. A held differential that shrinks but keeps its
+    sign is a figure, however small, and the spec rows judge it.
+    """
+    sign = 1 if high else -1
+    bit = "1" if high else "0"
+    held = sign * (measure.column(table, "v(q)") - measure.column(table, "v(q_n)"))
+
+    # Check that the track phase stored the bit
+    least = DLAT_STORED_LEAST * nominal["swing_mv"] / 1000
+    if not held[close] >= least:
+        raise MeasureError(f"the track phase in {name} never stored a {bit}, for Q - Q_N is {sign * held[close]:+.3f} V "
+                           f"where GATE shuts and a stored {bit} needs {sign * least:+.3f} V or beyond")
+
+    # Check that the stored bit survives D turning over
+    phase = measure.column(table, "v-sweep")
+    lost = np.flatnonzero(held[close:] <= 0)
+    if lost.size:
+        row = close + int(lost[0])
+        raise MeasureError(f"the stored {bit} in {name} flipped when D turned over, which loses the held state: "
+                           f"Q - Q_N is {sign * held[row]:+.3f} V at phase {phase[row]:g}")
+    return float(held[close]), float(held[-1])
+
+
+def dlat_dc_figures(folder, nominal, tail_node="tail"):
+    """Swing, tail current, tail drain and held share from the six DC states of dlat.
+
+    The states are D high or low with GATE high (track) and GATE low (hold),
+    and the hold state with D turned over against the stored bit, reached
+    through a track phase. A swing is the high less the low level of one
+    output over the two stored bits at one GATE level (g1, g0, and g0x for D
+    turned over), so that the tracked, the held and the turned levels are each
+    judged on their own. held_share_1 and held_share_0 are the held
+    differential with D turned over over the one with D still at the bit, and
+    held_share is the less of the two. dlat_held says which latch fails with a
+    message and which gives a low share.
     """
     tables = {"dc_high.txt": dlat_state_table(folder, "dc_high.txt", True),
               "dc_low.txt": dlat_state_table(folder, "dc_low.txt", False)}
 
-    # Read each state's row
+    # Read the rows of the track and hold states
+    tail_vector = f"v(xdut.{tail_node.lower()})"
     states = {}
     for state, (name, row) in DLAT_STATES.items():
-        table = tables[name]
-        states[state] = {vector: float(measure.column(table, vector)[row])
-                         for vector in ("v(q)", "v(q_n)", "i(vdut)", f"v(xdut.{tail_node.lower()})", "v(vbn)")}
+        if name in tables:
+            states[state] = {vector: float(measure.column(tables[name], vector)[row])
+                             for vector in DLAT_VECTORS + (tail_vector,)}
     q = {state: values["v(q)"] for state, values in states.items()}
     q_n = {state: values["v(q_n)"] for state, values in states.items()}
 
@@ -576,29 +672,42 @@ def dlat_dc_figures(folder, nominal, tail_node="tail"):
             raise MeasureError(f"Q does not {phase}: Q - Q_N is {q[zero] - q_n[zero]:+.3f} V with D low, "
                                f"{q[one] - q_n[one]:+.3f} V with D high")
 
-    # Swing of each output at each GATE level
+    # Read the turn sweeps, each stored bit's held share and its turned state
     figures = {}
-    for gate in ("g1", "g0"):
+    for bit, (name, high) in DLAT_TURNS.items():
+        table, close = dlat_turn_table(folder, name, high, tail_node)
+        stored, turned = dlat_held(name, table, close, high, nominal)
+        figures[f"held_share_{bit}"] = turned / stored
+        row = DLAT_STATES[f"d{bit}_g0x"][1]
+        states[f"d{bit}_g0x"] = {vector: float(measure.column(table, vector)[row])
+                                 for vector in DLAT_VECTORS + (tail_vector,)}
+    figures["held_share"] = min(figures["held_share_1"], figures["held_share_0"])
+    q = {state: values["v(q)"] for state, values in states.items()}
+    q_n = {state: values["v(q_n)"] for state, values in states.items()}
+
+    # Swing of each output at each GATE level
+    gates = ("g1", "g0", "g0x")
+    for gate in gates:
         figures[f"swing_q_{gate}_mv"] = (q[f"d1_{gate}"] - q[f"d0_{gate}"]) * 1000
         figures[f"swing_qn_{gate}_mv"] = (q_n[f"d0_{gate}"] - q_n[f"d1_{gate}"]) * 1000
     for output in ("q", "qn"):
         figures[f"swing_{output}_mv"] = measure.furthest(
-            [figures[f"swing_{output}_g1_mv"], figures[f"swing_{output}_g0_mv"]], nominal["swing_mv"])
+            [figures[f"swing_{output}_{gate}_mv"] for gate in gates], nominal["swing_mv"])
     figures["swing_mv"] = measure.furthest(
-        [figures[f"swing_{output}_{gate}_mv"] for output in ("q", "qn") for gate in ("g1", "g0")], nominal["swing_mv"])
+        [figures[f"swing_{output}_{gate}_mv"] for output in ("q", "qn") for gate in gates], nominal["swing_mv"])
 
     # Tail current of each state, from the DUT's own supply
-    tail = {state: -values["i(vdut)"] * 1e6 for state, values in states.items()}
+    tail = {state: -states[state]["i(vdut)"] * 1e6 for state in DLAT_STATES}
     if any(not current > 0 for current in tail.values()):
         raise MeasureError(f"the DUT draws {', '.join(f'{current:g}' for current in tail.values())} uA from its supply "
-                           "in the four states, not a positive current")
+                           f"in the {len(tail)} states, not a positive current")
     for state, current in tail.items():
         figures[f"tail_{state}_ua"] = current
     figures["tail_ua"] = measure.furthest(list(tail.values()), nominal["tail_ua"])
 
     # Lowest tail drain
-    for state, values in states.items():
-        figures[f"tail_drain_{state}_mv"] = values[f"v(xdut.{tail_node.lower()})"] * 1000
+    for state in DLAT_STATES:
+        figures[f"tail_drain_{state}_mv"] = states[state][tail_vector] * 1000
     figures["tail_drain_mv"] = min(figures[f"tail_drain_{state}_mv"] for state in DLAT_STATES)
     figures["vbn_mv"] = states["d1_g1"]["v(vbn)"] * 1000
     return figures
@@ -693,7 +802,8 @@ def dlat(folder, header, netlist, frequencies_ghz=DLAT_TOGGLE_GHZ, bisections=DL
             return dlat_deck(*arguments).replace("\n.control\n", f"\n{extra.strip()}\n\n.control\n", 1)
 
     # Run the DC states, the knee and the delay edges
-    run_ngspice(folder, "dlat", deck(header, netlist), ["dc_high.txt", "dc_low.txt", "knee.txt", "delay.txt"])
+    run_ngspice(folder, "dlat", deck(header, netlist), [
+        "dc_high.txt", "dc_low.txt", "dc_high_then_low.txt", "dc_low_then_high.txt", "knee.txt", "delay.txt"])
     figures = dlat_dc_figures(folder, nominal, tail["node"])
     figures |= knee_figures(folder, figures["tail_drain_mv"])
     figures |= dlat_delay_figures(folder)
@@ -714,9 +824,12 @@ ORDER = {
                "headroom_mv", "knee_mv", "tail_drain_mv", "vbn_mv",
                "delay_ps", "delay_rise_ps", "delay_fall_ps", "toggle_ghz"],
     "bias": ["iout_ua", "vbn_mv", "iref_mv"],
-    "dlat": ["swing_mv", "swing_q_mv", "swing_qn_mv", "swing_q_g1_mv", "swing_q_g0_mv", "swing_qn_g1_mv", "swing_qn_g0_mv",
-             "tail_ua", "tail_d1_g1_ua", "tail_d0_g1_ua", "tail_d1_g0_ua", "tail_d0_g0_ua",
-             "headroom_mv", "knee_mv", "tail_drain_mv", "vbn_mv",
+    "dlat": ["swing_mv", "swing_q_mv", "swing_qn_mv", "swing_q_g1_mv", "swing_q_g0_mv", "swing_q_g0x_mv",
+             "swing_qn_g1_mv", "swing_qn_g0_mv", "swing_qn_g0x_mv",
+             "tail_ua", "tail_d1_g1_ua", "tail_d0_g1_ua", "tail_d1_g0_ua", "tail_d0_g0_ua", "tail_d1_g0x_ua", "tail_d0_g0x_ua",
+             "headroom_mv", "knee_mv", "tail_drain_mv", "tail_drain_d1_g1_mv", "tail_drain_d0_g1_mv",
+             "tail_drain_d1_g0_mv", "tail_drain_d0_g0_mv", "tail_drain_d1_g0x_mv", "tail_drain_d0_g0x_mv", "vbn_mv",
+             "held_share", "held_share_1", "held_share_0",
              "delay_ps", "delay_rise_ps", "delay_fall_ps", "toggle_ghz"],
 }
 

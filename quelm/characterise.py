@@ -36,9 +36,17 @@ MODELS = {
 SLEWS_NS = [0.01, 0.03, 0.08, 0.16, 0.32]
 LOADS_PF = [0.001, 0.003, 0.01, 0.02, 0.04]
 
-# Input drive, a straight ramp between the configured levels
-INPUT_SWING_V = 0.4
-SLEW_SHARE = 0.6
+# Input drive, a straight ramp between the configured levels whose slew
+# thresholds lie at 20% and 80% of its swing
+INPUT_SWING_V = float(liberty.INPUT_SWING_V)
+SLEW_SHARE = float((liberty.SLEW_UPPER_PCT - liberty.SLEW_LOWER_PCT) / 100)
+
+# Output levels before and after an edge, each held within this share of the
+# edge's swing over the span before it. The slew thresholds are shares of the
+# edge's own swing, as signoff reads them, so an edge that is still moving at
+# the end of its window would shorten its own slew.
+LEVEL_SPAN_S = 100e-12
+LEVEL_SHARE = 0.01
 
 # Transient runs
 FIRST_EDGE_S = 0.3e-9
@@ -455,12 +463,48 @@ def first_crossing(when, value, level, after, rising):
     return found[0]
 
 
+def slew_levels(before, after):
+    """(lower, upper) slew thresholds in V of an edge from its level before to its level after."""
+    low, high = min(before, after), max(before, after)
+    swing = high - low
+    return low + float(liberty.SLEW_LOWER_PCT) / 100 * swing, low + float(liberty.SLEW_UPPER_PCT) / 100 * swing
+
+
+def edge_levels(when, value, start, end, rising, name):
+    """Levels of an output at the start and at the end of an edge's window, each settled, in V."""
+    before = float(np.interp(start, when, value))
+    after = float(np.interp(end, when, value))
+    if (after > before) != rising or after == before:
+        sense = "rising" if rising else "falling"
+        raise MeasureError(f"{name} goes from {before:.4f} V to {after:.4f} V, not a {sense} edge")
+
+    # Refuse a level that still moves, which would shift the slew thresholds
+    limit = LEVEL_SHARE * abs(after - before)
+    for moment, level, failure in ((start, before, "has not settled before its input edge"),
+                                    (end, after, "does not finish its edge before the next input edge")):
+        inside = (when > moment - LEVEL_SPAN_S) & (when < moment)
+        span = np.concatenate([[np.interp(moment - LEVEL_SPAN_S, when, value)], value[inside]])
+        drift = float(np.max(np.abs(span - level)))
+        if drift > limit:
+            raise MeasureError(f"{name} {failure}: it moves {drift * 1000:.2f} mV in the "
+                               f"{LEVEL_SPAN_S * 1e12:g} ps before, more than {LEVEL_SHARE:.0%} of its "
+                               f"{abs(after - before) * 1000:.1f} mV swing")
+    return before, after
+
+
 def output_edge(when, value, moment, start, end, rising, corner, name):
-    """Delay from moment and slew of the first output edge after start, which must end by end, in ns."""
+    """Delay from moment and slew of the first output edge after start, which must end by end, in ns.
+
+    The delay is read where the output crosses VDD - 200 mV, the slew between
+    20% and 80% of the edge's own swing, from its level at start to its level
+    at end.
+    """
     vdd = vdd_of(corner)
+    before, after = edge_levels(when, value, start, end, rising, name)
+    lower, upper = slew_levels(before, after)
     crossed = first_crossing(when, value, vdd - float(liberty.DELAY_BELOW_VDD), start, rising)
-    low = first_crossing(when, value, vdd - float(liberty.SLEW_LOW_BELOW_VDD), start, rising)
-    high = first_crossing(when, value, vdd - float(liberty.SLEW_HIGH_BELOW_VDD), start, rising)
+    low = first_crossing(when, value, lower, start, rising)
+    high = first_crossing(when, value, upper, start, rising)
     if crossed >= end or max(low, high) >= end:
         raise MeasureError(f"{name} does not finish its edge before the next input edge")
     transition = high - low if rising else low - high

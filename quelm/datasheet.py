@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 from quelm import design_points
+from quelm import extracted
 from quelm import kit
 from quelm.kit import KitError
 from quelm.liberty_reader import Library, LibertyReadError
@@ -66,6 +67,7 @@ LATCH_FIGURES = {
     "headroom": ("dlat.headroom_mv", "mV"),
     "delay": ("dlat.delay_ps", "ps"),
     "toggle": ("dlat.toggle_ghz", "GHz"),
+    "held": ("dlat.held_share", ""),
 }
 
 # Latch pins of the Liberty figures
@@ -468,8 +470,9 @@ def drain_spacing(log, cell, source):
 
 # Latch
 
-def latch_data(values, libraries, kits, drain):
-    """Every figure of the CML_DLAT datasheet, with drain the (spacing, least, source) of its hold drains"""
+def latch_data(values, libraries, kits, drain, netlist):
+    """Every figure of the CML_DLAT datasheet, with drain the (spacing, least, source) of its hold drains
+    and netlist its extracted netlist"""
     cell = "CML_DLAT"
     point = design_points.sizes(cell)
     load = point["load_ff"] * 1e-15
@@ -477,6 +480,12 @@ def latch_data(values, libraries, kits, drain):
     data = {"cell": cell, "point": point, "iref_ua": design_points.sizes("CML_BIAS")["iref_ua"], "corners": {},
             "kit": {}, "misses": [], "drain": drain,
             "sources": {corner: library.source for corner, library in libraries.items()}}
+
+    # Read the wiring on Q and Q_N from the extraction
+    try:
+        data["wiring"] = extracted.wiring(cell, "Q", "Q_N", netlist)
+    except extracted.ExtractedError as error:
+        raise DatasheetError(f"the wiring of {cell} cannot be read, {error}") from None
     try:
         data["pins"] = pins(cell, libraries)
     except LibertyReadError as error:
@@ -850,6 +859,7 @@ def latch_text(data, command):
         ("setup", "Setup of D before the fall of GATE, larger edge", "ps"),
         ("hold", "Hold of D after the fall of GATE, larger edge", "ps"),
         ("toggle", "Highest clock that captures data toggling every cycle", "GHz"),
+        ("held", "Held share with D turned over against the stored bit, weaker bit", ""),
         ("static", "Static power, VDD times the tail current", "uW"),
         ("data_input", "Input capacitance, the larger of D and D_N", "fF"),
         ("clock_input", "Input capacitance, the larger of GATE and GATE_N", "fF"),
@@ -911,7 +921,8 @@ def latch_text(data, command):
             "The header of the Liberty states the loads and the pass criterion of the setup and hold runs."),
         paragraph(f"The critical charge of {data['cell']} is not measured yet."),
     ]
-    return document(command, data["cell"], blocks + miss_blocks(data, rows) + drain_blocks(data) + latch_comparison_blocks(data))
+    return document(command, data["cell"], blocks + miss_blocks(data, rows) + drain_blocks(data) + wiring_blocks(data)
+                    + latch_comparison_blocks(data))
 
 
 def miss_blocks(data, rows):
@@ -937,6 +948,25 @@ def drain_blocks(data):
             f"The drains of the hold pair, on Q and Q_N, lie {show(spacing)} um apart, edge to edge.",
             f"The Quelm rule deck measures them with its rule Q.drain.a, whose least spacing is {show(least)} um.",
             f"The figure comes from {source}."),
+    ]
+
+
+def wiring_blocks(data):
+    wiring = data["wiring"]
+    between = wiring["between"]
+    rows = [[f"{net} to every net but its partner", show(figures["other_ff"]), show(figures["limit_ff"]),
+             "met" if figures["passes"] else "not met"] for net, figures in wiring["nets"].items()]
+    rows.append([f"{between['nets'][0]} to {between['nets'][1]}", show(between["ff"]), show(between["limit_ff"]),
+                 "met" if between["passes"] else "not met"])
+    return [
+        heading("Wiring on Q and Q_N", "-"),
+        paragraph(
+            "Each femtofarad of wiring on an output adds about 3 ps to the delay, and one between Q and Q_N about 6 ps.",
+            "The table gives the extracted wiring capacitance of each output, summed over the extracted capacitors",
+            "and without the devices' own capacitance, against the layout's targets.",
+            f"The figures come from python3 -m quelm.extracted wiring {data['cell']} on {wiring['netlist']},",
+            "the netlist of signoff extract."),
+        list_table(["Capacitance", "Value (fF)", "Target (fF)", "Status"], rows, [44, 14, 14, 12]),
     ]
 
 
@@ -1012,7 +1042,7 @@ def write(values_path=VALUES, config=CONFIG, library_dir=LIBRARY_DIR, out=OUT, c
             drain = drain_spacing(signoff_drc_log(values_path), "CML_DLAT", f"{DRC_COMMAND} in the clean copy of signoff run {config}")
         else:
             drain = drain_spacing(drc_log, "CML_DLAT", DRC_COMMAND)
-        texts["CML_DLAT"] = latch_text(latch_data(values, libraries, kits, drain), command)
+        texts["CML_DLAT"] = latch_text(latch_data(values, libraries, kits, drain, Path(extracted_dir) / "CML_DLAT.spice"), command)
     except DatasheetError as error:
         errors.append(f"CML_DLAT: {error}")
     try:

@@ -19,15 +19,23 @@ STACK = {"CML_BUF_X1": 1, "CML_BUF_X4": 1, "CML_AND2": 2, "CML_MUX2": 2,
 
 # Latch pairs of CML_DLAT and each stage of CML_DFF, um at 100 uA
 LATCHES = ("CML_DLAT", "CML_DFF")
-LATCH_WIDTHS = {"track": 3.0, "hold": 3.0, "clock": 8.0}
+LATCH_WIDTHS = {"track": 3.0, "hold": 2.5, "clock": 8.0}
+
+# Fingers of each latch device. The hold devices take four, which halves
+# their fingers' length and the core's width for the same drain area, unless
+# that leaves fingers under HOLD_FINGER_MIN_UM, which the kit's PCell draws at
+# a wider pitch.
+LATCH_FINGERS = {"track": 2, "hold": 4, "clock": 2}
+HOLD_FINGER_MIN_UM = 0.5
 
 # Widen the clock pair for a swing above 400 mV, which lowers the track and
 # hold pairs' sources and leaves the tail less headroom, um per mV at 100 uA
 CLOCK_WIDTH_PER_SWING = 0.04
 
-# Working rule at ss, the architecture, section Levels and headroom
+# Working rule at ss, the architecture, section Levels and headroom. The knee
+# is the 12 um tail's at ss.
 SLOW_VDD_V = 1.08
-TAIL_KNEE_V = 0.27
+TAIL_KNEE_V = 0.22
 LEAST_HEADROOM_V = 0.05
 PAIR_VDS_V = 0.10
 
@@ -45,12 +53,18 @@ LOAD_HEIGHT_MAX_UM = 2.1
 LOAD_NARROWING = 0.9
 
 # A latch needs a taller lower band for its lines, so its loads fold shorter.
-# A wide load's bends add its width to its height, which the leg and width
-# together bound.
-LATCH_LOAD_LEG_MAX_UM = 1.1
-LATCH_LOAD_HEIGHT_MAX_UM = 1.8
+# Its loads are bounded by the PCell's drawn height (rppd_height), which leaves
+# them under the top edge above the latch core's ring at every grid point.
+LATCH_LOAD_LEG_MAX_UM = LOAD_LEG_MAX_UM
+LATCH_LOAD_HEIGHT_MAX_UM = 2.03
 NMOS_MIN_W_UM = 0.15
 NMOS_MIN_L_UM = 0.13
+
+# Tail family, the CML_BIAS diode and every tail at 100 uA, in fingers short
+# enough for the lower band under a buffer's loads (5 fingers of 2.4 um)
+TAIL_W_UM = 12.0
+TAIL_L_UM = 0.26
+TAIL_FINGER_MAX_UM = 2.4
 
 LIBRARY_KEYS = ["vdd_v", "iref_ua", "mirror_tt"]
 LOGIC_KEYS = ["tail_ua", "swing_mv", "load_ff"]
@@ -231,6 +245,16 @@ def rppd_length(r_ohm, w_um, b, rsh=RPPD_SHEET_OHMS):
     return length
 
 
+def rppd_height(w_um, l_um, b):
+    """Height in um of an rppd PCell's SalBlock above its origin, legs upright.
+
+    Fitted to the kit's PCell for w of 0.5 to 1.2 um and 1 to 29 bends, where
+    it lies within 0.01 um above the drawn height. Each bend adds a share of
+    w + 0.19 um that grows towards one with the bend count.
+    """
+    return l_um + w_um + 0.2 + (b - 1) / (b + 1) * (w_um + 0.19) + 0.01
+
+
 def _load(name, what, r_ohm, width, leg_max=LOAD_LEG_MAX_UM, height_max=LOAD_HEIGHT_MAX_UM, shortest=False):
     # Take the fewest legs that keep each leg within the upper band, or for a
     # latch the most legs that the kit's least length allows
@@ -243,7 +267,8 @@ def _load(name, what, r_ohm, width, leg_max=LOAD_LEG_MAX_UM, height_max=LOAD_HEI
                 if shortest:
                     continue
                 break
-            if length <= leg_max and length + width <= height_max:
+            height = rppd_height(width, length, bends) if shortest else length + width
+            if length <= leg_max and height <= height_max:
                 return {"w": width, "l": length, "b": bends, "r_ohm": round(rppd_ohms(width, length, bends), 1)}
 
         # Narrow the load, whose bends then take less of its length
@@ -300,7 +325,7 @@ def sizes(cell, table=None):
         filter_ohm = entry["filter_kohm"] * 1000
         return {
             "cell": cell,
-            "diode": _mos(cell, "diode", 4.0 * iref / 100, 0.26, 2.0),
+            "diode": _mos(cell, "diode", TAIL_W_UM * iref / 100, TAIL_L_UM, TAIL_FINGER_MAX_UM),
             "filter": _rppd(cell, f"filter_kohm = {entry['filter_kohm']}", filter_ohm),
             "cap": _mos(cell, "cap", entry["cap_w_um"], entry["cap_l_um"], 2.0),
             "iref_ua": iref,
@@ -314,7 +339,7 @@ def sizes(cell, table=None):
     load_ohm = swing / (tail * mirror) * 1000
     size = {
         "cell": cell,
-        "tail": _mos(cell, "tail", 4.0 * tail / 100, 0.26, 2.0),
+        "tail": _mos(cell, "tail", TAIL_W_UM * tail / 100, TAIL_L_UM, TAIL_FINGER_MAX_UM),
         "pair": _mos(cell, "pair", 3.0 * tail / 100, 0.13, 1.5),
         # Fold loads with an odd bend count, which puts both heads at the
         # bottom next to the pairs and their pins
@@ -326,14 +351,17 @@ def sizes(cell, table=None):
         "stack": STACK[cell],
     }
 
-    # Latch pairs, widths per 100 uA of tail current, each device in two
-    # fingers that grow with the current
+    # Latch pairs, widths per 100 uA of tail current, each device in a fixed
+    # finger count whose fingers grow with the current
     if cell in LATCHES:
         for device, width in LATCH_WIDTHS.items():
             if device == "clock":
                 width += CLOCK_WIDTH_PER_SWING * max(0, swing - 400)
             width = width * tail / 100
-            size[device] = _mos(cell, device, width, 0.13, width / 2)
+            fingers = LATCH_FINGERS[device]
+            if device == "hold" and width / fingers < HOLD_FINGER_MIN_UM:
+                fingers = 2
+            size[device] = _mos(cell, device, width, 0.13, width / fingers)
     return size
 
 

@@ -14,10 +14,13 @@ CORNERS = {
            "about": "ss MOS, wcs resistors and capacitors, 1.08 V, 125 C"},
 }
 
-# Library thresholds below VDD, in V
+# Delay threshold below VDD, in V, and the input swing of the configured levels
 DELAY_BELOW_VDD = Decimal("0.2")
-SLEW_LOW_BELOW_VDD = Decimal("0.32")
-SLEW_HIGH_BELOW_VDD = Decimal("0.08")
+INPUT_SWING_V = Decimal("0.4")
+
+# Slew thresholds in percent of each edge's swing
+SLEW_LOWER_PCT = Decimal("20")
+SLEW_UPPER_PCT = Decimal("80")
 
 # Cells that the characteriser knows, their output functions, the outputs that
 # have none and the latch that holds their state
@@ -56,26 +59,45 @@ class LibertyError(Exception):
 
 
 def percent(value):
-    """Format a share of VDD in percent with 4 decimals"""
+    """Format a threshold in percent with 4 decimals"""
     return f"{value:.4f}"
 
 
 def thresholds(vdd):
-    """Return the library thresholds in percent of VDD"""
+    """Return the library thresholds in percent, each in the frame that signoff reads it in.
+
+    signoff's arcs check reads the input delay threshold as a share of the
+    input's 0.4 V swing, the output delay threshold as a share of VDD, and the
+    slew thresholds as shares of each edge's own swing. Both delay thresholds
+    then name VDD - 200 mV.
+    """
     vdd = Decimal(str(vdd))
-    delay = 100 * (vdd - DELAY_BELOW_VDD) / vdd
-    lower = 100 * (vdd - SLEW_LOW_BELOW_VDD) / vdd
-    upper = 100 * (vdd - SLEW_HIGH_BELOW_VDD) / vdd
+    if not vdd.is_finite() or vdd <= DELAY_BELOW_VDD:
+        raise LibertyError(f"VDD {vdd} V does not lie above the delay threshold, {DELAY_BELOW_VDD} V below it")
+    input_delay = 100 * (INPUT_SWING_V - DELAY_BELOW_VDD) / INPUT_SWING_V
+    output_delay = 100 * (vdd - DELAY_BELOW_VDD) / vdd
     return {
-        "input_threshold_pct_rise": delay,
-        "input_threshold_pct_fall": delay,
-        "output_threshold_pct_rise": delay,
-        "output_threshold_pct_fall": delay,
-        "slew_lower_threshold_pct_rise": lower,
-        "slew_lower_threshold_pct_fall": lower,
-        "slew_upper_threshold_pct_rise": upper,
-        "slew_upper_threshold_pct_fall": upper,
+        "input_threshold_pct_rise": input_delay,
+        "input_threshold_pct_fall": input_delay,
+        "output_threshold_pct_rise": output_delay,
+        "output_threshold_pct_fall": output_delay,
+        "slew_lower_threshold_pct_rise": SLEW_LOWER_PCT,
+        "slew_lower_threshold_pct_fall": SLEW_LOWER_PCT,
+        "slew_upper_threshold_pct_rise": SLEW_UPPER_PCT,
+        "slew_upper_threshold_pct_fall": SLEW_UPPER_PCT,
     }
+
+
+def threshold_notes():
+    """Return the Liberty comment that names the frame of each threshold"""
+    return [
+        "  /* Each threshold is written in the frame in which signoff's arcs check reads it.",
+        "     The input delay threshold is a share of the 0.4 V swing between the input's",
+        "     configured levels, VDD - 400 mV and VDD. The output delay threshold is a share",
+        "     of VDD. Both name VDD - 200 mV. The slew thresholds are shares of each edge's",
+        "     own swing, from the level before the edge to the level after it, VDD - 320 mV",
+        "     and VDD - 80 mV for a full 0.4 V edge. */",
+    ]
 
 
 def lef_size(path, cell):
@@ -287,7 +309,7 @@ def format_liberty(corner, cells, command, data):
         f"  voltage_map ({POWER}, {vdd});",
         f"  voltage_map ({GROUND}, 0);",
         "",
-        "  /* delay at VDD - 200 mV, slew between VDD - 320 mV and VDD - 80 mV */",
+        *threshold_notes(),
     ]
     for key, value in thresholds(settings["vdd"]).items():
         lines.append(f"  {key} : {percent(value)};")

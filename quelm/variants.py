@@ -29,9 +29,11 @@ BUILD = ROOT / "build" / "variants"
 # Headroom at ss by the knee definition, the specification's least
 HEADROOM_CORNER = "ss"
 LEAST_HEADROOM_MV = 50.0
-# Gate swept shut in small steps, so that each DC point starts from the last
-# and the latch keeps its value instead of settling on its balance point
-SWEEP_POINTS = 21
+# Gate swept shut and D then turned over in small steps, so that each DC point
+# starts from the last and the latch keeps its value instead of settling on
+# its balance point. Rows 0, 20 and 40 are open, shut and shut with D turned.
+SWEEP_POINTS = 41
+PHASE_ROWS = [0, 20, 40]
 
 KNEE_STOP_V = 0.8
 KNEE_STEP_V = 0.002
@@ -129,13 +131,17 @@ def headroom_deck(corner, variant, size, netlist, bias_netlist):
         "vdd vdd 0 {vdd}",
         f"iref vdd iref {iref:g}u",
         "xbias iref vbn vdd 0 CML_BIAS",
-        "* state 0 stores D low, 1 D high, each with GATE open (gate 1) or shut",
+        "* state 0 stores D low, 1 D high. Phase 0 holds GATE open, phase 1 shut,",
+        "* and phase 2 shut with D turned over against the stored bit.",
         "vstate state 0 0",
-        "vgate gate_state 0 1",
-        f"bd d 0 v = {{vdd}} - {swing:g} * (1 - v(state))",
-        f"bdn d_n 0 v = {{vdd}} - {swing:g} * v(state)",
-        f"bg g 0 v = {{vdd}} - {swing:g} * (1 - v(gate_state))",
-        f"bgn g_n 0 v = {{vdd}} - {swing:g} * v(gate_state)",
+        "vphase phase 0 0",
+        "bshut shut 0 v = min(max(v(phase), 0), 1)",
+        "bturn turn 0 v = min(max(v(phase) - 1, 0), 1)",
+        "bbit bit 0 v = v(state) + (1 - 2 * v(state)) * v(turn)",
+        f"bd d 0 v = {{vdd}} - {swing:g} * (1 - v(bit))",
+        f"bdn d_n 0 v = {{vdd}} - {swing:g} * v(bit)",
+        f"bg g 0 v = {{vdd}} - {swing:g} * v(shut)",
+        f"bgn g_n 0 v = {{vdd}} - {swing:g} * (1 - v(shut))",
         f"xdut d d_n g g_n q q_n vbn vdd 0 {variant}",
         "eknee knee_g 0 vbn 0 1",
         "vknee knee_d 0 0.5",
@@ -144,12 +150,13 @@ def headroom_deck(corner, variant, size, netlist, bias_netlist):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=10",
-        "* Shut the gate from the open state, so that the latch holds what it took",
+        "* Shut the gate from the open state, so that the latch holds what it took,",
+        "* then turn D over while it holds",
         "alter vstate dc = 0",
-        "dc vgate 1 0 -0.05",
+        "dc vphase 0 2 0.05",
         "wrdata low.txt v(q) v(q_n) v(xdut.tail)",
         "alter vstate dc = 1",
-        "dc vgate 1 0 -0.05",
+        "dc vphase 0 2 0.05",
         "wrdata high.txt v(q) v(q_n) v(xdut.tail)",
         f"dc vknee 0 {KNEE_STOP_V:g} {KNEE_STEP_V:g}",
         "wrdata knee.txt v(knee_d) i(vknee)",
@@ -171,16 +178,20 @@ def headroom(variant, size, folder, corner=HEADROOM_CORNER, bias_netlist=BIAS_NE
         deck = headroom_deck(corner, variant, size, netlist.resolve(), Path(bias_netlist).resolve())
         bench.run_ngspice(folder, "headroom", deck, ["low.txt", "high.txt", "knee.txt"])
 
-        # Read each stored value, open and then shut, as the sweep ran
+        # Read each stored value open, shut and shut with D turned over, as
+        # the sweep ran. The turned state must keep the stored bit's sign.
         drains = []
         for table_name, stored in (("low.txt", -1), ("high.txt", 1)):
             table = measure.read_table(folder / table_name)
             differential = measure.column(table, "v(q)") - measure.column(table, "v(q_n)")
-            differential = differential[[0, -1]] if differential.size == SWEEP_POINTS else differential
-            if differential.size != 2 or min(differential * stored) < size["swing_mv"] / 2000:
+            if differential.size != SWEEP_POINTS:
+                raise VariantError(f"{variant}: {table_name} holds {differential.size} rows, not the sweep's {SWEEP_POINTS}")
+            differential = differential[PHASE_ROWS]
+            if min(differential[:2] * stored) < size["swing_mv"] / 2000 or differential[2] * stored <= 0:
                 raise VariantError(f"{variant} does not take and hold D in {table_name}: Q - Q_N is "
-                                   f"{', '.join(f'{value:+.3f}' for value in differential)} V, open then shut")
-            drains += measure.column(table, "v(xdut.tail)")[[0, -1]].tolist()
+                                   f"{', '.join(f'{value:+.3f}' for value in differential)} V, open, shut, then "
+                                   "shut with D turned over")
+            drains += measure.column(table, "v(xdut.tail)")[PHASE_ROWS].tolist()
         knee = measure.read_table(folder / "knee.txt")
         knee_v = measure.knee(measure.column(knee, "v(knee_d)"), -measure.column(knee, "i(vknee)"))
     except (BenchError, MeasureError, characterise.CharacteriseError) as error:

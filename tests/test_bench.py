@@ -479,7 +479,7 @@ def device_size(deck, name):
 
 
 @pytest.mark.parametrize("source, size", [
-    (schematic("CML_BUF_X1"), (4.0, 0.26, 2)),
+    (schematic("CML_BUF_X1"), (12.0, 0.26, 5)),
     (CASES / "CML_BUF_X1_extracted.spice", (4.0, 0.26, 2)),
     (CASES / "CML_BUF_X1_tail_three_fingers.spice", (6.0, 0.26, 3)),
     (CASES / "CML_BUF_X1_tail_short.cdl", (4.0, 0.13, 2)),

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -177,6 +178,57 @@ def test_knee_and_headroom_match_the_lone_tail_device(typical, lone_tail):
     assert figures["headroom_mv"] == pytest.approx(lowest - knee_mv, abs=5)
 
 
+# Held state with D turned over, against a second simulation
+
+def held_op(folder, name, stored, data):
+    """Q - Q_N and the DUT's current of the stand-in with GATE low, from an operating point seeded with the stored bit."""
+    swing = design_points.sizes("CML_DLAT")["swing_mv"] / 1000
+    high, low = "{vdd}", f"{{vdd - {swing}}}"
+    d, d_n = (high, low) if data else (low, high)
+    q, q_n = (high, low) if stored else (low, high)
+    deck = f"""* CML_DLAT held with D = {int(data)} on a stored {int(stored)}
+.include "{write_header(folder)}"
+.include "{write_netlist(folder)}"
+vdd vdd 0 {{vdd}}
+vdut vdd_dut 0 {{vdd}}
+iref vdd iref {design_points.sizes("CML_BIAS")["iref_ua"]}u
+xbias iref vbn vdd 0 CML_BIAS
+vd d 0 {d}
+vdn d_n 0 {d_n}
+vg g 0 {low}
+vgn g_n 0 {high}
+xdut d d_n g g_n q q_n vbn vdd_dut 0 CML_DLAT
+.nodeset v(q)={q} v(q_n)={q_n}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+op
+let held = v(q) - v(q_n)
+wrdata {name}.txt held i(vdut)
+.endc
+.end
+"""
+    table = run_deck(folder, name, deck, [f"{name}.txt"])
+    return float(table["held"][0]), float(-table["i(vdut)"][0] * 1e6)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("bit", ["1", "0"])
+def test_held_share_matches_operating_points_seeded_with_the_bit(tmp_path, typical, bit):
+    # Seed each hold state with the stored bit instead of reaching it through a track phase
+    figures, _, _ = typical
+    stored = bit == "1"
+    kept, _ = held_op(tmp_path, f"held_{bit}", stored, stored)
+    turned, current = held_op(tmp_path, f"turned_{bit}", stored, not stored)
+    share = turned / kept
+    print(f"stored {bit}: {kept * 1000:+.2f} mV with D equal, {turned * 1000:+.2f} mV with D turned over, share {share:.4f} "
+          f"against {figures[f'held_share_{bit}']:.4f} in the bench; {current:.3f} uA against "
+          f"{figures[f'tail_d{bit}_g0x_ua']:.3f} uA")
+    assert figures[f"held_share_{bit}"] == pytest.approx(share, abs=0.002)
+    assert figures[f"tail_d{bit}_g0x_ua"] == pytest.approx(current, rel=0.001)
+
+
 # Delay and toggle rate against hand estimates
 
 # On the stand-in at tt the clock-to-Q delay is 1.50 times 0.69 R C and the
@@ -293,10 +345,42 @@ def dc_rows(q, q_n, tail_a, drain, high, shut=(0.0, 0.5, 1.0)):
     return rows
 
 
-def write_dc(folder, high_rows, low_rows, header=DC_HEADER):
+def turn_rows(q, q_n, tail_a, drain, high, phases=(0.0, 0.5, 1.0, 1.5, 2.0)):
+    """Rows of one made-up sweep that turns D over. q, q_n, tail_a and drain give the open, the shut and the turned value."""
+    rows = []
+    for phase in phases:
+        pick = 0 if phase < 1 else 1 if phase < 2 else 2
+        turn = min(max(phase - 1, 0.0), 1.0)
+        bit = 1 - turn if high else turn
+        d, d_n = 1.2 - 0.4 * (1 - bit), 1.2 - 0.4 * bit
+        shut = min(phase, 1.0)
+        g, g_n = 1.2 - 0.4 * shut, 0.8 + 0.4 * shut
+        rows.append([phase, q[pick], q_n[pick], -tail_a[pick], drain[pick], 0.55, d, d_n, g, g_n])
+    return rows
+
+
+def turn_from(rows, high):
+    """A turn sweep that keeps the shut row of a made-up sweep after D turns over."""
+    first, last = rows[0], rows[-1]
+    return turn_rows((first[1], last[1], last[1]), (first[2], last[2], last[2]), (-first[3], -last[3], -last[3]),
+                     (first[4], last[4], last[4]), high)
+
+
+def write_rows(folder, name, rows, header=DC_HEADER):
+    (Path(folder) / name).write_text(header + "".join(" ".join(map(str, row)) + "\n" for row in rows))
+
+
+def write_dc(folder, high_rows, low_rows, header=DC_HEADER, high_turn=None, low_turn=None):
+    """Both sweeps and both turn sweeps. A turn sweep not given keeps its sweep's shut row."""
     for name, rows in (("dc_high.txt", high_rows), ("dc_low.txt", low_rows)):
         if rows is not None:
-            (Path(folder) / name).write_text(header + "".join(" ".join(map(str, row)) + "\n" for row in rows))
+            write_rows(folder, name, rows, header)
+    for name, rows, turn, high in (("dc_high_then_low.txt", high_rows, high_turn, True),
+                                   ("dc_low_then_high.txt", low_rows, low_turn, False)):
+        if turn is None and rows:
+            turn = turn_from(rows, high)
+        if turn is not None:
+            write_rows(folder, name, turn, header)
 
 
 def plain_dc(folder, **changes):
@@ -447,6 +531,211 @@ def test_dc_figures_refuse_a_table_without_the_tail_net(tmp_path):
     plain_dc(tmp_path)
     with pytest.raises(MeasureError, match=re.escape("no column v(xdut.tail_1)")):
         bench.dlat_dc_figures(tmp_path, NOMINAL, "TAIL_1")
+
+
+# Held state with D turned over, from hand-written tables
+
+HELD = CASES / "dlat_held"
+
+
+def held_case(folder, case):
+    """Copy one hand-written case of four DC tables into folder."""
+    print(f"reading the case {case}")
+    for table in sorted((HELD / case).glob("*.txt")):
+        shutil.copy(table, Path(folder) / table.name)
+
+
+def test_held_share_of_a_known_droop(tmp_path):
+    held_case(tmp_path, "droop_one")
+    figures = bench.dlat_dc_figures(tmp_path, NOMINAL)
+
+    # Work out each share from the shut and the turned rows
+    share_1 = (1.16 - 0.848) / (1.19 - 0.80)
+    share_0 = (1.18 - 0.83) / (1.20 - 0.81)
+    print(f"held_share_1 {figures['held_share_1']:.4f} against {share_1:.4f}, "
+          f"held_share_0 {figures['held_share_0']:.4f} against {share_0:.4f}")
+    assert share_1 == pytest.approx(0.8)
+    assert figures["held_share_1"] == pytest.approx(share_1)
+    assert figures["held_share_0"] == pytest.approx(share_0)
+    assert figures["held_share"] == pytest.approx(share_1)
+
+    # Check that the turned levels count in swing, tail current and tail drain
+    assert figures["swing_q_g0x_mv"] == pytest.approx(1160 - 830)
+    assert figures["swing_qn_g0x_mv"] == pytest.approx(1180 - 848)
+    assert figures["swing_q_g0_mv"] == pytest.approx(380)
+    assert figures["swing_q_mv"] == pytest.approx(330)
+    assert figures["swing_qn_mv"] == pytest.approx(332)
+    assert figures["swing_mv"] == pytest.approx(330)
+    assert figures["tail_d1_g0x_ua"] == pytest.approx(97)
+    assert figures["tail_d0_g0x_ua"] == pytest.approx(98)
+    assert figures["tail_d1_g0_ua"] == pytest.approx(100)
+    assert figures["tail_ua"] == pytest.approx(97)
+    assert figures["tail_drain_d1_g0x_mv"] == pytest.approx(430)
+    assert figures["tail_drain_d0_g0x_mv"] == pytest.approx(440)
+    assert figures["tail_drain_mv"] == pytest.approx(430)
+
+
+@pytest.mark.parametrize("case, share_1, share_0, drain_1, drain_0", [
+    ("droop_one", 0.312 / 0.39, 0.35 / 0.39, 430, 440),
+    ("droop_zero", 0.34 / 0.39, 0.312 / 0.39, 440, 430),
+], ids=["stored 1 weaker", "stored 0 weaker"])
+def test_held_share_takes_the_weaker_stored_bit(tmp_path, case, share_1, share_0, drain_1, drain_0):
+    held_case(tmp_path, case)
+    figures = bench.dlat_dc_figures(tmp_path, NOMINAL)
+    print(f"{case}: held_share_1 {figures['held_share_1']:.4f}, held_share_0 {figures['held_share_0']:.4f}, "
+          f"held_share {figures['held_share']:.4f}, tail_drain_mv {figures['tail_drain_mv']:.1f}")
+    assert figures["held_share_1"] == pytest.approx(share_1)
+    assert figures["held_share_0"] == pytest.approx(share_0)
+    assert figures["held_share"] == pytest.approx(min(share_1, share_0))
+    assert figures["held_share"] == pytest.approx(0.8)
+    assert figures["tail_drain_mv"] == pytest.approx(min(drain_1, drain_0))
+    assert figures["tail_ua"] == pytest.approx(97)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("never_stored", "the track phase in dc_high_then_low.txt never stored a 1, for Q - Q_N is +0.010 V"),
+    ("lost", "the stored 0 in dc_low_then_high.txt flipped when D turned over, which loses the held state: "
+             "Q - Q_N is +0.390 V at phase 2"),
+    ("no_column", "dc_low_then_high.txt has no column v(q_n)"),
+], ids=["never stored", "held state lost", "missing column"])
+def test_held_share_refuses_a_broken_case(tmp_path, case, message):
+    held_case(tmp_path, case)
+    with pytest.raises(MeasureError, match=re.escape(message)) as caught:
+        bench.dlat_dc_figures(tmp_path, NOMINAL)
+    print(caught.value)
+
+
+def plain_turn(folder, bit, q, q_n):
+    """Plain sweeps, with one bit's turn sweep given its open, shut and turned levels."""
+    plain_dc(folder)
+    high = bit == "1"
+    name = "dc_high_then_low.txt" if high else "dc_low_then_high.txt"
+    write_rows(folder, name, turn_rows(q, q_n, (1e-4, 1e-4, 1e-4), (0.47, 0.45, 0.45), high))
+
+
+@pytest.mark.parametrize("bit", ["1", "0"])
+@pytest.mark.parametrize("stored, passes", [(0.199, False), (0.201, True)], ids=["just under", "just over"])
+def test_stored_bit_needs_half_the_nominal_swing(tmp_path, bit, stored, passes):
+    # Close on the given differential and keep all of it
+    sign = 1 if bit == "1" else -1
+    high, low = 1.0 + stored / 2, 1.0 - stored / 2
+    level_q, level_qn = (high, low) if sign > 0 else (low, high)
+    open_q, open_qn = (1.2, 0.8) if sign > 0 else (0.8, 1.2)
+    plain_turn(tmp_path, bit, (open_q, level_q, level_q), (open_qn, level_qn, level_qn))
+    print(f"stored {bit} on {stored * 1000:.0f} mV, half the nominal swing is 200 mV")
+    if passes:
+        figures = bench.dlat_dc_figures(tmp_path, NOMINAL)
+        assert figures[f"held_share_{bit}"] == pytest.approx(1.0)
+    else:
+        with pytest.raises(MeasureError, match=f"never stored a {bit}"):
+            bench.dlat_dc_figures(tmp_path, NOMINAL)
+
+
+@pytest.mark.parametrize("bit", ["1", "0"])
+@pytest.mark.parametrize("turned, share", [(-0.001, None), (0.0, None), (0.001, 0.001 / 0.4)],
+                         ids=["just reversed", "collapsed", "just kept"])
+def test_held_state_lost_fails_and_a_small_share_is_a_figure(tmp_path, bit, turned, share):
+    # Keep 0.4 V at the close, then turn to the given differential
+    sign = 1 if bit == "1" else -1
+    shut_q, shut_qn = (1.2, 0.8) if sign > 0 else (0.8, 1.2)
+    end_q, end_qn = 1.0 + sign * turned / 2, 1.0 - sign * turned / 2
+    plain_turn(tmp_path, bit, (shut_q, shut_q, end_q), (shut_qn, shut_qn, end_qn))
+    print(f"stored {bit} turned to {turned * 1000:+.0f} mV")
+    if share is None:
+        with pytest.raises(MeasureError, match=f"the stored {bit} in .* flipped when D turned over"):
+            bench.dlat_dc_figures(tmp_path, NOMINAL)
+    else:
+        figures = bench.dlat_dc_figures(tmp_path, NOMINAL)
+        assert figures[f"held_share_{bit}"] == pytest.approx(share)
+        assert figures["held_share"] == pytest.approx(share)
+
+
+def edit_turn(folder, name, edit):
+    """Rewrite one turn sweep of the plain latch, row by row."""
+    rows = [line.split() for line in (Path(folder) / name).read_text().splitlines()[1:]]
+    rows = [row for row in (edit([float(word) for word in row]) for row in rows) if row is not None]
+    write_rows(folder, name, rows)
+
+
+def never_turns(row):
+    # Hold D high to the end
+    return row[:6] + [1.2, 0.8] + row[8:]
+
+
+def turns_halfway(row):
+    # Stop D halfway to low
+    return row[:6] + [max(row[6], 0.9), min(row[7], 1.1)] + row[8:]
+
+
+def turns_early(row):
+    # Take D low from phase 0.5 on
+    return row[:6] + [0.8, 1.2] + row[8:] if row[0] >= 0.5 else row
+
+
+def opens_again(row):
+    # Open GATE again at phase 1.5
+    return row[:8] + [1.2, 0.8] if row[0] == 1.5 else row
+
+
+@pytest.mark.parametrize("edit, message", [
+    (never_turns, "dc_high_then_low.txt does not end with D turned low"),
+    (turns_halfway, "dc_high_then_low.txt does not end with D turned low"),
+    (turns_early, "dc_high_then_low.txt does not hold D high from the track phase up to phase 1"),
+    (opens_again, "dc_high_then_low.txt does not run from GATE high to GATE low from phase 1 on"),
+], ids=["D never turns", "D turns halfway", "D turns before the close", "GATE opens again"])
+def test_turn_sweep_refuses_data_that_differ_from_its_name(tmp_path, edit, message):
+    plain_dc(tmp_path)
+    edit_turn(tmp_path, "dc_high_then_low.txt", edit)
+    with pytest.raises(MeasureError, match=re.escape(message)) as caught:
+        bench.dlat_dc_figures(tmp_path, NOMINAL)
+    print(caught.value)
+
+
+def test_turn_sweeps_that_are_exchanged_fail(tmp_path):
+    plain_dc(tmp_path)
+    high, low = tmp_path / "dc_high_then_low.txt", tmp_path / "dc_low_then_high.txt"
+    text = high.read_text()
+    high.write_text(low.read_text())
+    low.write_text(text)
+    with pytest.raises(MeasureError, match="dc_high_then_low.txt does not hold D high"):
+        bench.dlat_dc_figures(tmp_path, NOMINAL)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda row: None if row[0] == 1.0 else row, "has no row at phase 1"),
+    (lambda row: None if row[0] == 2.0 else row, "not from open (0) through shut (1) to D turned over (2)"),
+    (lambda row: None if row[0] == 0.0 else row, "not from open (0) through shut (1) to D turned over (2)"),
+], ids=["no shut row", "no turned row", "no open row"])
+def test_turn_sweep_refuses_a_missing_row(tmp_path, edit, message):
+    plain_dc(tmp_path)
+    edit_turn(tmp_path, "dc_low_then_high.txt", edit)
+    with pytest.raises(MeasureError, match=re.escape(message)) as caught:
+        bench.dlat_dc_figures(tmp_path, NOMINAL)
+    print(caught.value)
+
+
+def test_turn_sweep_refuses_a_missing_table(tmp_path):
+    plain_dc(tmp_path)
+    (tmp_path / "dc_high_then_low.txt").unlink()
+    with pytest.raises(MeasureError, match="dc_high_then_low.txt: cannot read"):
+        bench.dlat_dc_figures(tmp_path, NOMINAL)
+
+
+def test_turn_sweep_refuses_a_table_without_the_tail_net(tmp_path):
+    plain_dc(tmp_path)
+    path = tmp_path / "dc_low_then_high.txt"
+    path.write_text(path.read_text().replace("v(xdut.tail)", "v(xdut.tail2)", 1))
+    with pytest.raises(MeasureError, match=re.escape("dc_low_then_high.txt has no column v(xdut.tail)")):
+        bench.dlat_dc_figures(tmp_path, NOMINAL)
+
+
+def test_command_prints_every_dc_figure(tmp_path):
+    held_case(tmp_path, "droop_one")
+    figures = bench.dlat_dc_figures(tmp_path, NOMINAL)
+    later = {"headroom_mv", "knee_mv", "delay_ps", "delay_rise_ps", "delay_fall_ps", "toggle_ghz"}
+    missing = [name for name in bench.ORDER["dlat"] if name not in later and name not in figures]
+    print(f"{len(bench.ORDER['dlat'])} printed figures, none missing: {not missing}")
+    assert not missing
 
 
 # Delay from made-up tables
@@ -718,7 +1007,7 @@ def test_toggle_search_that_fails_at_once_is_an_error(tmp_path, monkeypatch):
 # Netlist and deck
 
 @pytest.mark.parametrize("source, size, node", [
-    (STANDIN, (4.0, 0.26, 2), "tail"),
+    (STANDIN, (12.0, 0.26, 5), "tail"),
     (ROOT / "cells" / "CML_DLAT" / "CML_DLAT.cdl", None, "TAIL"),
 ], ids=["stand-in", "schematic"])
 def test_knee_device_and_tail_net_are_the_netlists(tmp_path, source, size, node):

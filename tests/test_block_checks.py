@@ -1,5 +1,6 @@
 # Tests of the block's GDS merge and net check
 
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -220,6 +221,44 @@ def test_second_pin_shape_missing_from_gds_fails(tmp_path):
     assert "nets: a is open, 2 of 7 terminals off its largest piece: u1/A shape 2, u2/A shape 2" in done.stdout
     assert summary(done) == "nets: 2 nets, open nets 1, unreached pins 2, shorts 0"
     print("block checks: second shape of A not drawn, open net a with 2 unreached shapes")
+
+
+def test_pin_shape_with_trailing_comment_is_read(tmp_path):
+    # End the RECT line of A with a comment, as a LEF writer may
+    lef = cell_lef(tmp_path, [("RECT 0.620 0.600 0.820 3.000 ;", "RECT 0.620 0.600 0.820 3.000 ; # foot of A")])
+
+    # Read the LEF with the net check's own reader
+    spec = importlib.util.spec_from_file_location("check_nets", CHECK_NETS)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    size, pins = module.read_lef(lef / "TINY.lef")["TINY"]
+    print(f"block checks: TINY read with a commented RECT, pin A {pins['A']}")
+    assert size == CELL_SIZE
+    assert pins["A"] == [("Metal2", kdb.Box(*CELL_PINS["A"]))]
+    assert pins["B"] == [("Metal2", kdb.Box(*CELL_PINS["B"]))]
+
+
+def test_commented_pin_shape_is_checked(tmp_path):
+    # Give A a second LEF shape with a trailing comment, which the GDS does not
+    # draw. A reader that dropped the commented line would pass the block.
+    lef = cell_lef(tmp_path, [("        RECT 0.620 0.600 0.820 3.000 ;\n",
+                               "        RECT 0.620 0.600 0.820 3.000 ; # foot\n"
+                               "        RECT 0.620 3.200 0.820 3.600 ; # head, not drawn\n")])
+    done = check_nets(draw_block(tmp_path / "block.gds"), write_def(tmp_path), lef=lef)
+    assert done.returncode == 1
+    assert "nets: a is open, 2 of 7 terminals off its largest piece: u1/A shape 2, u2/A shape 2" in done.stdout
+    assert summary(done) == "nets: 2 nets, open nets 1, unreached pins 2, shorts 0"
+    print("block checks: commented second shape of A not drawn, open net a with 2 unreached shapes")
+
+
+def test_commented_pin_shapes_pass(tmp_path):
+    # End every RECT line of TINY with a comment
+    lef = cell_lef(tmp_path, [("3.000 ;\n", "3.000 ; # A\n"), ("6.900 ;\n", "6.900 ; # B\n")])
+    done = check_nets(draw_block(tmp_path / "block.gds"), write_def(tmp_path), lef=lef)
+    assert done.returncode == 0
+    assert "nets: 2 nets with 7 terminals from" in done.stdout
+    assert summary(done) == "nets: 2 nets, open nets 0, unreached pins 0, shorts 0"
+    print("block checks: clean block with commented LEF shapes passes")
 
 
 def test_pin_shorter_in_gds_fails(tmp_path):

@@ -187,16 +187,28 @@ def test_edge_figures_of_an_output_that_never_rises_fail():
     # Hold X low for the whole run
     run = edge_run("tt")
     run["v(x)"] = np.full_like(run["time"], 0.8)
-    with pytest.raises(MeasureError, match="no rising crossing of 1.0000 V") as caught:
+    with pytest.raises(MeasureError, match="X goes from 0.8000 V to 0.8000 V, not a rising edge") as caught:
         characterise.edge_figures(run, "tt", 0.08)
     print(caught.value)
 
 
-def test_edge_figures_of_an_output_short_of_the_upper_slew_threshold_fail():
-    # Let X rise to VDD - 0.1 V only, past the delay threshold but short of VDD - 0.08 V
-    with pytest.raises(MeasureError, match="no rising crossing of 1.1200 V") as caught:
-        characterise.edge_figures(edge_run("tt", top=1.1), "tt", 0.08)
+def test_edge_figures_of_an_output_short_of_the_delay_threshold_fail():
+    # Let X rise to VDD - 0.21 V only, 10 mV short of the delay threshold
+    with pytest.raises(MeasureError, match="no rising crossing of 1.0000 V") as caught:
+        characterise.edge_figures(edge_run("tt", top=0.99), "tt", 0.08)
     print(caught.value)
+
+
+def test_edge_figures_of_a_short_swing_read_the_slew_on_its_own_levels():
+    # Let X swing 0.3 V, from VDD - 0.4 V to VDD - 0.1 V. Its 0.10 ns ramp crosses
+    # VDD - 0.2 V two thirds of the way, 0.04 ns after A, and its own 20% and
+    # 80% levels 0.06 ns apart, though it never reaches VDD - 0.08 V.
+    figures = characterise.edge_figures(edge_run("tt", top=1.1), "tt", 0.08)
+    hand = {("X", "cell_rise"): 0.04, ("X", "rise_transition"): 0.06,
+            ("X", "cell_fall"): 0.08 + 0.20 / 3 - 0.066667, ("X", "fall_transition"): 0.12}
+    for key, value in hand.items():
+        print(f"0.3 V swing: {key[0]} {key[1]} {figures[key]:.6f} ns, by hand {value:.6f} ns")
+        assert figures[key] == pytest.approx(value, abs=2e-6)
 
 
 def test_edge_figures_of_an_output_late_past_the_next_input_edge_fail():
@@ -236,6 +248,122 @@ def test_edge_figures_of_a_run_without_a_column_fail(column):
     with pytest.raises(MeasureError, match=re.escape(f"no column {column}")) as caught:
         characterise.edge_figures(edge_run("tt", drop=(column,)), "tt", 0.08)
     print(caught.value)
+
+
+# Slews on each edge's own levels
+
+# Hand-made output edges of two straight pieces, a fast one and a slow tail,
+# (time in ps, level in V). The window runs from 0 to 1000 ps, and the input
+# crosses its delay threshold at 50 ps.
+FALLING_EDGE = [(0, 1.2), (100, 1.2), (140, 0.88), (320, 0.79), (1000, 0.79)]
+RISING_EDGE = [(0, 0.80), (100, 0.80), (130, 1.10), (310, 1.19), (1000, 1.19)]
+EDGE_END_PS = 1000
+INPUT_CROSSING_PS = 50
+
+# Hand values at tt, in ps. The falling edge swings 0.41 V, so its 80% level
+# 1.118 V lies on the fast piece at 100 + 82 / 8 = 110.25 ps, and its 20% level
+# 0.872 V on the tail at 140 + 8 / 0.5 = 156 ps. The rising edge swings 0.39 V,
+# so its 20% level 0.878 V lies at 100 + 78 / 10 = 107.8 ps and its 80% level
+# 1.112 V on the tail at 130 + 12 / 0.5 = 154 ps. VDD - 320 mV and VDD - 80 mV
+# would give 30 ps and 62 ps.
+HAND_EDGES = {
+    "fall": {"delay_ps": 125 - 50, "slew_ps": 156 - 110.25},
+    "rise": {"delay_ps": 120 - 50, "slew_ps": 154 - 107.8},
+}
+
+
+def made_edge(points, drift=None):
+    """Time in s and level in V of a hand-made edge on a 1 ps grid, drift (moment in ps, mV) added over the 100 ps before it."""
+    times, levels = zip(*points)
+    when = time_grid(EDGE_END_PS * 1e-12, [moment * 1e-12 for moment in times])
+    value = np.interp(when, np.array(times) * 1e-12, levels)
+    if drift is not None:
+        moment, millivolts = drift
+        inside = (when > (moment - 100) * 1e-12) & (when <= moment * 1e-12)
+        value[inside] += np.interp(when[inside], [(moment - 100) * 1e-12, moment * 1e-12], [0, millivolts * 1e-3])
+    return when, value
+
+
+def read_edge(points, rising, drift=None, start_ps=0):
+    """(delay, slew) in ns of a hand-made edge whose window runs from start_ps to EDGE_END_PS."""
+    when, value = made_edge(points, drift)
+    return characterise.output_edge(when, value, INPUT_CROSSING_PS * 1e-12, start_ps * 1e-12, EDGE_END_PS * 1e-12,
+                                    rising, "tt", "X")
+
+
+@pytest.mark.parametrize("before, after, lower, upper", [(1.2, 0.79, 0.872, 1.118), (0.80, 1.19, 0.878, 1.112),
+                                                         (0.8, 1.2, 0.88, 1.12)])
+def test_slew_levels_by_hand(before, after, lower, upper):
+    found = characterise.slew_levels(before, after)
+    print(f"edge from {before} V to {after} V: slew thresholds {found[0]:.4f} V and {found[1]:.4f} V")
+    assert found == pytest.approx((lower, upper), abs=1e-12)
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_output_edge_reads_the_slew_on_the_edges_own_levels(edge):
+    points, rising = (FALLING_EDGE, False) if edge == "fall" else (RISING_EDGE, True)
+    delay, slew = read_edge(points, rising)
+    hand = HAND_EDGES[edge]
+    print(f"{edge}: delay {delay * 1000:.4f} ps, by hand {hand['delay_ps']:.4f} ps; "
+          f"slew {slew * 1000:.4f} ps, by hand {hand['slew_ps']:.4f} ps")
+    assert delay * 1000 == pytest.approx(hand["delay_ps"], abs=1e-6)
+    assert slew * 1000 == pytest.approx(hand["slew_ps"], abs=1e-6)
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_output_edge_of_the_other_sense_fails(edge):
+    points, rising = (FALLING_EDGE, True) if edge == "fall" else (RISING_EDGE, False)
+    with pytest.raises(MeasureError, match="not a (rising|falling) edge") as caught:
+        read_edge(points, rising)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("edge, points, level", [
+    ("fall", [(0, 1.2), (100, 1.2), (140, 1.01), (1000, 1.01)], "no falling crossing of 1.0000 V"),
+    ("rise", [(0, 0.8), (100, 0.8), (140, 0.99), (1000, 0.99)], "no rising crossing of 1.0000 V"),
+])
+def test_output_edge_short_of_the_delay_threshold_fails(edge, points, level):
+    # Stop the edge 10 mV short of VDD - 200 mV
+    with pytest.raises(MeasureError, match=level) as caught:
+        read_edge(points, edge == "rise")
+    print(caught.value)
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+@pytest.mark.parametrize("share, fails", [(0.0101, True), (0.0099, False)])
+def test_output_edge_still_moving_at_its_end(edge, share, fails):
+    # Let the level drift on over the last 100 ps by just past or just inside 1%
+    # of the swing, which the drift widens to swing + drift
+    points, rising = (FALLING_EDGE, False) if edge == "fall" else (RISING_EDGE, True)
+    swing = abs(points[-1][1] - points[0][1])
+    millivolts = share * swing / (1 - share) * 1000
+    drift = (EDGE_END_PS, millivolts if rising else -millivolts)
+    print(f"{edge}: {millivolts:.3f} mV of drift in the last 100 ps of a {swing * 1000 + millivolts:.3f} mV swing")
+    if fails:
+        with pytest.raises(MeasureError, match="X does not finish its edge before the next input edge") as caught:
+            read_edge(points, rising, drift)
+        print(caught.value)
+    else:
+        read_edge(points, rising, drift)
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+@pytest.mark.parametrize("share, fails", [(0.0101, True), (0.0099, False)])
+def test_output_edge_not_settled_before_its_input_edge(edge, share, fails):
+    # Start the window at 100 ps, where the edge begins, and let the level drift
+    # towards the edge over the 100 ps before it, by just past or just inside 1%
+    # of the swing, which the drift narrows to swing - drift
+    points, rising = (FALLING_EDGE, False) if edge == "fall" else (RISING_EDGE, True)
+    swing = abs(points[-1][1] - points[0][1])
+    millivolts = share * swing / (1 + share) * 1000
+    drift = (100, millivolts if rising else -millivolts)
+    print(f"{edge}: {millivolts:.3f} mV of drift before the window of a {swing * 1000 - millivolts:.3f} mV swing")
+    if fails:
+        with pytest.raises(MeasureError, match="X has not settled before its input edge") as caught:
+            read_edge(points, rising, drift, start_ps=100)
+        print(caught.value)
+    else:
+        read_edge(points, rising, drift, start_ps=100)
 
 
 # pin_charge
@@ -1127,9 +1255,12 @@ def test_latch_netlist_without_its_subckt_fails(tmp_path):
     print(caught.value)
 
 
-# Second simulation on the extracted netlists
+# Slow tests on the extracted netlists
 
-SLEW_NS = 0.08
+# signoff's arcs check re-simulates the delays, slews, setup, hold, input pin
+# capacitances, leakage states and energies of the tables, so these tests keep
+# to what it leaves out: the bias pins and the loads of the constraint runs.
+
 LOAD_FF = 10.0
 
 
@@ -1195,196 +1326,6 @@ def run_prints(folder, name, deck, output):
     return found
 
 
-def input_ramps(vdd, slew_ns):
-    """Straight ramps of A and A_N between VDD - 0.4 and VDD, and the times of the run."""
-    length = slew_ns * 1e-9 / 0.6
-    first = 0.3e-9
-    second = first + length + 1.6e-9
-    stop = second + length + 1.6e-9
-    low = vdd - 0.4
-
-    def pwl(start, end):
-        return (f"pwl(0 {start:.4f} {first:.6e} {start:.4f} {first + length:.6e} {end:.4f} "
-                f"{second:.6e} {end:.4f} {second + length:.6e} {start:.4f})")
-
-    lines = f"va a 0 {pwl(low, vdd)}\nvan a_n 0 {pwl(vdd, low)}"
-    return lines, first, second, stop
-
-
-def edge_deck(corner):
-    """One CML_BUF_X1 with 10 fF on each output, measured by ngspice's own .meas."""
-    vdd = VDD[corner]
-    ramps, first, second, stop = input_ramps(vdd, SLEW_NS)
-    middle, low, high = vdd - 0.2, vdd - 0.32, vdd - 0.08
-    measures = []
-    for output, name in (("x", "x"), ("x_n", "xn")):
-        for edge, start, sense in (("rise", first, "rise"), ("fall", second, "fall")):
-            # The output rises with A for X and against it for X_N
-            out = sense if output == "x" else ("fall" if sense == "rise" else "rise")
-            measures.append(f"meas tran d_{name}_{out} trig v(a) val={middle:.4f} td={start:.6e} {sense}=1 "
-                            f"targ v({output}) val={middle:.4f} td={start:.6e} {out}=1")
-            begin, end = (low, high) if out == "rise" else (high, low)
-            measures.append(f"meas tran s_{name}_{out} trig v({output}) val={begin:.4f} td={start:.6e} {out}=1 "
-                            f"targ v({output}) val={end:.4f} td={start:.6e} {out}=1")
-
-    # Measure the charge of each input and the supply over each edge window
-    for window, start, end in (("rise", first, second), ("fall", second, stop)):
-        for source in ("va", "van", "vdd"):
-            measures.append(f"meas tran q_{source}_{window} integ i({source}) from={start:.6e} to={end:.6e}")
-        measures.append(f"meas tran i_vdd_{window} avg i(vdd) from={end - 50e-12:.6e} to={end:.6e}")
-    names = [line.split()[2] for line in measures]
-    deck = f"""{opening(f"CML_BUF_X1 edges at {corner}, slew {SLEW_NS} ns, {LOAD_FF:g} fF", corner)}
-vdd vdd 0 {vdd}
-vvss vss 0 0
-{fixture_lines()}
-{ramps}
-xdut a a_n x x_n vbn vdd vss CML_BUF_X1
-cx x 0 {LOAD_FF:g}f
-cxn x_n 0 {LOAD_FF:g}f
-.control
-tran 1p {stop:.6e} 0 1p
-{chr(10).join(measures)}
-print {' '.join(names)} > edges.txt
-.endc
-.end
-"""
-    return deck, {"rise": second - first, "fall": stop - second}
-
-
-@pytest.fixture(scope="module", params=["tt", "ss"])
-def second_simulation(request, tmp_path_factory):
-    corner = request.param
-    folder = tmp_path_factory.mktemp(f"edges_{corner}")
-    print(f"\nsimulating CML_BUF_X1 at {corner}, slew {SLEW_NS} ns, {LOAD_FF:g} fF, in {folder}")
-    deck, spans = edge_deck(corner)
-    found = run_prints(folder, "edges", deck, "edges.txt")
-    return corner, found, spans
-
-
-def within(table, simulated, share=0.05, floor=2e-12):
-    return abs(table - simulated) <= max(share * abs(simulated), floor)
-
-
-@pytest.mark.ngspice
-def test_delays_and_slews_match_a_second_simulation(second_simulation):
-    corner, found, _ = second_simulation
-    library = committed_liberty(corner)
-    slew, load = SLEW_NS * 1e-9, LOAD_FF * 1e-15
-
-    # Compare each table with its own .meas, both edges of both outputs
-    pairs = {("X", "cell_rise"): "d_x_rise", ("X", "cell_fall"): "d_x_fall",
-             ("X", "rise_transition"): "s_x_rise", ("X", "fall_transition"): "s_x_fall",
-             ("X_N", "cell_rise"): "d_xn_rise", ("X_N", "cell_fall"): "d_xn_fall",
-             ("X_N", "rise_transition"): "s_xn_rise", ("X_N", "fall_transition"): "s_xn_fall"}
-    misses = []
-    for (pin, kind), name in pairs.items():
-        timing = library.arc("CML_BUF_X1", pin, "A")
-        table = library.table(timing, kind, library.time).at(slew=slew, load=load)
-        simulated = found[name]
-        good = within(table, simulated)
-        print(f"{corner} {pin} {kind}: Liberty {table * 1e12:.2f} ps, ngspice .meas {simulated * 1e12:.2f} ps, "
-              f"{'within' if good else 'NOT within'} 5% or 2 ps")
-        if not good:
-            misses.append(f"{pin} {kind}")
-    assert not misses, f"{corner}: {', '.join(misses)} differ from the second simulation"
-
-
-@pytest.mark.ngspice
-def test_input_capacitance_matches_a_second_simulation(second_simulation):
-    corner, found, _ = second_simulation
-    library = committed_liberty(corner)
-
-    # Take the charge each input gets over 0.4 V, A rising first and A_N falling first
-    for pin, source, sign in (("A", "va", 1), ("A_N", "van", -1)):
-        rise = -sign * found[f"q_{source}_rise"] / 0.4
-        fall = sign * found[f"q_{source}_fall"] / 0.4
-        simulated = (rise + fall) / 2
-        table = library.pin_capacitance("CML_BUF_X1", pin)
-        print(f"{corner} {pin}: Liberty {table * 1e15:.3f} fF, ngspice {simulated * 1e15:.3f} fF "
-              f"({rise * 1e15:.3f} fF on the first edge, {fall * 1e15:.3f} fF on the second)")
-        assert within(table, simulated, floor=0)
-
-
-@pytest.mark.ngspice
-def test_internal_energy_matches_a_second_simulation(second_simulation):
-    corner, found, spans = second_simulation
-    library = committed_liberty(corner)
-    vdd = VDD[corner]
-
-    # Take the supply charge above the new state's static current, then halve what is left after C VDD squared
-    events = {}
-    for edge, span in spans.items():
-        charge = -found[f"q_vdd_{edge}"] + found[f"i_vdd_{edge}"] * span
-        events[edge] = vdd * charge
-    load = LOAD_FF * 1e-15
-    for pin, kind, edge in (("X", "rise_power", "rise"), ("X", "fall_power", "fall"),
-                            ("X_N", "rise_power", "fall"), ("X_N", "fall_power", "rise")):
-        simulated = (events[edge] - load * vdd ** 2) / 2
-        power = library.internal_power("CML_BUF_X1", pin, "A")
-        table = library.table(power, kind, library.energy).at(slew=SLEW_NS * 1e-9, load=load)
-        print(f"{corner} {pin} {kind}: Liberty {table * 1e15:.4f} fJ, ngspice {simulated * 1e15:.4f} fJ "
-              f"(event energy of the {edge} edge {events[edge] * 1e15:.4f} fJ)")
-        assert within(table, simulated, floor=0)
-
-        # Compare the event energy itself, which half C VDD squared would hide.
-        # It is a few tenths of a fJ beside 7 fJ, so only this catches a swapped edge or sign.
-        event = 2 * table + load * vdd ** 2
-        print(f"{corner} {pin} {kind}: event energy in the Liberty {event * 1e15:.4f} fJ, "
-              f"ngspice {events[edge] * 1e15:.4f} fJ")
-        assert within(event, events[edge], floor=0.02e-15)
-
-
-# Chain of two buffers
-
-@pytest.mark.ngspice
-def test_slews_and_delays_compose_through_a_chain(tmp_path):
-    corner, vdd = "tt", VDD["tt"]
-    library = committed_liberty(corner)
-    ramps, first, second, stop = input_ramps(vdd, SLEW_NS)
-    middle, low, high = vdd - 0.2, vdd - 0.32, vdd - 0.08
-
-    # Drive the second buffer with the first, which carries nothing else
-    measures = []
-    for edge, start, other in (("rise", first, "fall"), ("fall", second, "rise")):
-        begin, end = (low, high) if edge == "rise" else (high, low)
-        measures.append(f"meas tran slew_{edge} trig v(x1) val={begin:.4f} td={start:.6e} {edge}=1 "
-                        f"targ v(x1) val={end:.4f} td={start:.6e} {edge}=1")
-        measures.append(f"meas tran delay_{edge} trig v(x1) val={middle:.4f} td={start:.6e} {edge}=1 "
-                        f"targ v(x2) val={middle:.4f} td={start:.6e} {edge}=1")
-    deck = f"""{opening("two CML_BUF_X1 in a chain at tt", corner)}
-vdd vdd 0 {vdd}
-vvss vss 0 0
-{fixture_lines()}
-{ramps}
-xfirst a a_n x1 x_n1 vbn vdd vss CML_BUF_X1
-xsecond x1 x_n1 x2 x_n2 vbn vdd vss CML_BUF_X1
-cx2 x2 0 {LOAD_FF:g}f
-cxn2 x_n2 0 {LOAD_FF:g}f
-.control
-tran 1p {stop:.6e} 0 1p
-{chr(10).join(measures)}
-print slew_rise slew_fall delay_rise delay_fall > chain.txt
-.endc
-.end
-"""
-    print(f"\nsimulating a chain of two CML_BUF_X1 at tt in {tmp_path}")
-    found = run_prints(tmp_path, "chain", deck, "chain.txt")
-
-    # Look up the second buffer's delay at the first one's slew and 10 fF
-    timing = library.arc("CML_BUF_X1", "X", "A")
-    misses = []
-    for edge in ("rise", "fall"):
-        slew = found[f"slew_{edge}"]
-        table = library.table(timing, f"cell_{edge}", library.time).at(slew=slew, load=LOAD_FF * 1e-15)
-        simulated = found[f"delay_{edge}"]
-        share = table / simulated - 1
-        print(f"chain {edge}: first stage slew {slew * 1e12:.2f} ps, second stage delay {simulated * 1e12:.2f} ps, "
-              f"Liberty cell_{edge} there {table * 1e12:.2f} ps, {share:+.1%}")
-        if abs(share) > 0.10:
-            misses.append(f"{edge} {share:+.1%}")
-    assert not misses, f"the Liberty's delay misses the chain's by more than 10%: {', '.join(misses)}"
-
-
 # Bias pins by AC
 
 @pytest.mark.ngspice
@@ -1429,121 +1370,21 @@ print c_vbn c_iref > ac.txt
     assert not misses, f"pin capacitances differ from the AC analysis: {', '.join(misses)}"
 
 
-# Leakage by a DC operating point
+# Netlists of the latch
 
-@pytest.mark.ngspice
-def test_leakage_is_vdd_times_the_dc_supply_current(tmp_path):
-    corner, vdd = "tt", VDD["tt"]
-    library = committed_liberty(corner)
-
-    # Give the buffer a VDD source of its own, apart from the fixture's
-    deck = f"""{opening("CML_BUF_X1 supply current at tt", corner)}
-vdd vdd 0 {vdd}
-vvss vss 0 0
-{fixture_lines()}
-vdut vdd_dut 0 {vdd}
-va a 0 {vdd}
-van a_n 0 {vdd - 0.4:.4f}
-xdut a a_n x x_n vbn vdd_dut vss CML_BUF_X1
-.control
-op
-let supply_a1 = -i(vdut)
-print supply_a1 > a1.txt
-alter va dc = {vdd - 0.4:.4f}
-alter van dc = {vdd}
-op
-let supply_a0 = -i(vdut)
-print supply_a0 > a0.txt
-.endc
-.end
-"""
-    print(f"\nDC operating points of CML_BUF_X1 at tt in {tmp_path}")
-    bench.run_ngspice(tmp_path, "supply", deck, ["a1.txt", "a0.txt"])
-    currents = {}
-    for state in ("a1", "a0"):
-        match = re.fullmatch(rf"\s*supply_{state}\s*=\s*(\S+)\s*", (tmp_path / f"{state}.txt").read_text().strip())
-        assert match, f"{state}.txt holds no supply_{state}"
-        currents[state] = float(match[1])
-
-    # Compare each state and the cell's mean within 1%
-    group = library.cell("CML_BUF_X1")
-    states = {power.attribute("when"): power.number("value") * library.leakage for power in group.children("leakage_power")}
-    expected = {"A & !A_N": vdd * currents["a1"], "!A & A_N": vdd * currents["a0"]}
-    assert sorted(states) == sorted(expected)
-    for when, power in expected.items():
-        print(f"leakage {when}: Liberty {states[when] * 1e9:.1f} nW, VDD x {power / vdd * 1e6:.3f} uA = {power * 1e9:.1f} nW")
-        assert states[when] == pytest.approx(power, rel=0.01)
-    mean = sum(expected.values()) / 2
-    cell = library.leakage_power("CML_BUF_X1")
-    print(f"cell_leakage_power: Liberty {cell * 1e9:.1f} nW, DC {mean * 1e9:.1f} nW")
-    assert cell == pytest.approx(mean, rel=0.01)
-
-
-# Second simulation of the latch
-
-LIMIT_SLEW_NS = 0.08
-SETUP_LOAD_FF, HOLD_LOAD_FF = 10.0, 1.0
-CAPTURE_NS = 0.3
-MARGIN_PS = 2.0
-
-
-def stand_in(schematic, output):
-    """Write the schematic's .subckt of CML_DLAT with the kit's devices as subcircuit calls, as extraction names them."""
-    text = re.sub(r"\n\+", " ", Path(schematic).read_text(encoding="utf-8"))
-    lines, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1] == "CML_DLAT":
-            inside = True
-        elif inside and words[0].lower() == ".ends":
-            lines.append(".ends CML_DLAT")
-            break
-        elif inside and words[0][0] in "Mm":
-            words[0] = "X" + words[0][1:]
-        if inside:
-            lines.append(" ".join(words))
-    assert lines and lines[-1] == ".ends CML_DLAT", f"{schematic} holds no whole .subckt CML_DLAT"
-    Path(output).write_text(f"* Written by tests/test_characterise.py from {schematic}, standing in for the extraction\n"
-                            + "\n".join(lines) + "\n", encoding="utf-8")
-
-
-def latch_netlists(folder):
-    """The folder of netlists for the latch tests: the extraction once make lib runs the latch, else a stand-in."""
-    if "CML_DLAT" in characterise.liberty.CELLS:
-        path = EXTRACTED / "CML_DLAT.spice"
-        if not path.is_file():
-            pytest.fail(f"no extracted netlist {path}; run make lib first")
-        extracted_netlists()
-        return EXTRACTED
-    folder.mkdir(parents=True, exist_ok=True)
-    for cell, path in extracted_netlists().items():
-        shutil.copy(path, folder / f"{cell}.spice")
-    stand_in(ROOT / "cells" / "CML_DLAT" / "CML_DLAT.cdl", folder / "CML_DLAT.spice")
-    print(f"latch tests run on the stand-in {folder / 'CML_DLAT.spice'}")
-    return folder
-
-
-def committed_latch(corner):
-    """The committed Liberty while make lib runs the latch, else None."""
-    return committed_liberty(corner) if "CML_DLAT" in characterise.liberty.CELLS else None
+def latch_netlists():
+    """The folder of the extracted latch and bias cell, or a failure that says so."""
+    path = EXTRACTED / "CML_DLAT.spice"
+    if not path.is_file():
+        pytest.fail(f"no extracted netlist {path}; run make lib first")
+    extracted_netlists()
+    return EXTRACTED
 
 
 def latch_opening(title, corner, folder):
     lines = [f"* {title}", spice_header(corner)]
     lines += [f'.include "{folder / name}.spice"' for name in ("CML_DLAT", "CML_BIAS")]
     return "\n".join(lines)
-
-
-def test_stand_in_keeps_the_schematics_devices(tmp_path):
-    stand_in(ROOT / "cells" / "CML_DLAT" / "CML_DLAT.cdl", tmp_path / "CML_DLAT.spice")
-    text = (tmp_path / "CML_DLAT.spice").read_text()
-    print(text)
-    assert text.splitlines()[1] == ".SUBCKT CML_DLAT D D_N GATE GATE_N Q Q_N VBN VDD VSS"
-    schematic = [line for line in (ROOT / "cells" / "CML_DLAT" / "CML_DLAT.cdl").read_text().splitlines() if re.match(r"[MX]", line)]
-    written = [line for line in text.splitlines() if line.startswith("X")]
-    assert [line[1:] for line in written] == [line[1:] for line in schematic]
 
 
 @pytest.mark.ngspice
@@ -1553,246 +1394,36 @@ def test_latch_netlist_of_an_unknown_device_fails(tmp_path):
     print(caught.value)
 
 
-# Setup and hold against a second simulation
+# Loads of the constraint runs
 
-@pytest.fixture(scope="module", params=["tt", "ss"])
-def latch_limits(request, tmp_path_factory):
-    """Setup and hold of both data edges at one table point, from the characteriser's bisection."""
-    corner = request.param
-    folder = tmp_path_factory.mktemp(f"limits_{corner}")
-    netlists = latch_netlists(folder / "netlists")
-    limits = {}
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterise, "CONSTRAINT_SLEWS_NS", [LIMIT_SLEW_NS])
-        for kind, rising in itertools.product(("setup", "hold"), (True, False)):
-            _, _, _, found = characterise.constraint_job(corner, netlists, folder, kind, rising)
-            limits[(kind, rising)] = found["values"][0][0] * 1e-9
-            print(f"{corner} {kind} of D {'rising' if rising else 'falling'}: {limits[(kind, rising)] * 1e12:.2f} ps, "
-                  f"bracket {found['bracket_ps']:.2f} ps")
-    return corner, folder, netlists, limits
-
-
-def limit_deck(corner, netlists, kind, rising, offset_s):
-    """One latch with D crossing mid-swing offset_s after GATE, read by ngspice's own .meas."""
-    vdd = VDD[corner]
-    low, middle = vdd - 0.4, vdd - 0.2
-    length = LIMIT_SLEW_NS * 1e-9 / 0.6
-    closing = 1e-9
-    data = closing + offset_s
-    old, new = (low, vdd) if rising else (vdd, low)
-    end = (closing if kind == "setup" else max(closing, data)) + CAPTURE_NS * 1e-9
-    extreme = "max" if rising else "min"
-    load = SETUP_LOAD_FF if kind == "setup" else HOLD_LOAD_FF
-    return f"""{latch_opening(f"CML_DLAT {kind} at {corner}, D {offset_s * 1e12:+.2f} ps from GATE", corner, netlists)}
-vdd vdd 0 {vdd}
-vvss vss 0 0
-{fixture_lines()}
-vd d 0 pwl(0 {old} {data - length / 2:.6e} {old} {data + length / 2:.6e} {new})
-vdn d_n 0 pwl(0 {new} {data - length / 2:.6e} {new} {data + length / 2:.6e} {old})
-vg gate 0 pwl(0 {vdd} {closing - length / 2:.6e} {vdd} {closing + length / 2:.6e} {low})
-vgn gate_n 0 pwl(0 {low} {closing - length / 2:.6e} {low} {closing + length / 2:.6e} {vdd})
-xdut d d_n gate gate_n q q_n vbn vdd vss CML_DLAT
-cq q 0 {load:g}f
-cqn q_n 0 {load:g}f
-.control
-tran 1p {end + 20e-12:.6e} 0 1p
-let difference = v(q) - v(q_n)
-meas tran closing when v(gate)={middle:.4f} fall=1
-meas tran data when v(d)={middle:.4f} {'rise' if rising else 'fall'}=1
-meas tran swing avg difference from=0.1n to=0.2n
-meas tran late find difference at={closing + CAPTURE_NS * 1e-9:.6e}
-meas tran extreme {extreme} difference from=0 to={end:.6e}
-print closing data swing late extreme > limit.txt
-.endc
-.end
-"""
-
-
-def held_share(kind, rising, found):
-    """Share of the DC swing that the run shows in the state that the kind asks for."""
-    new = 1 if rising else -1
-    swing = -new * found["swing"]
-    assert swing > 0.3, f"the latch starts with {found['swing']:.3f} V on Q - Q_N, not in the old state"
-    return (new * found["late"] if kind == "setup" else -new * found["extreme"]) / swing
+LIMIT_SLEW_NS = 0.08
+SETUP_LOAD_FF, HOLD_LOAD_FF = 10.0, 1.0
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("kind", ["setup", "hold"])
-@pytest.mark.parametrize("rising", [True, False], ids=["D rising", "D falling"])
-def test_setup_and_hold_match_a_second_simulation(latch_limits, kind, rising):
-    corner, folder, netlists, limits = latch_limits
-    limit = limits[(kind, rising)]
-
-    # Move D 2 ps to the safe side of the limit and 2 ps to the other, setup before GATE and hold after it
-    outcomes = {}
-    for side, shift in (("safe", MARGIN_PS), ("short", -MARGIN_PS)):
-        offset = -(limit + shift * 1e-12) if kind == "setup" else limit + shift * 1e-12
-        name = f"{kind}_{'rise' if rising else 'fall'}_{side}"
-        found = run_prints(folder / name, name, limit_deck(corner, netlists, kind, rising, offset), "limit.txt")
-        share = held_share(kind, rising, found)
-        measured = found["data"] - found["closing"]
-        print(f"{corner} {kind} of D {'rising' if rising else 'falling'} {limit * 1e12:.2f} ps, D at {measured * 1e12:+.2f} ps "
-              f"from GATE: {share:.3f} of the swing held")
-        assert measured == pytest.approx(offset, abs=0.05e-12)
-        outcomes[side] = share
-    assert outcomes["safe"] >= 0.5 > outcomes["short"]
-
-    # Compare the committed Liberty at this point once make lib runs the latch
-    library = committed_latch(corner)
-    if library is not None:
-        timing = library.constraint("CML_DLAT", "D", "GATE", f"{kind}_falling")
-        table = library.table(timing, "rise_constraint" if rising else "fall_constraint", library.time)
-        value = table.at(constrained=LIMIT_SLEW_NS * 1e-9, related=LIMIT_SLEW_NS * 1e-9)
-        print(f"{corner} committed {kind}: {value * 1e12:.2f} ps")
-        assert value == pytest.approx(limit, abs=0.5e-12)
-
-
-@pytest.mark.ngspice
-@pytest.mark.parametrize("latch_limits", ["tt"], indirect=True)
-def test_setup_grows_and_hold_shrinks_with_the_load(latch_limits):
+def test_setup_grows_and_hold_shrinks_with_the_load(tmp_path):
     # The tables take setup at 10 fF and hold at 1 fF, each the larger over that range
-    corner, folder, netlists, limits = latch_limits
-    swapped = {}
+    corner = "tt"
+    netlists = latch_netlists()
+    found = {}
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(characterise, "CONSTRAINT_SLEWS_NS", [LIMIT_SLEW_NS])
-        patch.setattr(characterise, "SETUP_LOAD_PF", HOLD_LOAD_FF / 1000)
-        patch.setattr(characterise, "HOLD_LOAD_PF", SETUP_LOAD_FF / 1000)
-        for kind in ("setup", "hold"):
-            _, _, _, found = characterise.constraint_job(corner, netlists, folder / "swapped", kind, True)
-            swapped[kind] = found["values"][0][0] * 1e-9
-    print(f"setup {limits[('setup', True)] * 1e12:.2f} ps at 10 fF, {swapped['setup'] * 1e12:.2f} ps at 1 fF; "
-          f"hold {limits[('hold', True)] * 1e12:.2f} ps at 1 fF, {swapped['hold'] * 1e12:.2f} ps at 10 fF")
-    assert swapped["setup"] < limits[("setup", True)]
-    assert swapped["hold"] < limits[("hold", True)]
-
-
-# Latch tables against a second simulation
-
-@pytest.fixture(scope="module")
-def latch_edges(tmp_path_factory):
-    """The characteriser's figures at the middle slew and load, and ngspice's .meas of its own run, at tt."""
-    corner, vdd = "tt", VDD["tt"]
-    folder = tmp_path_factory.mktemp("latch_edges")
-    netlists = latch_netlists(folder / "netlists")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterise, "LOADS_PF", [LOAD_FF / 1000])
-        _, _, _, (figures,) = characterise.latch_table_job(corner, netlists, folder, characterise.SLEWS_NS.index(SLEW_NS))
-
-    # Open on D = 0, move D both ways, then close, move D, open, twice; 3 ns between edges
-    low, middle = vdd - 0.4, vdd - 0.2
-    length = SLEW_NS * 1e-9 / 0.6
-    steps = [("d_rise", "d", True), ("d_fall", "d", False), ("close_on_0", "gate", False), ("d_rise_closed", "d", True),
-             ("open_onto_1", "gate", True), ("close_on_1", "gate", False), ("d_fall_closed", "d", False), ("open_onto_0", "gate", True)]
-    starts = [0.5e-9 + 3e-9 * index for index in range(len(steps))]
-    stop = starts[-1] + 3e-9
-    points = {"d": [(0, low)], "gate": [(0, vdd)]}
-    for (_, node, rising), start in zip(steps, starts):
-        points[node] += [(start, low if rising else vdd), (start + length, vdd if rising else low)]
-
-    def pwl(values):
-        return " ".join(f"{moment:.6e} {level:.4f}" for moment, level in values)
-
-    complement = {node: [(moment, 2 * vdd - 0.4 - level) for moment, level in values] for node, values in points.items()}
-    measures = []
-    for (name, node, rising), start, end in zip(steps, starts, starts[1:] + [stop]):
-        sense = "rise" if rising else "fall"
-        if name in ("d_rise", "d_fall", "open_onto_1", "open_onto_0"):
-            q_rises = name in ("d_rise", "open_onto_1")
-            for output, label in (("q", "q"), ("q_n", "qn")):
-                out = "rise" if q_rises == (output == "q") else "fall"
-                measures.append(f"meas tran d_{name}_{label} trig v({node}) val={middle:.4f} td={start:.6e} {sense}=1 "
-                                f"targ v({output}) val={middle:.4f} td={start:.6e} {out}=1")
-                begin, finish = (vdd - 0.32, vdd - 0.08) if out == "rise" else (vdd - 0.08, vdd - 0.32)
-                measures.append(f"meas tran s_{name}_{label} trig v({output}) val={begin:.4f} td={start:.6e} {out}=1 "
-                                f"targ v({output}) val={finish:.4f} td={start:.6e} {out}=1")
-            # Take the energy over the span that the characteriser gives an edge of Q, which leaves out the same slow tail
-            span_end = start + length + characterise.LATCH_SETTLE_S
-            measures.append(f"meas tran q_vdd_{name} integ i(vdd) from={start:.6e} to={span_end:.6e}")
-            measures.append(f"meas tran i_vdd_{name} avg i(vdd) from={span_end - 50e-12:.6e} to={span_end:.6e}")
-        for source in (("vd", "vdn") if node == "d" else ("vg", "vgn")):
-            measures.append(f"meas tran q_{source}_{name} integ i({source}) from={start:.6e} to={end:.6e}")
-    names = [line.split()[2] for line in measures]
-    deck = f"""{latch_opening("CML_DLAT edges at tt", corner, netlists)}
-vdd vdd 0 {vdd}
-vvss vss 0 0
-{fixture_lines()}
-vd d 0 pwl({pwl(points["d"])})
-vdn d_n 0 pwl({pwl(complement["d"])})
-vg gate 0 pwl({pwl(points["gate"])})
-vgn gate_n 0 pwl({pwl(complement["gate"])})
-xdut d d_n gate gate_n q q_n vbn vdd vss CML_DLAT
-cq q 0 {LOAD_FF:g}f
-cqn q_n 0 {LOAD_FF:g}f
-.control
-tran 1p {stop:.6e} 0 1p
-{chr(10).join(measures)}
-print {' '.join(names)} > edges.txt
-.endc
-.end
-"""
-    print(f"\nsimulating CML_DLAT at tt, slew {SLEW_NS} ns, {LOAD_FF:g} fF, in {folder}")
-    found = run_prints(folder / "meas", "edges", deck, "edges.txt")
-    spans = {name: length + characterise.LATCH_SETTLE_S for name, _, _ in steps}
-    return figures, found, spans
-
-
-@pytest.mark.ngspice
-def test_latch_delays_and_slews_match_a_second_simulation(latch_edges):
-    figures, found, _ = latch_edges
-    library = committed_latch("tt")
-
-    # Compare both outputs of both arcs on both edges with their own .meas
-    pairs = {("D", "Q", "rise"): ("d_rise", "q"), ("D", "Q_N", "fall"): ("d_rise", "qn"),
-             ("D", "Q", "fall"): ("d_fall", "q"), ("D", "Q_N", "rise"): ("d_fall", "qn"),
-             ("GATE", "Q", "rise"): ("open_onto_1", "q"), ("GATE", "Q_N", "fall"): ("open_onto_1", "qn"),
-             ("GATE", "Q", "fall"): ("open_onto_0", "q"), ("GATE", "Q_N", "rise"): ("open_onto_0", "qn")}
-    misses = []
-    for (related, output, edge), (name, label) in pairs.items():
-        for kind, prefix in ((f"cell_{edge}", "d"), (f"{edge}_transition", "s")):
-            table = figures[(related, output, kind)] * 1e-9
-            simulated = found[f"{prefix}_{name}_{label}"]
-            good = within(table, simulated)
-            print(f"tt {related} -> {output} {kind}: characterised {table * 1e12:.2f} ps, ngspice .meas {simulated * 1e12:.2f} ps, "
-                  f"{'within' if good else 'NOT within'} 5% or 2 ps")
-            if not good:
-                misses.append(f"{related} -> {output} {kind}")
-
-            # Compare the committed Liberty once make lib runs the latch
-            if library is not None:
-                timing = library.arc("CML_DLAT", output, related)
-                committed = library.table(timing, kind, library.time).at(slew=SLEW_NS * 1e-9, load=LOAD_FF * 1e-15)
-                assert committed == pytest.approx(table, rel=1e-3)
-    assert not misses, f"tt: {', '.join(misses)} differ from the second simulation"
-
-
-@pytest.mark.ngspice
-def test_latch_pin_capacitance_and_energy_match_a_second_simulation(latch_edges):
-    figures, found, spans = latch_edges
-    vdd = VDD["tt"]
-
-    # Take each pin's charge over 0.4 V on each of its edges, the complement moving the other way
-    edges = {"d": [("d_rise", 1), ("d_fall", -1), ("d_rise_closed", 1), ("d_fall_closed", -1)],
-             "gate": [("close_on_0", -1), ("open_onto_1", 1), ("close_on_1", -1), ("open_onto_0", 1)]}
-    for pin, source, node, sign in (("D", "vd", "d", 1), ("D_N", "vdn", "d", -1), ("GATE", "vg", "gate", 1), ("GATE_N", "vgn", "gate", -1)):
-        values = [-found[f"q_{source}_{name}"] / (0.4 * direction * sign) for name, direction in edges[node]]
-        simulated = sum(values) / len(values)
-        table = figures["pins"][pin] * 1e-12
-        print(f"tt {pin}: characterised {table * 1e15:.3f} fF, ngspice {simulated * 1e15:.3f} fF (edges {[round(value * 1e15, 3) for value in values]})")
-        assert min(values) > 0
-        assert within(table, simulated, floor=0)
-
-    # Compare the supply energy of each edge of Q above the new state's current
-    for name in ("d_rise", "d_fall", "open_onto_1", "open_onto_0"):
-        simulated = vdd * (-found[f"q_vdd_{name}"] + found[f"i_vdd_{name}"] * spans[name])
-        table = figures[("energy", name)] * 1e-12
-        print(f"tt {name}: characterised {table * 1e15:.4f} fJ, ngspice {simulated * 1e15:.4f} fJ")
-        assert within(table, simulated, floor=0.02e-15)
+        for loads, folder in (((SETUP_LOAD_FF, HOLD_LOAD_FF), "tables"), ((HOLD_LOAD_FF, SETUP_LOAD_FF), "swapped")):
+            patch.setattr(characterise, "SETUP_LOAD_PF", loads[0] / 1000)
+            patch.setattr(characterise, "HOLD_LOAD_PF", loads[1] / 1000)
+            for kind, load in zip(("setup", "hold"), loads):
+                _, _, _, limit = characterise.constraint_job(corner, netlists, tmp_path / folder, kind, True)
+                found[(kind, load)] = limit["values"][0][0] * 1e-9
+                print(f"{corner} {kind} of D rising at {load:g} fF: {found[(kind, load)] * 1e12:.2f} ps, "
+                      f"bracket {limit['bracket_ps']:.2f} ps")
+    assert found[("setup", HOLD_LOAD_FF)] < found[("setup", SETUP_LOAD_FF)]
+    assert found[("hold", SETUP_LOAD_FF)] < found[("hold", HOLD_LOAD_FF)]
 
 
 @pytest.mark.ngspice
 def test_latch_vbn_capacitance_matches_an_ac_analysis(tmp_path):
     corner, vdd = "tt", VDD["tt"]
-    netlists = latch_netlists(tmp_path / "netlists")
+    netlists = latch_netlists()
     paths = characterise.netlists(netlists, ("CML_DLAT", "CML_BIAS"))
 
     # Step VBN as the characteriser does
@@ -1825,6 +1456,5 @@ print c_vbn > ac.txt
     share = stepped * 1e-12 / found["c_vbn"] - 1
     print(f"CML_DLAT VBN: step {stepped * 1000:.3f} fF, AC {found['c_vbn'] * 1e15:.3f} fF, {share:+.1%}")
     assert abs(share) <= 0.15
-    library = committed_latch(corner)
-    if library is not None:
-        assert library.pin_capacitance("CML_DLAT", "VBN") == pytest.approx(stepped * 1e-12, rel=1e-3)
+    library = committed_liberty(corner)
+    assert library.pin_capacitance("CML_DLAT", "VBN") == pytest.approx(stepped * 1e-12, rel=1e-3)

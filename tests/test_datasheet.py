@@ -205,6 +205,18 @@ def test_the_project_configuration_binds_the_buffer_figures():
         assert figure in bound, f"no row binds {figure}"
 
 
+def test_corner_without_vdd_fails(tmp_path):
+    # Drop the vdd of the ss corner from the configuration
+    text = CONFIG.read_text(encoding="utf-8")
+    line = 'process = "ss"\nvdd = 1.08\n'
+    assert line in text
+    config = write_case(tmp_path, "quelm.toml", text.replace(line, 'process = "ss"\n'))
+    with pytest.raises(DatasheetError, match="gives no VDD for the corner ss") as error:
+        datasheet.write(VALUES, config, STAND_IN, tmp_path / "out", extracted_dir=EXTRACTED)
+    print(f"values: {error.value}")
+    assert not (tmp_path / "out").exists()
+
+
 def test_missing_values_csv_fails(tmp_path):
     with pytest.raises(DatasheetError, match="values.csv is not there") as error:
         datasheet.write(tmp_path / "values.csv", CONFIG, STAND_IN, tmp_path / "out", extracted_dir=EXTRACTED)
@@ -238,10 +250,10 @@ def test_figure_that_no_row_binds_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("buf_x1_tail,tt,96.7586,uA", "buf_x1_tail,tt,96.75x6,uA", "not a number"),
-    ("buf_x1_tail,tt,96.7586,uA", "buf_x1_tail,tt,nan,uA", "not a finite number"),
-    ("buf_x1_tail,tt,96.7586,uA", "buf_x1_tail,tt,96.7586,mA", "not uA"),
-    ("buf_x1_tail,tt,96.7586,uA,layout", "buf_x1_tail,tt,96.7586,uA", "4 fields"),
+    ("buf_x1_tail,tt,101.669,uA", "buf_x1_tail,tt,101.6x9,uA", "not a number"),
+    ("buf_x1_tail,tt,101.669,uA", "buf_x1_tail,tt,nan,uA", "not a finite number"),
+    ("buf_x1_tail,tt,101.669,uA", "buf_x1_tail,tt,101.669,mA", "not uA"),
+    ("buf_x1_tail,tt,101.669,uA,layout", "buf_x1_tail,tt,101.669,uA", "4 fields"),
     ("buf_x1_swing_tt,tt,395.02", "buf_x1_swing_tt,tt,395.03", "gives buf_x1.swing_mv at tt as"),
     ("row,where,value,unit,netlist", "row,corner,value,unit,netlist", "not row,where,value,unit,netlist"),
 ])

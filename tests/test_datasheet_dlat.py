@@ -299,7 +299,26 @@ def stand_in_data():
     values = datasheet.Values(VALUES, CONFIG)
     libraries = datasheet.quelm_libraries(STAND_IN, values)
     drain = datasheet.drain_spacing(DRC_LOG, "CML_DLAT", "make quelm-drc")
-    return values, datasheet.latch_data(values, libraries, datasheet.kit_libraries(), drain)
+    return values, datasheet.latch_data(values, libraries, datasheet.kit_libraries(), drain, EXTRACTED / "CML_DLAT.spice")
+
+
+def test_wiring_of_the_case_netlist_by_hand(stand_in_data):
+    # The case netlist's capacitors, added up in its header
+    _, data = stand_in_data
+    wiring = data["wiring"]
+    print(f"wiring: Q {wiring['nets']['Q']['other_ff']} fF, Q_N {wiring['nets']['Q_N']['other_ff']} fF, "
+          f"between {wiring['between']['ff']} fF")
+    assert wiring["nets"]["Q"]["other_ff"] == pytest.approx(1.8)
+    assert wiring["nets"]["Q_N"]["other_ff"] == pytest.approx(2.1)
+    assert wiring["between"]["ff"] == pytest.approx(0.6)
+
+
+def test_latch_datasheet_without_its_netlist_fails(tmp_path):
+    values = datasheet.Values(VALUES, CONFIG)
+    libraries = datasheet.quelm_libraries(STAND_IN, values)
+    drain = datasheet.drain_spacing(DRC_LOG, "CML_DLAT", "make quelm-drc")
+    with pytest.raises(DatasheetError, match="the wiring of CML_DLAT cannot be read"):
+        datasheet.latch_data(values, libraries, datasheet.kit_libraries(), drain, tmp_path / "CML_DLAT.spice")
 
 
 def test_latch_figures_of_the_stand_in_by_hand(stand_in_data):

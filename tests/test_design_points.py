@@ -3,17 +3,21 @@
 import copy
 import json
 import math
+import os
+import shutil
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 import yaml
 
 from quelm import design_points
 
-from quelm.design_points import (CELLS, ROOT, STACK, DesignPointError, _rppd, load, rppd_length,
-                                 rppd_ohms, sizes)
+from quelm.design_points import (CELLS, HOLD_FINGER_MIN_UM, LATCH_FINGERS, LATCH_WIDTHS, LATCHES,
+                                 ROOT, STACK, DesignPointError, _rppd, load, rppd_length, rppd_ohms,
+                                 sizes)
 
 CASES = ROOT / "tests" / "cases" / "design_points"
 
@@ -40,10 +44,10 @@ FAILING = {
     "tail_1001.yaml": ["CML_BUF_X1:", "tail_ua = 1001 is outside (0, 1000]"],
     "load_501.yaml": ["CML_AND2:", "load_ff = 501 is outside (0, 500]"],
     "swing_99.yaml": ["CML_MUX2:", "swing_mv = 99 is below 100 mV"],
-    "swing_661_single.yaml": ["CML_BUF_X1: swing_mv = 661 leaves 0.419 V", "need 0.42 V"],
-    "swing_561_stacked.yaml": ["CML_DLAT: swing_mv = 561 leaves 0.519 V", "need 0.52 V"],
+    "swing_711_single.yaml": ["CML_BUF_X1: swing_mv = 711 leaves 0.369 V", "need 0.37 V"],
+    "swing_611_stacked.yaml": ["CML_DLAT: swing_mv = 611 leaves 0.469 V", "need 0.47 V"],
     "swing_900.yaml": ["CML_BUF_X1: swing_mv = 900 leaves 0.18 V at 1.08 V for the pair and "
-                       "the tail, which need 0.42 V"],
+                       "the tail, which need 0.37 V"],
     "vdd_1p08.yaml": ["library:", "vdd_v = 1.08 is not 1.2"],
     "iref_0.yaml": ["library:", "iref_ua = 0 is not positive"],
     "mirror_0p5.yaml": ["library:", "mirror_tt = 0.5 is outside"],
@@ -58,7 +62,7 @@ FAILING = {
 }
 
 # Case files that must load, each at or next to a limit
-LOADING = ["swing_660_single.yaml", "swing_560_stacked.yaml", "tail_1000.yaml", "load_500.yaml",
+LOADING = ["swing_710_single.yaml", "swing_610_stacked.yaml", "tail_1000.yaml", "load_500.yaml",
            "swing_100.yaml", "mirror_1p2.yaml", "cell_mirror_0p9.yaml", "sizes_ok.yaml"]
 
 # Device roles in the hand-written schematics
@@ -89,7 +93,8 @@ def test_committed_table_loads():
         "CML_BUF_X1", "CML_BUF_X4", "CML_AND2", "CML_MUX2", "CML_XOR2", "CML_DLAT", "CML_DFF",
         "CML_BIAS", "CML_TAPRING"]
     assert set(table["cells"]) == set(CELLS)
-    assert table["library"]["mirror_tt"] == 0.967
+    assert table["library"]["mirror_tt"] == 1.018
+    assert [table["cells"][cell].get("mirror_tt") for cell in ("CML_DLAT", "CML_DFF")] == [0.978, 0.978]
 
 
 def test_every_case_file_is_listed():
@@ -138,7 +143,9 @@ def test_stack_of_every_logic_cell():
 
 @pytest.mark.parametrize("cell", sorted(STACK))
 def test_swing_limit_of_every_logic_cell(tmp_path, cell):
-    limit = 660 if STACK[cell] == 1 else 560
+    # Limit at ss, 1080 mV less the knee, the headroom and 100 mV a pair,
+    # 1080 - (220 + 50 + 100) = 710 mV for one pair, 610 mV for two
+    limit = 710 if STACK[cell] == 1 else 610
     table = copy.deepcopy(load())
 
     # Load at the limit
@@ -183,11 +190,12 @@ def test_rppd_length_least_length():
 
 def test_sizes_buf_x1():
     size = sizes("CML_BUF_X1")
-    assert size["tail"] == {"w": 4.0, "l": 0.26, "ng": 2}
+    assert size["tail"] == {"w": 12.0, "l": 0.26, "ng": 5}
     assert size["pair"] == {"w": 3.0, "l": 0.13, "ng": 2}
-    # Four legs of 1.4 um, leff = 4 * 1.4 + 3 * (2 / 1.85 * 0.506 + 0.18) = 7.781 um,
-    # R = 260 * 7.781 / 0.506 + 2 * 35 / 0.5 = 4138.2 ohm
-    assert size["load"] == {"w": 0.5, "l": 1.4, "b": 3, "r_ohm": 4138.2}
+    # 400 mV / (100 uA * 1.018) = 3929.3 ohm, drawn in four legs of 1.3 um,
+    # leff = 4 * 1.3 + 3 * (2 / 1.85 * 0.506 + 0.18) = 7.381 um,
+    # R = 260 * 7.381 / 0.506 + 2 * 35 / 0.5 = 3932.7 ohm
+    assert size["load"] == {"w": 0.5, "l": 1.3, "b": 3, "r_ohm": 3932.7}
     assert (size["tail_ua"], size["swing_mv"], size["load_ff"], size["stack"]) == (100, 400, 10, 1)
 
 
@@ -199,7 +207,7 @@ def test_load_folds_to_two_legs_when_four_are_too_short():
 
 def test_sizes_bias():
     size = sizes("CML_BIAS")
-    assert size["diode"] == {"w": 4.0, "l": 0.26, "ng": 2}
+    assert size["diode"] == {"w": 12.0, "l": 0.26, "ng": 5}
     assert size["filter"]["l"] == 0.92 and size["filter"]["b"] == 4
     assert size["filter"]["r_ohm"] == pytest.approx(4000, abs=10)
     assert size["cap"] == {"w": 2.0, "l": 2.0, "ng": 1}
@@ -221,11 +229,17 @@ def test_sizes_stacked_cell_matches_buffer():
     assert latch["stack"] == 2
     assert {key: latch[key] for key in ("tail", "pair")} == {key: buffer[key] for key in ("tail", "pair")}
 
-    # The same load, folded in six legs of 0.69 um for the latch's taller lower band
-    assert latch["load"]["r_ohm"] == pytest.approx(buffer["load"]["r_ohm"], rel=0.001)
-    assert (latch["load"]["b"], latch["load"]["l"]) == (5, 0.69)
+    # Each load from its own mirror, 400 mV / (100 uA * 1.018) for the buffer
+    # and 400 mV / (100 uA * 0.978) for the latch
+    assert buffer["load"]["r_ohm"] == pytest.approx(400 / (100 * 1.018) * 1000, rel=0.001)
+    assert latch["load"]["r_ohm"] == pytest.approx(400 / (100 * 0.978) * 1000, rel=0.001)
+
+    # Fold the latch's load in six legs for its taller lower band,
+    # (7.687 - 5 * 0.727) / 6 = 0.675 um, as eight legs of 0.325 um would be
+    # under the kit's least length
+    assert (latch["load"]["b"], latch["load"]["l"]) == (5, 0.675)
     assert latch["track"] == {"w": 3.0, "l": 0.13, "ng": 2}
-    assert latch["hold"] == {"w": 3.0, "l": 0.13, "ng": 2}
+    assert latch["hold"] == {"w": 2.5, "l": 0.13, "ng": 4}
     assert latch["clock"] == {"w": 8.0, "l": 0.13, "ng": 2}
 
 
@@ -238,11 +252,13 @@ def test_latch_clock_widens_with_the_swing():
     assert sizes("CML_DLAT", table)["clock"]["w"] == 8.0
 
 
+# Tail of 12 um per 100 uA in fingers of at most 2.4 um, each finger on the
+# 5 nm grid, so 15.6 um takes 7 fingers of 2.23 um and 20.4 um 9 of 2.265 um
 @pytest.mark.parametrize("tail_ua, tail, pair", [
-    (130, {"w": 5.205, "l": 0.26, "ng": 3}, {"w": 3.9, "l": 0.13, "ng": 3}),
-    (150, {"w": 6.0, "l": 0.26, "ng": 3}, {"w": 4.5, "l": 0.13, "ng": 3}),
-    (170, {"w": 6.8, "l": 0.26, "ng": 4}, {"w": 5.1, "l": 0.13, "ng": 4}),
-    (30, {"w": 1.2, "l": 0.26, "ng": 1}, {"w": 0.9, "l": 0.13, "ng": 1}),
+    (130, {"w": 15.61, "l": 0.26, "ng": 7}, {"w": 3.9, "l": 0.13, "ng": 3}),
+    (150, {"w": 18.0, "l": 0.26, "ng": 8}, {"w": 4.5, "l": 0.13, "ng": 3}),
+    (170, {"w": 20.385, "l": 0.26, "ng": 9}, {"w": 5.1, "l": 0.13, "ng": 4}),
+    (30, {"w": 3.6, "l": 0.26, "ng": 2}, {"w": 0.9, "l": 0.13, "ng": 1}),
 ])
 def test_sizes_fingers(tail_ua, tail, pair):
     table = copy.deepcopy(load())
@@ -254,23 +270,61 @@ def test_sizes_fingers(tail_ua, tail, pair):
     assert (size["tail"], size["pair"]) == (tail, pair)
 
 
+@pytest.mark.parametrize("tail_ua, tail", [
+    (30, {"w": 3.6, "l": 0.26, "ng": 2}),
+    (500, {"w": 60.0, "l": 0.26, "ng": 25}),
+])
+def test_tail_scales_with_the_current(tail_ua, tail):
+    # 12 um per 100 uA, so 3.6 um at 30 uA in 2 fingers of 1.8 um and 60 um
+    # at 500 uA in 25 fingers of 2.4 um
+    table = copy.deepcopy(load())
+    table["cells"]["CML_BUF_X1"]["tail_ua"] = tail_ua
+    size = sizes("CML_BUF_X1", table)
+    print("CML_BUF_X1 at", tail_ua, "uA, tail", size["tail"])
+    assert size["tail"] == tail
+
+
+# Hold pair of 2.5 um per 100 uA in 4 fingers, tail_ua / 160 um a finger,
+# which is HOLD_FINGER_MIN_UM = 0.5 um at 80 uA. Below it the pair takes 2
+# fingers. 79 uA gives 1.975 / 4 = 0.494 um, so 2 fingers of 0.9875 um, drawn
+# at 0.99 um on the 5 nm grid. 81 uA gives 2.025 / 4 = 0.506 um, drawn at
+# 0.505 um. 70 and 100 uA are the study grid's points on either side.
+@pytest.mark.parametrize("cell", LATCHES)
+@pytest.mark.parametrize("tail_ua, hold", [
+    (70, {"w": 1.75, "l": 0.13, "ng": 2}),
+    (79, {"w": 1.98, "l": 0.13, "ng": 2}),
+    (80, {"w": 2.0, "l": 0.13, "ng": 4}),
+    (81, {"w": 2.02, "l": 0.13, "ng": 4}),
+    (100, {"w": 2.5, "l": 0.13, "ng": 4}),
+])
+def test_hold_fingers_around_the_least_finger(cell, tail_ua, hold):
+    assert HOLD_FINGER_MIN_UM == 0.5 and LATCH_WIDTHS["hold"] == 2.5 and LATCH_FINGERS["hold"] == 4
+    table = copy.deepcopy(load())
+    table["cells"][cell]["tail_ua"] = tail_ua
+    size = sizes(cell, table)
+    print(cell, "at", tail_ua, "uA, hold", size["hold"])
+    assert size["hold"] == hold
+
+
 def test_sizes_mirror_override():
     table = load(CASES / "cell_mirror_0p9.yaml")
     size = sizes("CML_BUF_X1", table)
     assert size["load"]["l"] == rppd_length(400 / (100 * 0.9) * 1000, 0.5, 3)
-    assert size["load"]["l"] > 1.4
-    assert sizes("CML_AND2", table)["load"]["l"] == 1.4
+    assert size["load"]["l"] > 1.3
+    assert sizes("CML_AND2", table)["load"]["l"] == 1.3
 
 
 def test_sizes_load_folds_less_at_low_resistance():
     size = sizes("CML_BUF_X4")
-    # 1034 ohm at w = 2 um takes two legs of 2.68 um, too long, and four legs
-    # would be under the kit's least length, so the load narrows to 0.85 um:
-    # leff = (1034.1 - 70 / 0.85) * 0.856 / 260 = 3.133 um, l = (3.133 - 1.105) / 2
-    assert size["load"]["w"] == 0.85
+    # 982.3 ohm at w = 2 um takes two legs of 2.48 um, too long, and four legs
+    # would be under the kit's least length. The load narrows by 0.9 a step
+    # until two legs and the width fit 2.1 um, which 1.06 um misses by
+    # 1.212 + 1.06 = 2.27 um. At 0.95 um,
+    # leff = (982.3 - 70 / 0.95) * 0.956 / 260 = 3.341 um, l = (3.341 - 1.214) / 2
+    assert size["load"]["w"] == 0.95
     assert size["load"]["b"] == 1
-    assert size["load"]["l"] == pytest.approx(1.015, abs=0.005)
-    assert abs(size["load"]["r_ohm"] - 400 / (400 * 0.967) * 1000) < 5
+    assert size["load"]["l"] == pytest.approx(1.065, abs=0.005)
+    assert abs(size["load"]["r_ohm"] - 400 / (400 * 1.018) * 1000) < 5
 
 
 def test_sizes_load_too_short():
@@ -355,8 +409,8 @@ def test_schematic_carries_design_point(cell):
 
 
 @pytest.mark.parametrize("name, cell, problem", [
-    ("CML_BUF_X1_long_load.cdl", "CML_BUF_X1", "XR2 l = 1.405, design point 1.4"),
-    ("CML_BUF_X1_tail_fingers.cdl", "CML_BUF_X1", "MT ng = 1, design point 2"),
+    ("CML_BUF_X1_long_load.cdl", "CML_BUF_X1", "XR2 l = 1.305, design point 1.3"),
+    ("CML_BUF_X1_tail_fingers.cdl", "CML_BUF_X1", "MT ng = 1, design point 5"),
     ("CML_BUF_X1_missing_device.cdl", "CML_BUF_X1", "M2 missing"),
 ])
 def test_schematic_case_differs(name, cell, problem):
@@ -377,7 +431,7 @@ def test_cli_check_passes():
     assert result.returncode == 0
     assert lines[-1] == "design points: 9 cells ok"
     assert [line.split()[0] for line in lines[:-1]] == CELLS
-    assert "load w 0.5 l 1.4 b 3 (4138.2 ohm)" in lines[0]
+    assert "load w 0.5 l 1.3 b 3 (3932.7 ohm)" in lines[0]
 
 
 def test_cli_check_committed_table():
@@ -386,7 +440,7 @@ def test_cli_check_committed_table():
     assert result.returncode == 0
 
 
-@pytest.mark.parametrize("name", ["garbled.yaml", "swing_661_single.yaml", "absent.yaml"])
+@pytest.mark.parametrize("name", ["garbled.yaml", "swing_711_single.yaml", "absent.yaml"])
 def test_cli_check_fails(name):
     result = run("check", str(CASES / name))
     print(result.stderr)
@@ -422,3 +476,20 @@ def test_cli_sizes_unknown_cell():
     result = run("sizes", "CML_NOPE")
     assert result.returncode == 1
     assert result.stderr.strip() == "design points: ERROR: CML_NOPE: unknown cell"
+
+
+# Height of the latch loads
+
+def test_rppd_height_lies_just_above_the_kits_pcell(tmp_path):
+    # Second measure: the kit's PCell drawn by KLayout at eight folds
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    done = subprocess.run([klayout, "-zz", "-r", str(CASES / "rppd_heights.rb")], env=environment,
+                          capture_output=True, text=True, cwd=tmp_path)
+    lines = [line.split() for line in done.stdout.splitlines() if line.startswith("rppd ")]
+    assert done.returncode == 0 and len(lines) == 8, done.stdout + done.stderr
+    for _, w, l, b, drawn in lines:
+        fitted = design_points.rppd_height(float(w), float(l), int(b))
+        print(f"rppd w {w} l {l} b {b}: drawn {float(drawn):.3f} um, fitted {fitted:.3f} um")
+        assert 0 <= fitted - float(drawn) <= 0.012

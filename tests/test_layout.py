@@ -62,15 +62,15 @@ def test_unset_kit_fails(tmp_path, monkeypatch):
 
 
 def test_macro_error_fails(tmp_path, monkeypatch):
-    # Give the macro a diode it has no floorplan for
+    # Give the macro a diode it has no floorplan for, an even finger count
     real = layout.sizes
 
-    def three_fingers(cell):
+    def four_fingers(cell):
         sizes = real(cell)
-        sizes["diode"]["ng"] = 3
+        sizes["diode"]["ng"] = 4
         return sizes
 
-    monkeypatch.setattr(layout, "sizes", three_fingers)
+    monkeypatch.setattr(layout, "sizes", four_fingers)
     with pytest.raises(layout.LayoutError, match="CML_BIAS: klayout failed"):
         layout.build("CML_BIAS", tmp_path)
     assert not (tmp_path / "gds" / "CML_BIAS.gds").exists()

@@ -21,10 +21,12 @@ CELLS_DIR = ROOT / "cells"
 DATA = json.loads((CASES / "data.json").read_text(encoding="utf-8"))
 COMMAND = "python3 -m quelm.characterise --corners tt ss --out-dir OUT"
 
-# Thresholds by hand, 100 (VDD - d) / VDD
+# Thresholds by hand. The input delay threshold is 0.2 V of the 0.4 V input
+# swing, the output delay threshold 100 (VDD - 0.2) / VDD, and the slew
+# thresholds 20% and 80% of an edge's swing.
 HAND = {
-    "tt": {"delay": 83.3333, "lower": 73.3333, "upper": 93.3333},   # 100/1.2, 88/1.2, 112/1.2
-    "ss": {"delay": 81.4815, "lower": 70.3704, "upper": 92.5926},   # 88/1.08, 76/1.08, 100/1.08
+    "tt": {"input": 50.0, "output": 83.3333, "lower": 20.0, "upper": 80.0},   # 100/1.2
+    "ss": {"input": 50.0, "output": 81.4815, "lower": 20.0, "upper": 80.0},   # 88/1.08
 }
 LIBRARIES = {"tt": ("quelm_tt_1p20V_25C", "1.2", "25"), "ss": ("quelm_ss_1p08V_125C", "1.08", "125")}
 
@@ -93,13 +95,60 @@ def test_thresholds_by_hand(tmp_path, corner):
 
     # Compare every threshold with the hand value
     for edge in ("rise", "fall"):
-        for key, share in (("input_threshold_pct", "delay"), ("output_threshold_pct", "delay"),
+        for key, share in (("input_threshold_pct", "input"), ("output_threshold_pct", "output"),
                            ("slew_lower_threshold_pct", "lower"),
                            ("slew_upper_threshold_pct", "upper")):
             value = float(attribute(text, f"{key}_{edge}"))
             print(f"liberty: {corner} {key}_{edge} {value} against {hand[share]}")
             assert value == pytest.approx(hand[share], abs=1e-4)
     assert attribute(text, "slew_derate_from_library") == "1"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_thresholds_name_the_same_voltages_in_their_frames(tmp_path, corner):
+    text = write(tmp_path, corner)
+    vdd = float(LIBRARIES[corner][1])
+
+    # Read the input threshold on the 0.4 V swing and the output threshold on VDD
+    entry = vdd - 0.4 + 0.4 * float(attribute(text, "input_threshold_pct_rise")) / 100
+    arrival = vdd * float(attribute(text, "output_threshold_pct_rise")) / 100
+    print(f"liberty: {corner} input threshold at {entry:.5f} V, output threshold at {arrival:.5f} V")
+    assert entry == pytest.approx(vdd - 0.2, abs=1e-9)
+    assert arrival == pytest.approx(vdd - 0.2, abs=1e-5)
+
+    # Read the slew thresholds on a full 0.4 V edge
+    lower = vdd - 0.4 + 0.4 * float(attribute(text, "slew_lower_threshold_pct_rise")) / 100
+    upper = vdd - 0.4 + 0.4 * float(attribute(text, "slew_upper_threshold_pct_rise")) / 100
+    print(f"liberty: {corner} slew thresholds of a full edge at {lower:.5f} V and {upper:.5f} V")
+    assert lower == pytest.approx(vdd - 0.32, abs=1e-9)
+    assert upper == pytest.approx(vdd - 0.08, abs=1e-9)
+
+
+def test_threshold_frames_in_the_header(tmp_path):
+    text = write(tmp_path, "tt")
+
+    # Find the comment right above the thresholds, which names each frame
+    before = text[:text.index("  input_threshold_pct_rise")]
+    comment = before[before.rindex("/*"):]
+    print(comment)
+    words = " ".join(comment.split())
+    for phrase in ("input delay threshold is a share of the 0.4 V swing",
+                   "output delay threshold is a share of VDD",
+                   "slew thresholds are shares of each edge's own swing"):
+        assert phrase in words
+
+
+@pytest.mark.parametrize("vdd", ["0.2", "0.1", "NaN"])
+def test_thresholds_of_a_vdd_at_or_under_the_delay_threshold_fail(vdd):
+    with pytest.raises(LibertyError, match="does not lie above the delay threshold") as caught:
+        liberty.thresholds(vdd)
+    print(f"liberty: VDD {vdd}: {caught.value}")
+
+
+def test_thresholds_of_a_vdd_just_above_the_delay_threshold():
+    found = liberty.thresholds("0.2001")
+    print(f"liberty: VDD 0.2001 V gives an output threshold of {found['output_threshold_pct_rise']:.4f}%")
+    assert float(found["output_threshold_pct_rise"]) == pytest.approx(100 * 0.0001 / 0.2001)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from quelm import measure
+from quelm.characterise import first_crossing
 from quelm.measure import MeasureError
 
 
@@ -214,6 +215,36 @@ def test_a_touch_of_zero_is_no_crossing():
     rising, falling = measure.crossings(time, np.array([-1.0, -0.5, 0.0, -0.5, 1.0, 1.0]))
     assert rising == [pytest.approx(3e-12 + 0.5 / 1.5 * 1e-12)]
     assert falling == []
+
+
+@pytest.mark.parametrize("time, value, message", [
+    ([], [], "crossing time: no values"),
+    ([], [1.0], "crossing time: no values"),
+    ([1e-12], [], "crossing value: no values"),
+])
+def test_crossings_without_values_fail(time, value, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.crossings(time, value)
+    print(f"crossings of {len(time)} times and {len(value)} values: {message}")
+
+
+def test_crossing_on_a_sample_is_found_at_that_sample():
+    # Pass zero exactly on the middle sample, rising and then falling
+    time = np.arange(5) * 1e-12
+    rising, falling = measure.crossings(time, np.array([-1.0, 0.0, 1.0, 0.0, -1.0]))
+    print(f"crossings through zero samples: rising {rising}, falling {falling}")
+    assert rising == [1e-12]
+    assert falling == [3e-12]
+
+
+@pytest.mark.parametrize("rising, after", [(True, 1e-12), (False, 3e-12)])
+def test_first_crossing_exactly_at_the_after_time_is_found(rising, after):
+    # Put each edge exactly on the after time. The characterisation's first
+    # crossing is the one reader of crossings that takes an after time.
+    time = np.arange(5) * 1e-12
+    found = first_crossing(time, np.array([-1.0, 0.0, 1.0, 0.0, -1.0]), 0.0, after, rising)
+    print(f"first {'rising' if rising else 'falling'} crossing from {after * 1e12:g} ps: {found * 1e12:g} ps")
+    assert found == after
 
 
 def test_peak_to_peak_over_a_window():

@@ -52,6 +52,9 @@ VERDICTS = [
     ("cells_abutted", {"Q.template.d"}),
     ("batch_apart", set()),
     ("batch_one_open", {"Q.ring.a"}),
+    ("batch_unlabelled_then_loose", {"Q.template.c", "Q.ring.d"}),
+    ("gate_in_nwell_ring", {"Q.ring.a"}),
+    ("batch_dlat_open_hold", {"Q.drain.b"}),
     ("dlat_hold_2p00", set()),
     ("dlat_hold_1p99", {"Q.drain.a"}),
     ("dlat_outer_1p99", {"Q.drain.a"}),
@@ -89,6 +92,17 @@ HOLD_PAIR_COUNTS = [
     ("dlat_two_pairs", "CML_DLAT: Q.drain.b: found 2 cross-coupled hold pair(s), expected 1"),
     ("dff_one_pair", "CML_DFF: Q.drain.b: found 1 cross-coupled hold pair(s), expected 2"),
     ("dlat_gate_one_side", "CML_DLAT: Q.drain.b: NMOS gate with 1 diffusion(s) beside it and 1 GatPoly"),
+]
+
+# Cases whose rule must mark each listed cell once, with what each marker says.
+# Every cell of a batch after the first must be judged too.
+CELL_MARKERS = [
+    ("batch_unlabelled_then_loose", "Q.ring.d", [
+        "QUELM_UNLABELLED: Q.ring.d: no Metal1 labelled VSS to tie the ring to",
+        "QUELM_LOOSE: Q.ring.d: ring Metal1 not connected to VSS",
+    ]),
+    ("gate_in_nwell_ring", "Q.ring.a", ["QUELM_CASE: Q.ring.a: NMOS gate and no closed ptap ring in the cell"]),
+    ("batch_dlat_open_hold", "Q.drain.b", ["CML_DLAT_OPEN: Q.drain.b: found 0 cross-coupled hold pair(s), expected 1"]),
 ]
 
 # Rule files that must stop the deck, with what it must say
@@ -168,6 +182,31 @@ def test_batch_judges_each_cell_on_its_own(tmp_path):
     assert code == 1
     assert "QUELM_OPEN: Q.ring.a" in output
     assert "QUELM_CLOSED: Q.ring.a" not in output
+
+
+@pytest.mark.parametrize("case, rule, lines", CELL_MARKERS, ids=[case for case, *_ in CELL_MARKERS])
+def test_each_cell_gets_its_own_marker(case, rule, lines, tmp_path):
+    gds = draw(case, tmp_path)
+    code, output, _ = run_deck(gds, tmp_path)
+    counts = marker_counts(output)
+    print(f"{case}: {counts[rule]} marker(s) in {rule}", flush=True)
+    assert code == 1, output
+    assert counts[rule] == len(lines), output
+    for line in lines:
+        assert re.search(rf"^  {re.escape(line)} at ", output, re.M), output
+
+
+def test_batch_judges_each_latch_on_its_own(tmp_path):
+    # Check that the drawn CML_DLAT left of the open copy keeps its pair and no marker
+    gds = draw("batch_dlat_open_hold", tmp_path)
+    code, output, _ = run_deck(gds, tmp_path)
+    spacings = hold_spacings(output, "CML_DLAT")
+    print(f"batch_dlat_open_hold: CML_DLAT hold drains {spacings}", flush=True)
+    assert code == 1, output
+    assert len(spacings) == 1, output
+    assert "2 cell(s) (CML_DLAT, CML_DLAT_OPEN)" in output, output
+    assert not re.search(r"^  CML_DLAT: ", output, re.M), output
+    assert hold_spacings(output, "CML_DLAT_OPEN") == [], output
 
 
 def test_rules_print_their_values(tmp_path):

@@ -6,15 +6,16 @@ from pathlib import Path
 
 import pytest
 
-from quelm import design_points, variants
+from quelm import design_points, layout, variants
 from quelm.variants import VariantError
 
 ROOT = Path(__file__).resolve().parent.parent
 BIAS = ROOT / "build" / "extracted" / "CML_BIAS.spice"
 
 # Headroom of the released sizing at ss from the dlat bench on the schematic,
-# signoff sim signoff/quelm.toml dlat --corner ss --schematic
-BENCH_HEADROOM_SS_MV = 69.0
+# signoff sim signoff/quelm.toml dlat --corner ss --schematic, over every DC
+# state including the hold with D turned over (69.543 mV)
+BENCH_HEADROOM_SS_MV = 69.5
 
 
 # Names and grid
@@ -104,6 +105,33 @@ def test_narrow_clock_pair_stops_the_build(tmp_path, monkeypatch):
     with pytest.raises(VariantError, match=r"CML_DLAT_I030_V500 \(tail 30 uA, swing 500 mV\) leaves .* mV of headroom at ss"):
         variants.build(30, 500, tmp_path)
     assert not (tmp_path / "CML_DLAT_I030_V500" / "CML_DLAT_I030_V500.gds").exists()
+
+
+@pytest.mark.parametrize("hold_w, loses", [(0.6, True), (2.5, False)])
+def test_hold_pair_that_loses_the_bit_with_d_turned_over_fails(tmp_path, hold_w, loses):
+    # A hold pair of 0.6 um keeps the bit with D equal at ss and loses it once
+    # D is turned over, which only the turned state shows
+    size = variants.point_sizes(100, 400)
+    size["hold"] = {"w": hold_w, "l": 0.13, "ng": 2}
+    print(f"variants: hold pair {hold_w} um at ss")
+    if loses:
+        with pytest.raises(VariantError, match=r"does not take and hold D .* shut with D turned over"):
+            variants.headroom(size["name"], size, tmp_path)
+    else:
+        margin, _, _ = variants.headroom(size["name"], size, tmp_path)
+        assert margin > 0
+
+
+@pytest.mark.parametrize("tail_ua", variants.GRID_TAIL_UA)
+@pytest.mark.parametrize("swing_mv", variants.GRID_SWING_MV)
+def test_every_grid_point_draws(tmp_path, tail_ua, swing_mv):
+    # Draw the latch core at each point of the study grid, loads under the top edge
+    size = variants.point_sizes(tail_ua, swing_mv)
+    gds = layout.build("CML_DLAT", tmp_path, size)
+    load = size["load"]
+    print(f"variants: {size['name']} drawn, load w {load['w']} l {load['l']} b {load['b']}, "
+          f"{design_points.rppd_height(load['w'], load['l'], load['b']):.3f} um tall")
+    assert gds.is_file()
 
 
 def test_missing_bias_netlist_fails(tmp_path):

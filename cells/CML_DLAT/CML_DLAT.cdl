@@ -9,7 +9,7 @@
 *.PININFO D:I D_N:I GATE:I GATE_N:I Q:O Q_N:O VBN:I VDD:B VSS:B
 
 * tail, same size as the CML_BIAS diode
-MT TAIL VBN VSS VSS sg13_lv_nmos m=1 w=4u l=260n ng=2
+MT TAIL VBN VSS VSS sg13_lv_nmos m=1 w=12u l=260n ng=5
 
 * clock pair
 MC1 TRACK GATE TAIL VSS sg13_lv_nmos m=1 w=8u l=130n ng=2
@@ -20,10 +20,10 @@ MD1 Q_N D TRACK VSS sg13_lv_nmos m=1 w=3u l=130n ng=2
 MD2 Q D_N TRACK VSS sg13_lv_nmos m=1 w=3u l=130n ng=2
 
 * hold pair, each gate on the other's drain
-MH1 Q_N Q HOLD VSS sg13_lv_nmos m=1 w=3u l=130n ng=2
-MH2 Q Q_N HOLD VSS sg13_lv_nmos m=1 w=3u l=130n ng=2
+MH1 Q_N Q HOLD VSS sg13_lv_nmos m=1 w=2.5u l=130n ng=4
+MH2 Q Q_N HOLD VSS sg13_lv_nmos m=1 w=2.5u l=130n ng=4
 
-* loads, 4.14 kohm each, 6 legs
-XR1 VDD Q_N VSS rppd w=0.5u l=0.69u b=5
-XR2 VDD Q VSS rppd w=0.5u l=0.69u b=5
+* loads, 4.09 kohm each, 6 legs
+XR1 VDD Q_N VSS rppd w=0.5u l=0.675u b=5
+XR2 VDD Q VSS rppd w=0.5u l=0.675u b=5
 .ENDS

@@ -18,12 +18,12 @@ module CML_DLAT (Q, Q_N, D, D_N, GATE, GATE_N, VBN);
   // at an input slew of 0.08 ns and a load of 0.01 pF on each output
   // setup and hold at a slew of 0.08 ns on both the data and the clock
   specify
-    (D => Q) = (0.0704, 0.0699);
-    (posedge GATE => (Q +: D)) = (0.1088, 0.1394);
-    (D => Q_N) = (0.0717, 0.0704);
-    (posedge GATE => (Q_N -: D)) = (0.1085, 0.1405);
-    $setuphold(negedge GATE, posedge D, 0.0354, 0.0490);
-    $setuphold(negedge GATE, negedge D, 0.0376, 0.0473);
+    (D => Q) = (0.0603, 0.0662);
+    (posedge GATE => (Q +: D)) = (0.0976, 0.1036);
+    (D => Q_N) = (0.0618, 0.0671);
+    (posedge GATE => (Q_N -: D)) = (0.0988, 0.1059);
+    $setuphold(negedge GATE, posedge D, 0.0266, 0.0653);
+    $setuphold(negedge GATE, negedge D, 0.0257, 0.0650);
   endspecify
   // specify end
 endmodule

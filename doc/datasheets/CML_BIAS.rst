@@ -5,7 +5,7 @@ CML_BIAS
 
 CML_BIAS makes VBN, the tail bias of every Quelm logic cell, from a reference
 current IREF that you feed in from outside the block. IREF flows into a
-diode-connected sg13_lv_nmos (4 um wide, 0.26 um long, 2 fingers). An rppd of
+diode-connected sg13_lv_nmos (12 um wide, 0.26 um long, 5 fingers). An rppd of
 4.00 kohm and a MOS capacitor (2 um by 2 um) to VSS filter the diode's voltage
 onto VBN. Every tail device has the diode's length and a width in proportion to
 its current, so a CML_BUF_X1 tail mirrors IREF one to one. The filter also
@@ -26,8 +26,8 @@ Pins
    * - IREF
      - input
      - reference current in, the diode's drain
-     - 54.24
-     - 52.03
+     - 64.45
+     - 61.95
    * - VBN
      - output
      - tail bias out to every logic cell
@@ -75,23 +75,23 @@ tt, 1.20 V and 25 C
      - Unit
      - Made by
    * - Current of one CML_BUF_X1 tail device at a 0.35 V drain
-     - 90.66
+     - 93.10
      - uA
      - signoff run signoff/quelm.toml, bench bias, tt
    * - Voltage of the IREF pin
-     - 550.3
+     - 445.9
      - mV
      - signoff run signoff/quelm.toml, bench bias, tt
    * - Power that IREF = 100 uA delivers into the cell
-     - 55.03
+     - 44.59
      - uW
      - IREF of the design point times the IREF voltage of signoff run signoff/quelm.toml, bench bias, tt
    * - Input capacitance of IREF
-     - 54.24
+     - 64.45
      - fF
      - make lib, quelm_tt_1p20V_25C
    * - Area
-     - 47.17
+     - 65.32
      - um2
      - make lib, quelm_tt_1p20V_25C
 
@@ -107,23 +107,23 @@ ss, 1.08 V and 125 C
      - Unit
      - Made by
    * - Current of one CML_BUF_X1 tail device at a 0.35 V drain
-     - 89.61
+     - 93.09
      - uA
      - signoff run signoff/quelm.toml, bench bias, ss
    * - Voltage of the IREF pin
-     - 580.7
+     - 450.8
      - mV
      - signoff run signoff/quelm.toml, bench bias, ss
    * - Power that IREF = 100 uA delivers into the cell
-     - 58.07
+     - 45.08
      - uW
      - IREF of the design point times the IREF voltage of signoff run signoff/quelm.toml, bench bias, ss
    * - Input capacitance of IREF
-     - 52.03
+     - 61.95
      - fF
      - make lib, quelm_ss_1p08V_125C
    * - Area
-     - 47.17
+     - 65.32
      - um2
      - make lib, quelm_ss_1p08V_125C
 

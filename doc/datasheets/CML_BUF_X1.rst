@@ -5,8 +5,8 @@ CML_BUF_X1
 
 CML_BUF_X1 is a current-mode logic buffer, X = A, for a differential signal.
 One pair of sg13_lv_nmos devices (3 um wide, 0.13 um long, 2 fingers) steers
-the current of a tail device (4 um, 0.26 um, 2 fingers) into one of two rppd
-loads of 4.14 kohm tied to VDD. The tail mirrors the reference current of
+the current of a tail device (12 um, 0.26 um, 5 fingers) into one of two rppd
+loads of 3.93 kohm tied to VDD. The tail mirrors the reference current of
 CML_BIAS through VBN, one to one. The cell is built for a tail current of 100
 uA, a swing of 400 mV and 10 fF on each output. It has no PMOS device and no
 NWell.
@@ -26,13 +26,13 @@ Pins
    * - A
      - input
      - data input, true side
-     - 5.959
-     - 5.860
+     - 5.960
+     - 5.836
    * - A_N
      - input
      - data input, complement of A
-     - 5.775
-     - 5.675
+     - 5.782
+     - 5.658
    * - X
      - output
      - output, X = A
@@ -46,8 +46,8 @@ Pins
    * - VBN
      - input
      - tail bias from CML_BIAS
-     - 11.90
-     - 11.49
+     - 35.79
+     - 33.83
    * - VDD
      - power
      - supply
@@ -92,43 +92,43 @@ tt, 1.20 V and 25 C
      - Unit
      - Made by
    * - Swing of each output, the one furthest from 400 mV
-     - 394.9
+     - 394.3
      - mV
      - signoff run signoff/quelm.toml, bench buf_x1, tt
    * - Tail current with IREF = 100 uA
-     - 96.76
+     - 101.7
      - uA
      - signoff run signoff/quelm.toml, bench buf_x1, tt
    * - Headroom of the tail drain above its knee
-     - 247.1
+     - 278.7
      - mV
      - signoff run signoff/quelm.toml, bench buf_x1, tt
    * - Delay A to X at the zero crossings, slower edge
-     - 51.80
+     - 50.03
      - ps
      - signoff run signoff/quelm.toml, bench buf_x1, tt
    * - Liberty delay A to X at 10 fF, slower edge and output
-     - 55.09
+     - 58.04
      - ps
      - make lib, quelm_tt_1p20V_25C
    * - Input slew of that Liberty delay
-     - 125.5
+     - 133.6
      - ps
      - make lib, quelm_tt_1p20V_25C
    * - Highest toggle rate with half the DC swing
-     - 5.515
+     - 5.948
      - GHz
      - signoff run signoff/quelm.toml, bench buf_x1, tt
    * - Static power, VDD times the tail current
-     - 116.1
+     - 122.0
      - uW
      - make lib, quelm_tt_1p20V_25C
    * - Input capacitance, the larger of A and A_N
-     - 5.959
+     - 5.960
      - fF
      - make lib, quelm_tt_1p20V_25C
    * - Area
-     - 47.17
+     - 61.69
      - um2
      - make lib, quelm_tt_1p20V_25C
 
@@ -144,43 +144,43 @@ ss, 1.08 V and 125 C
      - Unit
      - Made by
    * - Swing of each output, the one furthest from 400 mV
-     - 407.6
+     - 401.4
      - mV
      - signoff run signoff/quelm.toml, bench buf_x1, ss
    * - Tail current with IREF = 100 uA
-     - 89.96
+     - 93.30
      - uA
      - signoff run signoff/quelm.toml, bench buf_x1, ss
    * - Headroom of the tail drain above its knee
-     - 96.61
+     - 138.3
      - mV
      - signoff run signoff/quelm.toml, bench buf_x1, ss
    * - Delay A to X at the zero crossings, slower edge
-     - 58.57
+     - 56.39
      - ps
      - signoff run signoff/quelm.toml, bench buf_x1, ss
    * - Liberty delay A to X at 10 fF, slower edge and output
-     - 60.23
+     - 64.33
      - ps
      - make lib, quelm_ss_1p08V_125C
    * - Input slew of that Liberty delay
-     - 140.8
+     - 155.8
      - ps
      - make lib, quelm_ss_1p08V_125C
    * - Highest toggle rate with half the DC swing
-     - 4.802
+     - 5.169
      - GHz
      - signoff run signoff/quelm.toml, bench buf_x1, ss
    * - Static power, VDD times the tail current
-     - 97.16
+     - 100.8
      - uW
      - make lib, quelm_ss_1p08V_125C
    * - Input capacitance, the larger of A and A_N
-     - 5.860
+     - 5.836
      - fF
      - make lib, quelm_ss_1p08V_125C
    * - Area
-     - 47.17
+     - 61.69
      - um2
      - make lib, quelm_ss_1p08V_125C
 
@@ -212,14 +212,14 @@ side, and the project holds it to 5%.
      - Difference (%)
      - Run
    * - Input capacitance of A and A_N at tt
-     - 5.959
-     - 5.775
-     - 3.188
+     - 5.960
+     - 5.782
+     - 3.073
      - make lib, quelm_tt_1p20V_25C
    * - Wiring capacitance of X and X_N
-     - 1.917
-     - 1.937
-     - 1.069
+     - 1.923
+     - 1.941
+     - 0.9470
      - signoff extract, build/extracted/CML_BUF_X1.spice
 
 Beside the kit's buffers
@@ -255,50 +255,50 @@ Each power is at tt, and neither counts the stage that drives the input.
      - sg13g2_buf_1
      - sg13g2_buf_4
    * - Area (um2)
-     - 47.17
+     - 61.69
      - 7.258
      - 14.52
    * - Input slew taken at tt (ps)
-     - 125.5
+     - 133.6
      - 51.43
      - 28.08
    * - Input slew taken at ss (ps)
-     - 140.8
+     - 155.8
      - 79.54
      - 44.04
    * - Delay at tt (ps)
-     - 55.09
+     - 58.04
      - 90.18
      - 83.29
    * - Delay at ss (ps)
-     - 60.23
+     - 64.33
      - 147.6
      - 134.9
    * - Input capacitance at tt (fF)
-     - 5.959
+     - 5.960
      - 2.263
      - 3.702
    * - Power at 0.5 GHz, tt (uW)
-     - 116.1
+     - 122.0
      - 12.92
      - 25.29
    * - Power at 1 GHz, tt (uW)
-     - 116.1
+     - 122.0
      - 25.84
      - 50.57
    * - Power at 2 GHz, tt (uW)
-     - 116.1
+     - 122.0
      - 51.68
      - 101.1
    * - Power at 4 GHz, tt (uW)
-     - 116.1
+     - 122.0
      - 103.4
      - 202.3
 
-CML_BUF_X1 takes 6.5 times the area of sg13g2_buf_1 and 3.2 times the area of
+CML_BUF_X1 takes 8.5 times the area of sg13g2_buf_1 and 4.2 times the area of
 sg13g2_buf_4.
 
-At tt CML_BUF_X1 draws less than sg13g2_buf_1 above 4.49 GHz and less than
-sg13g2_buf_4 above 2.30 GHz. It draws less than both above 4.49 GHz, set by
-sg13g2_buf_1, which lies below its own toggle rate of 5.52 GHz at tt. Below
+At tt CML_BUF_X1 draws less than sg13g2_buf_1 above 4.72 GHz and less than
+sg13g2_buf_4 above 2.41 GHz. It draws less than both above 4.72 GHz, set by
+sg13g2_buf_1, which lies below its own toggle rate of 5.95 GHz at tt. Below
 that rate sg13g2_buf_1 draws less.

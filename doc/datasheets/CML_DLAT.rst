@@ -5,11 +5,11 @@ CML_DLAT
 
 CML_DLAT is a current-mode logic D latch for differential signals. Q follows D
 while GATE = 1 and holds its value while GATE = 0. A track pair of sg13_lv_nmos
-devices (3 um wide, 0.13 um long, 2 fingers) and a cross-coupled hold pair (3
-um wide, 0.13 um long, 2 fingers), the gate of each on the other's drain, share
-two rppd loads of 4.14 kohm tied to VDD. Below them a clock pair (8 um wide,
-0.13 um long, 2 fingers) steers the current of a tail device (4 um wide, 0.26
-um long, 2 fingers) into the track pair while GATE is high and into the hold
+devices (3 um wide, 0.13 um long, 2 fingers) and a cross-coupled hold pair (2.5
+um wide, 0.13 um long, 4 fingers), the gate of each on the other's drain, share
+two rppd loads of 4.09 kohm tied to VDD. Below them a clock pair (8 um wide,
+0.13 um long, 2 fingers) steers the current of a tail device (12 um wide, 0.26
+um long, 5 fingers) into the track pair while GATE is high and into the hold
 pair while GATE_N is high. The tail mirrors the reference current of CML_BIAS
 through VBN, one to one. The cell is built for a tail current of 100 uA, a
 swing of 400 mV and 10 fF on each output. It has no PMOS device and no NWell.
@@ -29,23 +29,23 @@ Pins
    * - D
      - input
      - data input, true side
-     - 5.412
-     - 5.321
+     - 5.252
+     - 5.174
    * - D_N
      - input
      - data input, complement of D
-     - 5.284
-     - 5.193
+     - 5.302
+     - 5.228
    * - GATE
      - input
      - enable, Q follows D while GATE = 1
-     - 13.93
-     - 13.39
+     - 13.48
+     - 12.82
    * - GATE_N
      - input
      - enable, complement of GATE
-     - 13.83
-     - 13.32
+     - 14.66
+     - 14.19
    * - Q
      - output
      - output, D while GATE = 1, held while GATE = 0
@@ -59,8 +59,8 @@ Pins
    * - VBN
      - input
      - tail bias from CML_BIAS
-     - 12.08
-     - 11.55
+     - 36.18
+     - 33.80
    * - VDD
      - power
      - supply
@@ -113,55 +113,59 @@ tt, 1.20 V and 25 C
      - Unit
      - Made by
    * - Swing of each output, the one furthest from 400 mV
-     - 389.3
+     - 377.9
      - mV
      - signoff run signoff/quelm.toml, bench dlat, tt
    * - Tail current with IREF = 100 uA
-     - 95.52
+     - 97.48
      - uA
      - signoff run signoff/quelm.toml, bench dlat, tt
    * - Headroom of the tail drain above its knee
-     - 219.8
+     - 218.7
      - mV
      - signoff run signoff/quelm.toml, bench dlat, tt
    * - Delay GATE to Q at the zero crossings, slower edge
-     - 124.1
+     - 103.5
      - ps
      - signoff run signoff/quelm.toml, bench dlat, tt
    * - Liberty delay GATE to Q at 10 fF, slower edge and output
-     - 138.5
+     - 104.1
      - ps
      - make lib, quelm_tt_1p20V_25C
    * - Input slew of the Liberty figures, on GATE and D
-     - 125.5
+     - 133.6
      - ps
      - make lib, quelm_tt_1p20V_25C
    * - Setup of D before the fall of GATE, larger edge
-     - 38.67
+     - 24.29
      - ps
      - make lib, quelm_tt_1p20V_25C
    * - Hold of D after the fall of GATE, larger edge
-     - 55.28
+     - 77.91
      - ps
      - make lib, quelm_tt_1p20V_25C
    * - Highest clock that captures data toggling every cycle
-     - 2.750
+     - 3.438
      - GHz
      - signoff run signoff/quelm.toml, bench dlat, tt
+   * - Held share with D turned over against the stored bit, weaker bit
+     - 0.9611
+     - 
+     - signoff run signoff/quelm.toml, bench dlat, tt
    * - Static power, VDD times the tail current
-     - 114.7
+     - 118.0
      - uW
      - make lib, quelm_tt_1p20V_25C
    * - Input capacitance, the larger of D and D_N
-     - 5.412
+     - 5.302
      - fF
      - make lib, quelm_tt_1p20V_25C
    * - Input capacitance, the larger of GATE and GATE_N
-     - 13.93
+     - 14.66
      - fF
      - make lib, quelm_tt_1p20V_25C
    * - Area
-     - 141.5
+     - 137.9
      - um2
      - make lib, quelm_tt_1p20V_25C
 
@@ -177,55 +181,59 @@ ss, 1.08 V and 125 C
      - Unit
      - Made by
    * - Swing of each output, the one furthest from 400 mV
-     - 400.5
+     - 349.0
      - mV
      - signoff run signoff/quelm.toml, bench dlat, ss
    * - Tail current with IREF = 100 uA
-     - 88.35
+     - 88.11
      - uA
      - signoff run signoff/quelm.toml, bench dlat, ss
    * - Headroom of the tail drain above its knee
-     - 69.02
+     - 69.54
      - mV
      - signoff run signoff/quelm.toml, bench dlat, ss
    * - Delay GATE to Q at the zero crossings, slower edge
-     - 135.8
+     - 108.3
      - ps
      - signoff run signoff/quelm.toml, bench dlat, ss
    * - Liberty delay GATE to Q at 10 fF, slower edge and output
-     - 143.3
+     - 97.35
      - ps
      - make lib, quelm_ss_1p08V_125C
    * - Input slew of the Liberty figures, on GATE and D
-     - 140.8
+     - 155.8
      - ps
      - make lib, quelm_ss_1p08V_125C
    * - Setup of D before the fall of GATE, larger edge
-     - 50.96
+     - 33.00
      - ps
      - make lib, quelm_ss_1p08V_125C
    * - Hold of D after the fall of GATE, larger edge
-     - 63.92
+     - 100.7
      - ps
      - make lib, quelm_ss_1p08V_125C
    * - Highest clock that captures data toggling every cycle
-     - 2.500
+     - 3.219
      - GHz
      - signoff run signoff/quelm.toml, bench dlat, ss
+   * - Held share with D turned over against the stored bit, weaker bit
+     - 0.8801
+     - 
+     - signoff run signoff/quelm.toml, bench dlat, ss
    * - Static power, VDD times the tail current
-     - 95.38
+     - 96.55
      - uW
      - make lib, quelm_ss_1p08V_125C
    * - Input capacitance, the larger of D and D_N
-     - 5.321
+     - 5.228
      - fF
      - make lib, quelm_ss_1p08V_125C
    * - Input capacitance, the larger of GATE and GATE_N
-     - 13.39
+     - 14.19
      - fF
      - make lib, quelm_ss_1p08V_125C
    * - Area
-     - 141.5
+     - 137.9
      - um2
      - make lib, quelm_ss_1p08V_125C
 
@@ -259,28 +267,28 @@ beside it.
      - Made by
    * - Delay GATE to Q at the zero crossings, slower edge
      - tt
-     - 124.1 ps
+     - 103.5 ps
      - dlat_delay_tt
      - at most 70 ps
      - not met
      - signoff run signoff/quelm.toml, bench dlat, tt
    * - Highest clock that captures data toggling every cycle
      - tt
-     - 2.750 GHz
+     - 3.438 GHz
      - dlat_toggle
      - at least 4 GHz
      - not met
      - signoff run signoff/quelm.toml, bench dlat, tt
    * - Delay GATE to Q at the zero crossings, slower edge
      - ss
-     - 135.8 ps
+     - 108.3 ps
      - dlat_delay_ss
      - at most 95 ps
      - not met
      - signoff run signoff/quelm.toml, bench dlat, ss
    * - Highest clock that captures data toggling every cycle
      - ss
-     - 2.500 GHz
+     - 3.219 GHz
      - dlat_toggle
      - at least 4 GHz
      - not met
@@ -289,10 +297,41 @@ beside it.
 Hold-stage drains
 -----------------
 
-The drains of the hold pair, on Q and Q_N, lie 5.175 um apart, edge to edge.
+The drains of the hold pair, on Q and Q_N, lie 4.465 um apart, edge to edge.
 The Quelm rule deck measures them with its rule Q.drain.a, whose least spacing
 is 2.000 um. The figure comes from make quelm-drc in the clean copy of signoff
 run signoff/quelm.toml, build/signoff/quelm/faults/clean-2325322b.log.
+
+Wiring on Q and Q_N
+-------------------
+
+Each femtofarad of wiring on an output adds about 3 ps to the delay, and one
+between Q and Q_N about 6 ps. The table gives the extracted wiring capacitance
+of each output, summed over the extracted capacitors and without the devices'
+own capacitance, against the layout's targets. The figures come from python3 -m
+quelm.extracted wiring CML_DLAT on build/extracted/CML_DLAT.spice, the netlist
+of signoff extract.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 12
+
+   * - Capacitance
+     - Value (fF)
+     - Target (fF)
+     - Status
+   * - Q to every net but its partner
+     - 3.414
+     - 3.000
+     - not met
+   * - Q_N to every net but its partner
+     - 3.778
+     - 3.000
+     - not met
+   * - Q to Q_N
+     - 0.8180
+     - 1.000
+     - met
 
 Beside the kit's latch
 ----------------------
@@ -319,37 +358,37 @@ The input capacitance of CML_DLAT is the larger pin of each pair.
      - CML_DLAT
      - sg13g2_dlhq_1
    * - Area (um2)
-     - 141.5
+     - 137.9
      - 30.84
    * - Input slew on GATE and D at tt (ps)
-     - 125.5
-     - 125.5
+     - 133.6
+     - 133.6
    * - Input slew on GATE and D at ss (ps)
-     - 140.8
-     - 140.8
+     - 155.8
+     - 155.8
    * - Delay GATE to Q, slower edge at tt (ps)
-     - 138.5
-     - 225.9
+     - 104.1
+     - 228.2
    * - Delay GATE to Q, slower edge at ss (ps)
-     - 143.3
-     - 346.3
+     - 97.35
+     - 352.0
    * - Setup of D, larger edge at tt (ps)
-     - 38.67
-     - 123.1
+     - 24.29
+     - 124.6
    * - Setup of D, larger edge at ss (ps)
-     - 50.96
-     - 190.1
+     - 33.00
+     - 193.9
    * - Hold of D, larger edge at tt (ps)
-     - 55.28
-     - -35.15
+     - 77.91
+     - -35.02
    * - Hold of D, larger edge at ss (ps)
-     - 63.92
-     - -59.60
+     - 100.7
+     - -59.37
    * - Input capacitance of D at tt (fF)
-     - 5.412
+     - 5.302
      - 2.283
    * - Input capacitance of GATE at tt (fF)
-     - 13.93
+     - 14.66
      - 2.283
 
-CML_DLAT takes 4.6 times the area of sg13g2_dlhq_1.
+CML_DLAT takes 4.5 times the area of sg13g2_dlhq_1.

@@ -4,12 +4,17 @@
 * pair, 8 um clock devices in four fingers, 1.4 um loads in four legs) in the
 * form that extraction writes, one device per finger, drain and source in
 * either order, inner nets in lower case. It stays at that sizing while the
-* cell is sized, so that the tests' hand estimates keep their ratios. The
+* cell is sized, so that the tests' hand estimates keep their ratios. Its
+* tail alone follows the tail family, 12 um in 5 fingers as the CML_BIAS
+* diode, so that it mirrors IREF one to one. The
 * wiring capacitances are placeholders of the size that CML_BUF_X1's
 * extraction gives for nets of the same kind, not an extraction of CML_DLAT.
 .subckt CML_DLAT D D_N GATE GATE_N Q Q_N VBN VDD VSS
-X0 VSS VBN tail VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.26u pre_layout=0
-X1 tail VBN VSS VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.26u pre_layout=0
+X0 VSS VBN tail VSS sg13_lv_nmos ad=0.456p pd=2.78u as=0.816p ps=5.48u w=2.4u l=0.26u pre_layout=0
+X1 tail VBN VSS VSS sg13_lv_nmos ad=0.456p pd=2.78u as=0.456p ps=2.78u w=2.4u l=0.26u pre_layout=0
+X20 VSS VBN tail VSS sg13_lv_nmos ad=0.456p pd=2.78u as=0.456p ps=2.78u w=2.4u l=0.26u pre_layout=0
+X21 tail VBN VSS VSS sg13_lv_nmos ad=0.456p pd=2.78u as=0.456p ps=2.78u w=2.4u l=0.26u pre_layout=0
+X22 VSS VBN tail VSS sg13_lv_nmos ad=0.816p pd=5.48u as=0.456p ps=2.78u w=2.4u l=0.26u pre_layout=0
 X2 track GATE tail VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0
 X3 tail GATE track VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
 X4 track GATE tail VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0

@@ -103,6 +103,11 @@ max = 95
 corners = ["ss"]
 
 [[spec]]
+name = "dlat_held_share"
+figure = "dlat.held_share"
+min = 0.80
+
+[[spec]]
 name = "dlat_toggle"
 figure = "dlat.toggle_ghz"
 min = 4.0

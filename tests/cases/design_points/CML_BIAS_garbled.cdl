@@ -6,9 +6,9 @@
 *.PININFO IREF:I VBN:O VDD:B VSS:B
 
 * diode, L twice the minimum
-MD IREF IREF VSS VSS sg13_lv_nmos m=1 w=4u l=260n ng=2
+MD IREF IREF VSS VSS sg13_lv_nmos m=1 w=12u l=260n ng=5
 
 * filter, 4.0 kohm and a MOS capacitor to VSS
 XRF IREF VBN VSS rppd w=0.5u l=0.92u b=4
-MC VSS VBN VSS VSS sg13_lv_nmos m=1 w=4 um l=2u ng=2
+MC VSS VBN VSS VSS sg13_lv_nmos m=1 w=2 um l=2u ng=1
 .ENDS

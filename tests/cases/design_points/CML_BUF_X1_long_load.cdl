@@ -1,4 +1,4 @@
-* CML_BUF_X1 with XR2 at l = 0.98 um against the design point
+* CML_BUF_X1 with XR2 at l = 1.305 um against the design point
 
 * Differential buffer, X = A, one pair over a tail mirrored from VBN.
 * Design point: tail 100 uA, swing 400 mV, 10 fF on each output.
@@ -6,13 +6,13 @@
 *.PININFO A:I A_N:I X:O X_N:O VBN:I VDD:B VSS:B
 
 * tail, same size as the CML_BIAS diode
-MT TAIL VBN VSS VSS sg13_lv_nmos m=1 w=4u l=260n ng=2
+MT TAIL VBN VSS VSS sg13_lv_nmos m=1 w=12u l=260n ng=5
 
 * input pair
 M1 X_N A TAIL VSS sg13_lv_nmos m=1 w=3u l=130n ng=2
 M2 X A_N TAIL VSS sg13_lv_nmos m=1 w=3u l=130n ng=2
 
-* loads, 4.14 kohm each
-XR1 VDD X_N VSS rppd w=0.5u l=1.4u b=3
-XR2 VDD X VSS rppd w=0.5u l=1.405u b=3
+* loads, 3.93 kohm each, four legs
+XR1 VDD X_N VSS rppd w=0.5u l=1.3u b=3
+XR2 VDD X VSS rppd w=0.5u l=1.305u b=3
 .ENDS

@@ -1,0 +1,6 @@
+* Hand-written latch for the wiring tests, Q_N just over 3 fF
+.subckt CML_DLAT Q Q_N VSS
+Cw0 Q VSS 2e-15
+Cw1 Q_N VSS 3.001e-15
+Cw2 Q Q_N 5e-16
+.ends CML_DLAT

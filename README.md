@@ -11,9 +11,9 @@ its layout and measure it again after extraction.
 
 | Cell | Function | Inputs | Outputs | State |
 | --- | --- | --- | --- | --- |
-| CML_BUF_X1 | X = A | A, A_N | X, X_N | drawn, characterised at tt and ss, 13 sites (6.24 by 7.56 um, 47.17 um2) |
-| CML_BIAS | VBN for IREF = 100 uA | IREF | VBN | drawn, pin capacitance characterised, 13 sites (47.17 um2) |
-| CML_DLAT | Q follows D while GATE = 1 | D, D_N, GATE, GATE_N | Q, Q_N | drawn, characterised at tt and ss as a latch, 39 sites (18.72 by 7.56 um, 141.52 um2) |
+| CML_BUF_X1 | X = A | A, A_N | X, X_N | drawn, characterised at tt and ss, 17 sites (8.16 by 7.56 um, 61.69 um2) |
+| CML_BIAS | VBN for IREF = 100 uA | IREF | VBN | drawn, pin capacitance characterised, 18 sites (8.64 by 7.56 um, 65.32 um2) |
+| CML_DLAT | Q follows D while GATE = 1 | D, D_N, GATE, GATE_N | Q, Q_N | drawn, characterised at tt and ss as a latch, 38 sites (18.24 by 7.56 um, 137.89 um2) |
 | CML_DFF | Q takes D at the rise of CLK | D, D_N, CLK, CLK_N | Q, Q_N | not drawn yet |
 | CML_BUF_X4 | X = A, four times the current | A, A_N | X, X_N | not drawn yet |
 | CML_AND2 | X = A & B | A, A_N, B, B_N | X, X_N | not drawn yet |
@@ -23,11 +23,48 @@ its layout and measure it again after extraction.
 
 Every logic cell also has VBN, VDD and VSS. CML_BIAS has IREF, VBN, VDD and
 VSS. What is not met yet stands in `signoff/pending`, one row each with its
-reason. CML_BUF_X1 aims at 12 sites and takes 13, because its two folded loads
-need 5.84 um side by side (row `plan:area:CML_BUF_X1`). CML_DLAT aims at 16
-sites and takes 39: its hold, track and clock pairs stand side by side in one
-row, sized for 50 mV of headroom at ss (row `plan:area:CML_DLAT`). The areas
-are the LEF sizes that `make lef` writes.
+reason. The areas are the LEF sizes that `make lef` writes.
+
+The CML_BIAS diode and the tail of every X1 cell are one device, 12 um wide at
+L = 0.26 um in 5 fingers of 2.4 um, so that each tail mirrors IREF one to one.
+The architecture's 4 fingers of 3 um do not fit: the taller tail lifts the
+buffer's loads above the 7.35 um that a flipped row leaves them. The wider tail
+sets each cell's width.
+
+| Cell | Sites | Aim | What sets the width |
+| --- | --- | --- | --- |
+| CML_BUF_X1 | 17 | 12 | the pair and the 3.54 um tail side by side (row `plan:area:CML_BUF_X1`) |
+| CML_BIAS | 18 | none | the diode and the MOS capacitor side by side, VBN five tracks right of IREF under the filter |
+| CML_DLAT | 38 | 30, at most 39 | hold, track and hold devices, the clock pair and the tail in one row (row `plan:area:CML_DLAT`) |
+
+Each datasheet in `doc/datasheets/` gives the cell's pins, its figures at tt
+and ss with the run that made each, the rows it does not meet yet and a
+comparison with the kit's own cell.
+
+## Using the cells in a design
+
+Every signal is a pair. A high level is VDD and a low level is VDD - 400 mV,
+and every output gives these levels, so you can chain the cells without a
+level shifter.
+
+| Pin | Kind | What it expects |
+| --- | --- | --- |
+| A, A_N, D, D_N, GATE, GATE_N | input pair | VDD and VDD - 400 mV, the two pins always opposite |
+| X, X_N, Q, Q_N | output pair | about 10 fF on each pin, the design-point load |
+| VBN | bias input | the VBN net of one CML_BIAS, nothing else |
+| IREF | CML_BIAS input | 100 uA into the pin from a reference outside the block |
+| VDD, VSS | supply | 1.2 V on the Metal1 rails |
+
+Feed IREF with a current source that sinks nothing of its own, such as a
+reference mirror at the block's edge. The diode inside CML_BIAS takes it to
+VSS and sets VBN through an RC filter. One CML_BIAS is built for the VBN of ten
+X1 cells. Route VBN like a signal on its own Metal2 track, away from the pairs,
+because a disturbance on VBN reaches every cell on it at once.
+
+Route the two pins of a pair together. Each pair's pins sit on adjacent Metal2
+tracks, and a difference in length or coupling between Q and Q_N (or X and
+X_N) becomes an offset. `python3 -m quelm.block report` lists the length of
+each net of every pair after routing.
 
 ## Tools you need
 
@@ -54,6 +91,13 @@ You build every view of the drawn cells for the default design points with
 and run the tests and then the whole sign-off with
 
     make test
+
+The tests read the built views, so run `make` before `python3 -m pytest -q
+tests`. A `make JOBS=4` from a clean build took about 7 minutes on the build
+machine, and `make` with its default of two workers takes longer. Drawing,
+abstracting and extracting the three cells takes about a minute, and the rest
+is the Liberty, which simulates every arc, setup and hold point of both
+corners on the extracted netlists in ngspice (6 minutes of the 7).
 
 `make` checks the design points and writes one GDS per cell under `build/gds/`,
 the LEF abstracts under `build/lef/`, the extracted netlists under
@@ -100,6 +144,15 @@ Each cell has one KLayout macro, `cells/CELL/CELL.rb`, which loads the shared
 template `layout/quelm.rb` and places the kit's PCells (nmos, rppd and
 via_stack) for its design point.
 
+The latch core holds, in one ring from the left, a hold device, the track
+pair, the other hold device, the clock pair and the tail. The track pair's
+strips are TRACK Q TRACK Q_N TRACK, so that each output's drain strip is
+shared by two fingers and Q and Q_N carry the same junction. That gives up the
+common centroid of A A_N A_N A for D and D_N. The Q line runs under the
+devices and the Q_N line over them, only across the hold and track columns.
+`python3 -m quelm.extracted wiring CML_DLAT` prints the extracted wiring on Q
+and Q_N against the targets of 3 fF on each and 1 fF between them.
+
 | Item | Rule |
 | --- | --- |
 | Height | 7.56 um, site QuelmSite of 0.48 um |
@@ -109,6 +162,7 @@ via_stack) for its design point.
 | Ring | 0.30 um wide, 0.105 um in from the left, right and bottom edges, its pSD out to those edges |
 | Pins | vertical Metal2 stripes on the 0.48 um track grid, pairs on adjacent tracks |
 | Pairs | fingers interleaved A A_N A_N A or better, each input's poly alike, each output's wiring alike within 5% |
+| Latch core | `layout/latch_core.rb`, one routine that CML_DLAT uses and CML_DFF will place twice |
 
 ## Study variants
 
@@ -125,15 +179,18 @@ grid.
 The sizes below are the ones that `make variants` writes into each variant's
 `NAME.json`.
 
-| Variant | Tail | Swing | Clock pair | Load |
-| --- | --- | --- | --- | --- |
-| CML_DLAT_I030_V300 | 30 uA | 300 mV | 2.4 um | 15 bends |
-| CML_DLAT_I500_V500 | 500 uA | 500 mV | 60 um | 1 bend |
-| CML_DLAT_I030_V500 | 30 uA | 500 mV | 3.6 um | 25 bends |
-| CML_DLAT_I500_V300 | 500 uA | 300 mV | 40 um | 1 bend |
+| Variant | Tail | Swing | Clock pair | Hold pair | Load | Sites |
+| --- | --- | --- | --- | --- | --- | --- |
+| CML_DLAT_I030_V300 | 30 uA, 3.6 um in 2 fingers | 300 mV | 2.4 um | 0.75 um in 2 fingers | 15 bends | 49 |
+| CML_DLAT_I500_V500 | 500 uA, 60 um in 25 fingers | 500 mV | 60 um | 12.5 um in 4 fingers | 1 bend | 141 |
+| CML_DLAT_I030_V500 | 30 uA, 3.6 um in 2 fingers | 500 mV | 3.6 um | 0.75 um in 2 fingers | 25 bends | 77 |
+| CML_DLAT_I500_V300 | 500 uA, 60 um in 25 fingers | 300 mV | 40 um | 12.5 um in 4 fingers | 1 bend | 120 |
 
 Every device width scales with the tail current, and the clock pair widens
-above 400 mV of swing to keep the headroom. `signoff/study.toml` judges the
+above 400 mV of swing to keep the headroom. A hold pair whose four fingers
+would be shorter than 0.5 um takes two, because the kit's PCell draws such
+short fingers at a wider pitch. The headroom run holds each stored bit with D
+turned over against it as well, as the dlat bench does. `signoff/study.toml` judges the
 variants on drc, lvs and pex only, because no released row binds them.
 
 ## Routed block
@@ -178,8 +235,9 @@ corners run in parallel, one ngspice process of one thread per worker
 | --- | --- |
 | Input drive | A and A_N ramp straight and together between VDD - 0.4 V and VDD |
 | Delay | from A to X or X_N, each crossing VDD - 200 mV |
-| Slew | between VDD - 320 mV and VDD - 80 mV, the ramp lasting slew / 0.6 |
-| Thresholds | written as shares of each corner's VDD |
+| Slew | of an input, between 20% and 80% of its 0.4 V swing, the ramp lasting slew / 0.6 |
+| Slew | of an output, between 20% and 80% of the edge's own swing, from its level before the edge to its level after it |
+| Thresholds | each written in the frame in which signoff reads it, as in the table below |
 | Input slews | 10, 30, 80, 160 and 320 ps |
 | Loads | 1, 3, 10, 20 and 40 fF on each output |
 | Pin capacitance | charge over swing, A and A_N on their edges, VBN and IREF on a 20 mV step |
@@ -203,16 +261,31 @@ from one load to the other, so the internal energy is negative and the sum
 that the tool forms is the supply energy that ngspice measures. CML_BIAS draws
 nothing from VDD, and its datasheet gives the power that IREF delivers into it.
 
-signoff's arcs check re-simulates the leakage, the pin capacitances and the
-energies within its bounds. It drives each input of a pair with the Liberty
-thresholds taken as shares of the 0.4 V input swing rather than of VDD, so its
-input ramp is three times slower than the table's slew and its delays and
-slews disagree with the tables. For CML_DLAT the same reading also moves the
-GATE edge of its hold runs at an 80 ps clock slew. Those items stand in
-`signoff/pending` with a reason that starts with `tool:`, and
-`tests/test_characterise.py` re-simulates a grid point at each corner, a chain
-of two buffers, and the latch's delays, setup and hold against the tables in
-their place.
+signoff's arcs check re-simulates every delay and slew table, setup and hold
+at one grid point, the leakage, the input pin capacitances and the energies.
+It drives each input of a pair with a straight ramp between its levels, and it
+reads each threshold in a frame of its own. The Liberty writes each threshold
+in that frame, so that all of them name the voltages at which the
+characteriser measures, and its header says so.
+
+| Threshold | Written | Read as a share of | Voltage |
+| --- | --- | --- | --- |
+| Input delay | 50 | the 0.4 V swing between the input's levels | VDD - 200 mV |
+| Output delay | 83.3333 at tt, 81.4815 at ss | VDD | VDD - 200 mV |
+| Slew, lower and upper | 20 and 80 | each edge's own swing | VDD - 320 mV and VDD - 80 mV for a full 0.4 V edge |
+
+An output's swing differs from 0.4 V by a few mV, and a falling output
+settles slowly through its last few mV, so signoff's 20% level of a falling
+edge lies on that slow tail. The characteriser therefore reads each output
+slew on the edge's own levels, the output's value when its input edge starts
+and when the next input edge starts, as signoff does. It refuses an edge whose level still moves by more than 1% of
+its swing in the 100 ps before either of those moments, because an unsettled
+level would shorten the slew.
+
+The project keeps no re-simulation of its own of what signoff's arcs check
+judges. The slow tests in `tests/test_characterise.py` cover only what that
+check leaves out, the capacitance of VBN and IREF by an AC analysis and the
+growth of setup and the fall of hold with the load.
 
 ## Repository
 
