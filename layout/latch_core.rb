@@ -45,7 +45,7 @@ module Quelm
     # Fingers of each device that the floorplan draws
     FINGERS = { "track" => [2], "hold" => [2, 4], "clock" => [2] }
 
-    attr_reader :left, :right, :tracks, :name
+    attr_reader :left, :right, :tracks, :name, :vbn_contact
 
     # Plan the core's columns from the left outer edge of its ring
     def initialize(name, sizes, left)
@@ -141,8 +141,15 @@ module Quelm
 
     # Draw the core in cell with its ring's outer edges at left and right.
     # nets names the core's D, D_N, GATE, GATE_N, Q, Q_N and VBN, and pins
-    # lists the ones drawn as pins, the rest as plain Metal2.
-    def draw(cell, ring_right, nets, pins, limit)
+    # lists the ones drawn as pins, the rest as plain Metal2, each reaching on
+    # to the levels in reach.
+    #
+    # Give vbn as [:below, x] or [:above, x] to gate the tail from a VBN
+    # contact at x beyond its ring's right side, where a neighbour's ring
+    # steps aside. :above turns the tail over, with its poly bar and contact
+    # above it, its odd strips tied up to the ring and its TAIL loop below.
+    # Either leaves VBN's Metal2 to the neighbour.
+    def draw(cell, ring_right, nets, pins, limit, reach: {}, vbn: nil)
       raise "#{@name}: the core needs its ring's right edge at #{format('%.3f', @right)} um, not #{format('%.3f', ring_right)}" if ring_right < @right - 0.001
       @cell = cell
       x = ->(k) { cell.track(k) }
@@ -288,31 +295,59 @@ module Quelm
         cell.box(:metal1, from, y - s, tail_device.strip(0) + s, y + s)
       end
 
-      # Close the TAIL loop over the tail, its even strips
+      # Close the TAIL loop over the tail, its even strips, or under a tail
+      # turned over
       last = @tail["ng"] - @tail["ng"] % 2
+      side, contact_x = vbn
+      over = side == :above
+      loop_y = over ? tail_device.bottom - 0.20 - 0.16 : loop_bottom
       (0..last).step(2).each do |i|
         xs = tail_device.strip(i)
-        cell.box(:metal1, xs - s, tail_device.top - 0.01, xs + s, loop_top)
+        if over
+          cell.box(:metal1, xs - s, loop_y, xs + s, tail_device.bottom + 0.01)
+        else
+          cell.box(:metal1, xs - s, tail_device.top - 0.01, xs + s, loop_top)
+        end
       end
-      cell.box(:metal1, tail_device.strip(0) - s, loop_bottom, tail_device.strip(last) + s, loop_top)
+      cell.box(:metal1, tail_device.strip(0) - s, loop_y, tail_device.strip(last) + s, loop_y + 0.16)
 
-      # Tie the tail's odd strips down to the ring
+      # Tie the tail's odd strips to the ring, down, or up over a tail turned over
       odd = (1..@tail["ng"]).step(2).map { |i| tail_device.strip(i) }
-      odd.each { |xs| cell.box(:metal1, xs - s, Quelm::RING_BOTTOM - 0.01, xs + s, tail_device.bottom + 0.01) }
+      odd.each do |xs|
+        if over
+          cell.box(:metal1, xs - s, tail_device.top - 0.01, xs + s, ring_top - Quelm::RING + 0.01)
+        else
+          cell.box(:metal1, xs - s, Quelm::RING_BOTTOM - 0.01, xs + s, tail_device.bottom + 0.01)
+        end
+      end
 
       # Gate VBN below the tail, one poly bar to a contact on the track nearest
-      # the last even strip that clears the odd strips' ties
-      clear = (on_track(tail_device.strip(0))..on_track(tail_device.right)).select do |k|
-        x.call(k) < ring_right - Quelm::RING - 0.30 && odd.all? { |o| (x.call(k) - o).abs >= 0.43 }
-      end
-      raise "#{@name}: no track under the tail clears its ties for VBN" if clear.empty?
-      @vbn_track = clear.min_by { |k| (x.call(k) - tail_device.strip(last)).abs }
+      # the last even strip that clears the odd strips' ties, or to the given
+      # contact beyond the ring, below the tail or above one turned over
       left, = tail_device.finger(0)
       _, right = tail_device.finger(@tail["ng"] - 1)
-      cell.box(:gatpoly, left, vbn_y - 0.15, [x.call(@vbn_track) + 0.15, right].max, tail_device.bottom - 0.15)
-      cell.poly_contact(x.call(@vbn_track), vbn_y)
-      cell.via1(x.call(@vbn_track), vbn_y)
-      cell.landing(x.call(@vbn_track), vbn_y)
+      if vbn
+        raise "#{@name}: the VBN contact at #{contact_x} um is not beyond the ring's side" if contact_x - 0.165 - SPACE < ring_right
+        contact_y = over ? tail_device.top + 0.42 : vbn_y
+        bar = over ? [tail_device.top + 0.15, contact_y + 0.15] : [contact_y - 0.15, tail_device.bottom - 0.15]
+        raise "#{@name}: the VBN contact above the tail meets the ring" if over && contact_y + 0.145 + SPACE > ring_top - Quelm::RING
+        cell.box(:gatpoly, left, bar[0], contact_x + 0.15, bar[1])
+        cell.poly_contact(contact_x, contact_y)
+        cell.via1(contact_x, contact_y)
+        cell.landing(contact_x, contact_y)
+        @vbn_contact = [contact_x, contact_y]
+      else
+        clear = (on_track(tail_device.strip(0))..on_track(tail_device.right)).select do |k|
+          x.call(k) < ring_right - Quelm::RING - 0.30 && odd.all? { |o| (x.call(k) - o).abs >= 0.43 }
+        end
+        raise "#{@name}: no track under the tail clears its ties for VBN" if clear.empty?
+        @vbn_track = clear.min_by { |k| (x.call(k) - tail_device.strip(last)).abs }
+        cell.box(:gatpoly, left, vbn_y - 0.15, [x.call(@vbn_track) + 0.15, right].max, tail_device.bottom - 0.15)
+        cell.poly_contact(x.call(@vbn_track), vbn_y)
+        cell.via1(x.call(@vbn_track), vbn_y)
+        cell.landing(x.call(@vbn_track), vbn_y)
+        @vbn_contact = [x.call(@vbn_track), vbn_y]
+      end
 
       # Lines below the devices, HOLD, TRACK and Q, and Q_N above them
       cell.box(:metal1, x.call(@track_jumper) - PAD, track_line, x.call(@clock_track_jumper) + PAD, track_line + LINE)
@@ -343,7 +378,7 @@ module Quelm
       # Carry the ring's pSD up under the loads, where deep heads leave a gap to
       # the loads' pSD under pSD.b. The band covers the notches between heads too,
       # so that the loads' EXTBlock edges end inside pSD (EXTB.c).
-      if load_y + psd_box[1] > ring_top
+      if load_y + psd_box[1] > ring_top - 0.001
         cell.box(:psd, @left - Quelm::PSD_ACTIV, ring_top - Quelm::RING, ring_right + Quelm::PSD_ACTIV, load_y + 0.03)
       end
 
@@ -381,9 +416,11 @@ module Quelm
         "GATE_N" => [@gate_n_column, [clock_fingers[0], clock_fingers[3]]],
         "VBN" => [@vbn_track, []],
       }
-      stripes.each do |key, (track, reach)|
+      stripes.delete("VBN") if vbn
+      stripes.each do |key, (track, ends)|
         net = nets.fetch(key)
-        pins.include?(key) ? cell.pin_stripe(net, track, reach) : cell.stripe(track, reach)
+        ends += reach.fetch(key, [])
+        pins.include?(key) ? cell.pin_stripe(net, track, ends) : cell.stripe(track, ends)
       end
       @tracks["VBN"] = @vbn_track
 

@@ -21,6 +21,7 @@ module Quelm
     metal1: [8, 0], metal1_pin: [8, 2], metal1_text: [8, 25],
     via1: [19, 0],
     metal2: [10, 0], metal2_pin: [10, 2], metal2_text: [10, 25],
+    via2: [29, 0], metal3: [30, 0],
     boundary: [189, 4],
   }
 
@@ -48,20 +49,29 @@ module Quelm
   class Cell
     attr_reader :layout, :top, :width, :name
 
-    def initialize(name, sites)
+    # A part shares its parent's layout and PCells and draws no boundary, so
+    # that the parent can place it, turned or mirrored, and flatten it.
+    def initialize(name, sites, parent: nil)
       @name = name
       @sites = sites
       @width = sites * SITE
-      @layout = RBA::Layout.new
-      @layout.dbu = 0.001
-      @layout.technology_name = "sg13g2"
+      if parent
+        @layout = parent.layout
+        @devices = parent.devices
+      else
+        @layout = RBA::Layout.new
+        @layout.dbu = 0.001
+        @layout.technology_name = "sg13g2"
+        @devices = {}
+      end
       @top = @layout.create_cell(name)
       @layers = {}
       LAYERS.each { |key, (layer, datatype)| @layers[key] = @layout.layer(layer, datatype) }
-      @devices = {}
       @vias = {}
-      boundary
+      boundary unless parent
     end
+
+    attr_reader :devices
 
     # Convert um to database units
     def dbu(value)
@@ -136,7 +146,9 @@ module Quelm
     def contacts_along(from, to, at, direction)
       count = ((to - from) / CONT_PITCH).floor + 1
       return if count < 1
-      start = (from + to) / 2 - (count - 1) * CONT_PITCH / 2
+
+      # Keep the row on the kit's 5 nm grid where its ends are not
+      start = ((from + to) / 2 - (count - 1) * CONT_PITCH / 2).fdiv(0.005).round * 0.005
       half = CONT / 2
       count.times do |i|
         c = start + i * CONT_PITCH
@@ -193,6 +205,12 @@ module Quelm
     def via1(x, y, turn = :r90, record = true)
       (@vias[dbu(x)] ||= []) << y if record
       place("via_stack", { "b_layer" => "Metal1", "t_layer" => "Metal2", "vn_columns" => 1, "vn_rows" => 1 }, x, y, turn)
+    end
+
+    # Place a kit via_stack from Metal2 to Metal3, turned to run along the
+    # Metal2 stripe, whose neighbours on the next tracks it then clears
+    def via2(x, y)
+      place("via_stack", { "b_layer" => "Metal2", "t_layer" => "Metal3", "vn_columns" => 1, "vn_rows" => 1 }, x, y, :r90)
     end
 
     # Widen a lone Metal1 landing to the kit's least Metal1 area

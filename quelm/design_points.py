@@ -32,6 +32,12 @@ HOLD_FINGER_MIN_UM = 0.5
 # hold pairs' sources and leaves the tail less headroom, um per mV at 100 uA
 CLOCK_WIDTH_PER_SWING = 0.04
 
+# Widen the hold pair for a swing under 400 mV, as a share per mV. At 300 mV
+# the hold pair of the released sizing lets the stored bit turn over once D
+# turns against it at ss, and the study variants' headroom run needed 1.6 to
+# 1.8 times its width over the grid's currents.
+HOLD_WIDTH_PER_SWING = 0.008
+
 # Working rule at ss, the architecture, section Levels and headroom. The knee
 # is the 12 um tail's at ss.
 SLOW_VDD_V = 1.08
@@ -357,6 +363,8 @@ def sizes(cell, table=None):
         for device, width in LATCH_WIDTHS.items():
             if device == "clock":
                 width += CLOCK_WIDTH_PER_SWING * max(0, swing - 400)
+            if device == "hold":
+                width *= 1 + HOLD_WIDTH_PER_SWING * max(0, 400 - swing)
             width = width * tail / 100
             fingers = LATCH_FINGERS[device]
             if device == "hold" and width / fingers < HOLD_FINGER_MIN_UM:

@@ -493,3 +493,15 @@ def test_rppd_height_lies_just_above_the_kits_pcell(tmp_path):
         fitted = design_points.rppd_height(float(w), float(l), int(b))
         print(f"rppd w {w} l {l} b {b}: drawn {float(drawn):.3f} um, fitted {fitted:.3f} um")
         assert 0 <= fitted - float(drawn) <= 0.012
+
+
+# Hold pair at a low swing
+
+@pytest.mark.parametrize("swing, hold", [(300, 4.5), (399, 2.52), (400, 2.5), (500, 2.5)])
+def test_hold_pair_widens_under_400_mv(swing, hold):
+    # 2.5 um at 100 uA, times 1 + 0.008 per mV under 400 mV: 4.5 um at 300 mV
+    table = copy.deepcopy(load())
+    table["cells"]["CML_DLAT"]["swing_mv"] = swing
+    size = design_points.sizes("CML_DLAT", table)
+    print(f"design points: hold pair {size['hold']['w']} um at {swing} mV")
+    assert size["hold"]["w"] == pytest.approx(hold, abs=0.011)
