@@ -1,41 +1,57 @@
 // Quelm routed block
 
-// Fanout-two tree of CML_BUF_X1 under one CML_BIAS. The root buffer drives
-// two branch buffers, and each branch drives two leaf buffers. Two CML_DLAT
-// retime the outputs of leaves 2 and 3 while GATE is high. VBN from the bias
-// cell feeds every tail.
-module quelm_block (IREF, A, A_N, GATE, GATE_N, X0, X0_N, X1, X1_N, Q2, Q2_N, Q3, Q3_N, VDD, VSS);
+// Four-stage shift register of release one. An input buffer takes the serial
+// data D, four CML_DFF shift it on the rising clock, and a CML_DLAT retimes
+// the last stage while the clock is low, into an output buffer. The clock
+// comes through a CML_BUF_X1 root that drives one CML_BUF_X1 leaf per
+// flip-flop and one for the latch, because a CLK pin is about 26 fF (design
+// review, finding L2). One CML_BIAS feeds VBN to every tail.
+module quelm_block (IREF, D, D_N, CLK, CLK_N, Q, Q_N, VDD, VSS);
   input IREF;
-  input A, A_N;
-  input GATE, GATE_N;
-  output X0, X0_N, X1, X1_N, Q2, Q2_N, Q3, Q3_N;
+  input D, D_N;
+  input CLK, CLK_N;
+  output Q, Q_N;
   inout VDD, VSS;
 
   // internal nets
   wire VBN;
-  wire n0, n0_N;
-  wire n1, n1_N;
-  wire n2, n2_N;
-  wire n3, n3_N;
-  wire n4, n4_N;
+  wire s0, s0_N;
+  wire s1, s1_N;
+  wire s2, s2_N;
+  wire s3, s3_N;
+  wire s4, s4_N;
+  wire r, r_N;
+  wire c, c_N;
+  wire k0, k0_N;
+  wire k1, k1_N;
+  wire k2, k2_N;
+  wire k3, k3_N;
+  wire k4, k4_N;
 
   // bias
   CML_BIAS bias (.IREF(IREF), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 
-  // root
-  CML_BUF_X1 root (.A(A), .A_N(A_N), .X(n0), .X_N(n0_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  // clock root and one leaf per flip-flop and for the latch
+  CML_BUF_X1 clock_root (.A(CLK), .A_N(CLK_N), .X(c), .X_N(c_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_leaf0 (.A(c), .A_N(c_N), .X(k0), .X_N(k0_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_leaf1 (.A(c), .A_N(c_N), .X(k1), .X_N(k1_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_leaf2 (.A(c), .A_N(c_N), .X(k2), .X_N(k2_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_leaf3 (.A(c), .A_N(c_N), .X(k3), .X_N(k3_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_leaf4 (.A(c), .A_N(c_N), .X(k4), .X_N(k4_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 
-  // branches
-  CML_BUF_X1 branch0 (.A(n0), .A_N(n0_N), .X(n1), .X_N(n1_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  CML_BUF_X1 branch1 (.A(n0), .A_N(n0_N), .X(n2), .X_N(n2_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  // input buffer
+  CML_BUF_X1 data_in (.A(D), .A_N(D_N), .X(s0), .X_N(s0_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 
-  // leaves
-  CML_BUF_X1 leaf0 (.A(n1), .A_N(n1_N), .X(X0), .X_N(X0_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  CML_BUF_X1 leaf1 (.A(n1), .A_N(n1_N), .X(X1), .X_N(X1_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  CML_BUF_X1 leaf2 (.A(n2), .A_N(n2_N), .X(n3), .X_N(n3_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  CML_BUF_X1 leaf3 (.A(n2), .A_N(n2_N), .X(n4), .X_N(n4_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  // four stages
+  CML_DFF stage1 (.D(s0), .D_N(s0_N), .CLK(k0), .CLK_N(k0_N), .Q(s1), .Q_N(s1_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_DFF stage2 (.D(s1), .D_N(s1_N), .CLK(k1), .CLK_N(k1_N), .Q(s2), .Q_N(s2_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_DFF stage3 (.D(s2), .D_N(s2_N), .CLK(k2), .CLK_N(k2_N), .Q(s3), .Q_N(s3_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_DFF stage4 (.D(s3), .D_N(s3_N), .CLK(k3), .CLK_N(k3_N), .Q(s4), .Q_N(s4_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 
-  // retiming latches
-  CML_DLAT latch2 (.D(n3), .D_N(n3_N), .GATE(GATE), .GATE_N(GATE_N), .Q(Q2), .Q_N(Q2_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  CML_DLAT latch3 (.D(n4), .D_N(n4_N), .GATE(GATE), .GATE_N(GATE_N), .Q(Q3), .Q_N(Q3_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  // retiming latch, transparent while the clock is low, its GATE on the
+  // leaf's inverted output
+  CML_DLAT retime (.D(s4), .D_N(s4_N), .GATE(k4_N), .GATE_N(k4), .Q(r), .Q_N(r_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+
+  // output buffer
+  CML_BUF_X1 data_out (.A(r), .A_N(r_N), .X(Q), .X_N(Q_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 endmodule

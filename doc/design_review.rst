@@ -407,8 +407,13 @@ and 1 fF between them.
        CML_BUF_X1 leaf per flip-flop, and a transistor-level run of the
        register's clock checks each flip-flop's share of the swing at the
        sample.
-     - Not built yet (step 5b). ``make block-spice`` will cover it. Row
-       ``plan:block:register_clock``.
+     - ``make block-spice`` runs the register's clock tree and its four
+       CML_DFF from the extracted cells and the routed wire at ss and tt,
+       1 GHz. It gives 31 to 43% of the swing at the sample at ss and 57 to
+       59% at tt, against 80%, so the row ``plan:block:register_clock``
+       stays open and make test lists it as a miss. CML_DFF took a 3 um
+       hold pair on a 4 um clock pair, which halves its CLK pin to about
+       13.5 fF.
    * - L3
      - A model that drives x on any illegal pair stores x at every closing
        edge, because rise and fall delays differ by a few picoseconds.
@@ -416,8 +421,14 @@ and 1 fF between them.
      - Each model keeps the last legal value through an illegal state shorter
        than its Liberty's largest rise and fall gap, and drives x only for a
        longer one or at start-up.
-     - Not built yet (step 5b). ``make block-sim`` will cover it. Row
-       ``plan:verilog:illegal_pair``.
+     - The illegal-state window cases of ``tests/test_verilog.py`` (kept
+       through an illegal state as long as the window, x two steps past it
+       and at start-up, the notifier on each side of setup and hold), and
+       ``make block-sim``, which shifts a 24-bit pattern through the
+       register's netlist with the models' specify delays, with no x once a
+       stage is filled, and shows an illegal input pair as x four clocks
+       later (``tests/test_block_sim.py`` runs it, and a register with three
+       stages or the latch on the high clock fails it).
    * - L4
      - With every threshold written as a share of VDD, signoff's arcs check
        drove the inputs on a slower ramp and read other voltages, so every
@@ -438,5 +449,7 @@ and 1 fF between them.
        fingers, which halves their width, and the drawn CML_DLAT is 38 sites
        with the 12 um tail, within the 39 allowed. The aim of 30 needs a
        second row of devices in the lower band.
-     - The LEF's size. Row ``plan:area:CML_DLAT`` keeps the aim open. CML_DFF
-       comes in step 5b.
+     - The LEFs' sizes. Row ``plan:area:CML_DLAT`` keeps the aim open.
+       CML_DFF is 67 sites with its 4 um clock pairs, within twice CML_DLAT
+       less the shared side (75.4 sites), 4.6 times the area of
+       sg13g2_dfrbp_1 as its datasheet states.

@@ -11,6 +11,12 @@
    timed at VDD - 200 mV. Setup is met when Q - Q_N shows the new state with 0.5 of
    its DC swing 300 ps after the fall of GATE, with 10 fF on each output. Hold is
    met when the old state keeps 0.5 of that swing until 300 ps after the later edge,
+   with 1 fF on each output. Each table gives the bracket's end that meets it.
+   Setup and hold of CML_DFF come from a bisection of the data edge against the rise
+   of CLK, 11 halvings of a bracket whose ends are simulated first, both edges
+   timed at VDD - 200 mV. Setup is met when Q - Q_N shows the new state with 0.5 of
+   its DC swing 300 ps after the rise of CLK, with 10 fF on each output. Hold is
+   met when the old state keeps 0.5 of that swing until 300 ps after the later edge,
    with 1 fF on each output. Each table gives the bracket's end that meets it. */
 
 library (quelm_ss_1p08V_125C) {
@@ -714,6 +720,291 @@ library (quelm_ss_1p08V_125C) {
     pin (VBN) {
       direction : input;
       capacitance : 0.0338035;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+
+  cell (CML_DFF) {
+    area : 243.1296;
+    cell_leakage_power : 191098;
+    leakage_power () {
+      value : 191367;
+      when : "!CLK & CLK_N & !D & D_N & !Q & Q_N";
+    }
+    leakage_power () {
+      value : 191074;
+      when : "!CLK & CLK_N & D & !D_N & !Q & Q_N";
+    }
+    leakage_power () {
+      value : 191323;
+      when : "CLK & !CLK_N & D & !D_N & Q & !Q_N";
+    }
+    leakage_power () {
+      value : 191368;
+      when : "!CLK & CLK_N & D & !D_N & Q & !Q_N";
+    }
+    leakage_power () {
+      value : 190615;
+      when : "CLK & !CLK_N & !D & D_N & Q & !Q_N";
+    }
+    leakage_power () {
+      value : 191090;
+      when : "!CLK & CLK_N & !D & D_N & Q & !Q_N";
+    }
+    leakage_power () {
+      value : 191327;
+      when : "CLK & !CLK_N & !D & D_N & !Q & Q_N";
+    }
+    leakage_power () {
+      value : 190617;
+      when : "CLK & !CLK_N & D & !D_N & !Q & Q_N";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00513024;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (quelm_constraint_3x3) {
+          index_1 ("0.01, 0.08, 0.32");
+          index_2 ("0.01, 0.08, 0.32");
+          values ( \
+            "0.0976563, 0.102393, 0.0983643", \
+            "0.0854736, 0.0899252, 0.088737", \
+            "0.108325, 0.107617, 0.104769" \
+          );
+        }
+        fall_constraint (quelm_constraint_3x3) {
+          index_1 ("0.01, 0.08, 0.32");
+          index_2 ("0.01, 0.08, 0.32");
+          values ( \
+            "0.0870769, 0.0909668, 0.0904785", \
+            "0.0758057, 0.0791341, 0.0807129", \
+            "0.095874, 0.0948728, 0.096761" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (quelm_constraint_3x3) {
+          index_1 ("0.01, 0.08, 0.32");
+          index_2 ("0.01, 0.08, 0.32");
+          values ( \
+            "-0.0301106, -0.032959, -0.0062256", \
+            "-0.0237305, -0.0229655, 0.0084961", \
+            "-0.0244873, -0.0231285, 0" \
+          );
+        }
+        fall_constraint (quelm_constraint_3x3) {
+          index_1 ("0.01, 0.08, 0.32");
+          index_2 ("0.01, 0.08, 0.32");
+          values ( \
+            "-0.0245768, -0.0263672, 0.000415", \
+            "-0.0173584, -0.0157715, 0.0165201", \
+            "-0.0141113, -0.0127439, 0.0086751" \
+          );
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      capacitance : 0.00517051;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.0205148;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK_N) {
+      direction : input;
+      capacitance : 0.0199049;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.01;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.0791701, 0.0861152, 0.109596, 0.141829, 0.20426", \
+            "0.078625, 0.0853282, 0.108324, 0.140252, 0.20245", \
+            "0.0784686, 0.0847877, 0.106931, 0.138307, 0.200057", \
+            "0.0720027, 0.0791637, 0.103188, 0.135898, 0.197948", \
+            "0.0498461, 0.0588388, 0.0879992, 0.125547, 0.193175" \
+          );
+        }
+        rise_transition (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.114315, 0.125799, 0.167292, 0.227872, 0.35063", \
+            "0.116083, 0.127565, 0.168814, 0.229059, 0.3514", \
+            "0.129699, 0.139689, 0.17701, 0.234061, 0.353765", \
+            "0.151617, 0.160435, 0.194289, 0.247499, 0.362082", \
+            "0.19086, 0.200311, 0.234231, 0.284857, 0.391248" \
+          );
+        }
+        cell_fall (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.0965888, 0.102784, 0.123985, 0.153828, 0.213148", \
+            "0.0958201, 0.102138, 0.123631, 0.153639, 0.212994", \
+            "0.0952242, 0.101773, 0.123775, 0.154069, 0.213467", \
+            "0.0963546, 0.103238, 0.125636, 0.155574, 0.214745", \
+            "0.0808045, 0.0901304, 0.119584, 0.156294, 0.220377" \
+          );
+        }
+        fall_transition (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.109666, 0.121683, 0.16317, 0.222606, 0.343478", \
+            "0.108258, 0.120055, 0.161286, 0.220635, 0.341343", \
+            "0.102622, 0.114382, 0.1559, 0.215671, 0.336579", \
+            "0.103373, 0.114238, 0.153671, 0.211555, 0.330515", \
+            "0.134726, 0.145217, 0.180757, 0.230047, 0.338949" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (quelm_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.000487997, -0.0016525, -0.00572834, -0.0115517, -0.0232066", \
+            "-0.000632837, -0.00179714, -0.00587269, -0.0116961, -0.023352", \
+            "-0.000880911, -0.00204514, -0.0061205, -0.0119439, -0.0236007", \
+            "-0.0011286, -0.00229413, -0.00637217, -0.0121977, -0.0238563", \
+            "-0.00151515, -0.00268475, -0.00677275, -0.0126053, -0.0242696" \
+          );
+        }
+        fall_power (quelm_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "-9.39416e-05, -0.0012583, -0.00533363, -0.0111561, -0.0228097", \
+            "-0.00023727, -0.00140152, -0.00547663, -0.0112991, -0.0229534", \
+            "-0.000487173, -0.00165144, -0.00572654, -0.0115492, -0.0232042", \
+            "-0.000742162, -0.0019079, -0.00598614, -0.011811, -0.0234673", \
+            "-0.001136, -0.00230581, -0.00639398, -0.0122258, -0.0238855" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      max_capacitance : 0.01;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.0802767, 0.0871571, 0.110494, 0.142624, 0.204998", \
+            "0.0797195, 0.0863607, 0.109205, 0.141028, 0.203169", \
+            "0.0796004, 0.0858429, 0.107816, 0.139072, 0.20076", \
+            "0.0728393, 0.0799904, 0.104003, 0.136703, 0.198671", \
+            "0.0500774, 0.0591313, 0.0884447, 0.126124, 0.193895" \
+          );
+        }
+        rise_transition (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.114394, 0.126011, 0.167769, 0.228584, 0.351647", \
+            "0.116007, 0.127648, 0.169202, 0.229708, 0.352379", \
+            "0.129401, 0.139582, 0.177319, 0.234678, 0.354735", \
+            "0.151687, 0.160599, 0.194738, 0.248271, 0.363232", \
+            "0.19092, 0.200562, 0.23498, 0.28595, 0.392627" \
+          );
+        }
+        cell_fall (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.100985, 0.107167, 0.128253, 0.15791, 0.216969", \
+            "0.100329, 0.10662, 0.127973, 0.157784, 0.216862", \
+            "0.0998097, 0.106331, 0.128196, 0.158285, 0.217373", \
+            "0.100222, 0.107103, 0.129553, 0.159651, 0.218635", \
+            "0.0848296, 0.0940521, 0.123258, 0.159787, 0.223809" \
+          );
+        }
+        fall_transition (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.112428, 0.124623, 0.166488, 0.226104, 0.347083", \
+            "0.111271, 0.12322, 0.164729, 0.224191, 0.344955", \
+            "0.106686, 0.118484, 0.159972, 0.219562, 0.340296", \
+            "0.107364, 0.118396, 0.157962, 0.215791, 0.334624", \
+            "0.137219, 0.147813, 0.183764, 0.233818, 0.342907" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (quelm_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "-9.39416e-05, -0.0012583, -0.00533363, -0.0111561, -0.0228097", \
+            "-0.00023727, -0.00140152, -0.00547663, -0.0112991, -0.0229534", \
+            "-0.000487173, -0.00165144, -0.00572654, -0.0115492, -0.0232042", \
+            "-0.000742162, -0.0019079, -0.00598614, -0.011811, -0.0234673", \
+            "-0.001136, -0.00230581, -0.00639398, -0.0122258, -0.0238855" \
+          );
+        }
+        fall_power (quelm_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.000487997, -0.0016525, -0.00572834, -0.0115517, -0.0232066", \
+            "-0.000632837, -0.00179714, -0.00587269, -0.0116961, -0.023352", \
+            "-0.000880911, -0.00204514, -0.0061205, -0.0119439, -0.0236007", \
+            "-0.0011286, -0.00229413, -0.00637217, -0.0121977, -0.0238563", \
+            "-0.00151515, -0.00268475, -0.00677275, -0.0126053, -0.0242696" \
+          );
+        }
+      }
+    }
+    pin (VBN) {
+      direction : input;
+      capacitance : 0.0696509;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

@@ -11,6 +11,12 @@
    timed at VDD - 200 mV. Setup is met when Q - Q_N shows the new state with 0.5 of
    its DC swing 300 ps after the fall of GATE, with 10 fF on each output. Hold is
    met when the old state keeps 0.5 of that swing until 300 ps after the later edge,
+   with 1 fF on each output. Each table gives the bracket's end that meets it.
+   Setup and hold of CML_DFF come from a bisection of the data edge against the rise
+   of CLK, 11 halvings of a bracket whose ends are simulated first, both edges
+   timed at VDD - 200 mV. Setup is met when Q - Q_N shows the new state with 0.5 of
+   its DC swing 300 ps after the rise of CLK, with 10 fF on each output. Hold is
+   met when the old state keeps 0.5 of that swing until 300 ps after the later edge,
    with 1 fF on each output. Each table gives the bracket's end that meets it. */
 
 library (quelm_tt_1p20V_25C) {
@@ -714,6 +720,291 @@ library (quelm_tt_1p20V_25C) {
     pin (VBN) {
       direction : input;
       capacitance : 0.0361787;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+
+  cell (CML_DFF) {
+    area : 243.1296;
+    cell_leakage_power : 233729;
+    leakage_power () {
+      value : 233813;
+      when : "!CLK & CLK_N & !D & D_N & !Q & Q_N";
+    }
+    leakage_power () {
+      value : 233733;
+      when : "!CLK & CLK_N & D & !D_N & !Q & Q_N";
+    }
+    leakage_power () {
+      value : 233834;
+      when : "CLK & !CLK_N & D & !D_N & Q & !Q_N";
+    }
+    leakage_power () {
+      value : 233836;
+      when : "!CLK & CLK_N & D & !D_N & Q & !Q_N";
+    }
+    leakage_power () {
+      value : 233507;
+      when : "CLK & !CLK_N & !D & D_N & Q & !Q_N";
+    }
+    leakage_power () {
+      value : 233757;
+      when : "!CLK & CLK_N & !D & D_N & Q & !Q_N";
+    }
+    leakage_power () {
+      value : 233839;
+      when : "CLK & !CLK_N & !D & D_N & !Q & Q_N";
+    }
+    leakage_power () {
+      value : 233510;
+      when : "CLK & !CLK_N & D & !D_N & !Q & Q_N";
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00522949;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (quelm_constraint_3x3) {
+          index_1 ("0.01, 0.08, 0.32");
+          index_2 ("0.01, 0.08, 0.32");
+          values ( \
+            "0.0758464, 0.0808594, 0.0726319", \
+            "0.0648193, 0.0688965, 0.0627767", \
+            "0.085083, 0.0840168, 0.0794109" \
+          );
+        }
+        fall_constraint (quelm_constraint_3x3) {
+          index_1 ("0.01, 0.08, 0.32");
+          index_2 ("0.01, 0.08, 0.32");
+          values ( \
+            "0.0672201, 0.0714111, 0.0655762", \
+            "0.0569091, 0.0597656, 0.0556966", \
+            "0.0738769, 0.0731607, 0.0720706" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (quelm_constraint_3x3) {
+          index_1 ("0.01, 0.08, 0.32");
+          index_2 ("0.01, 0.08, 0.32");
+          values ( \
+            "-0.0301107, -0.0333985, -0.0112061", \
+            "-0.0237305, -0.0232422, 0.00283205", \
+            "-0.0278075, -0.0264325, -0.00867505" \
+          );
+        }
+        fall_constraint (quelm_constraint_3x3) {
+          index_1 ("0.01, 0.08, 0.32");
+          index_2 ("0.01, 0.08, 0.32");
+          values ( \
+            "-0.0250651, -0.0270264, -0.0049805", \
+            "-0.0180176, -0.0166015, 0.0094401", \
+            "-0.0178465, -0.0165204, -0.0013348" \
+          );
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      capacitance : 0.0052705;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.0210432;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK_N) {
+      direction : input;
+      capacitance : 0.0204492;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.01;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.0706574, 0.0768627, 0.097857, 0.126708, 0.182652", \
+            "0.0700457, 0.0759842, 0.0964381, 0.124947, 0.180629", \
+            "0.0697422, 0.0753713, 0.0949497, 0.122823, 0.177964", \
+            "0.06395, 0.0702007, 0.0912673, 0.12013, 0.175642", \
+            "0.0463766, 0.0540549, 0.0791757, 0.1119, 0.171435" \
+          );
+        }
+        rise_transition (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.104301, 0.114339, 0.150994, 0.20498, 0.314872", \
+            "0.106508, 0.116471, 0.152735, 0.206291, 0.315693", \
+            "0.121468, 0.129901, 0.161971, 0.211986, 0.318284", \
+            "0.143021, 0.150316, 0.178958, 0.225187, 0.326554", \
+            "0.179862, 0.187878, 0.21693, 0.261146, 0.35491" \
+          );
+        }
+        cell_fall (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.0917264, 0.09751, 0.117213, 0.144946, 0.200237", \
+            "0.0909777, 0.0968785, 0.116868, 0.144759, 0.200035", \
+            "0.0905176, 0.0966371, 0.117134, 0.1453, 0.200553", \
+            "0.092342, 0.0987294, 0.119552, 0.147261, 0.202089", \
+            "0.0809962, 0.0894498, 0.116303, 0.149981, 0.209128" \
+          );
+        }
+        fall_transition (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.0977627, 0.108677, 0.146367, 0.200186, 0.309325", \
+            "0.0964037, 0.107036, 0.1443, 0.197893, 0.306706", \
+            "0.0906316, 0.101152, 0.138457, 0.192284, 0.301065", \
+            "0.090923, 0.100414, 0.135558, 0.187464, 0.29406", \
+            "0.118879, 0.128396, 0.160729, 0.205406, 0.300856" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (quelm_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.000711141, -0.00214957, -0.00718479, -0.0143797, -0.0287785", \
+            "-0.000878297, -0.00231649, -0.00735131, -0.0145463, -0.0289463", \
+            "-0.00116602, -0.00260405, -0.00763838, -0.0148333, -0.0292349", \
+            "-0.00145973, -0.0028996, -0.00793793, -0.0151357, -0.0295408", \
+            "-0.00194067, -0.00338497, -0.00843494, -0.0156424, -0.0300574" \
+          );
+        }
+        fall_power (quelm_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.000272459, -0.00171064, -0.00674559, -0.0139399, -0.028337", \
+            "-0.000438087, -0.0018763, -0.00691071, -0.0141052, -0.0285033", \
+            "-0.00072893, -0.00216684, -0.00720145, -0.0143959, -0.0287954", \
+            "-0.00103159, -0.00247178, -0.00751069, -0.0147086, -0.0291114", \
+            "-0.00152098, -0.0029656, -0.00801616, -0.0152234, -0.029635" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      max_capacitance : 0.01;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.0717274, 0.0778688, 0.0987065, 0.127445, 0.183348", \
+            "0.0711142, 0.076982, 0.0972752, 0.125677, 0.181313", \
+            "0.0708782, 0.0764077, 0.0958031, 0.123553, 0.178641", \
+            "0.0647086, 0.0709482, 0.0920072, 0.12088, 0.176355", \
+            "0.0466587, 0.0543891, 0.0796434, 0.112481, 0.172144" \
+          );
+        }
+        rise_transition (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.10442, 0.114584, 0.151509, 0.205702, 0.315841", \
+            "0.106461, 0.116589, 0.153174, 0.206963, 0.316633", \
+            "0.121176, 0.129813, 0.16233, 0.212662, 0.319223", \
+            "0.143147, 0.150547, 0.17947, 0.226006, 0.327693", \
+            "0.179937, 0.188138, 0.217696, 0.262344, 0.356323" \
+          );
+        }
+        cell_fall (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.0957396, 0.101514, 0.121114, 0.148662, 0.203657", \
+            "0.095115, 0.100993, 0.120849, 0.148533, 0.203499", \
+            "0.0947714, 0.100861, 0.121209, 0.149147, 0.204041", \
+            "0.0958814, 0.102264, 0.123114, 0.150951, 0.205576", \
+            "0.0846138, 0.0929711, 0.119591, 0.153094, 0.212147" \
+          );
+        }
+        fall_transition (quelm_delay_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "0.100101, 0.111145, 0.149122, 0.203087, 0.3123", \
+            "0.0989137, 0.109663, 0.147135, 0.200816, 0.309673", \
+            "0.0941761, 0.104702, 0.141934, 0.195559, 0.304153", \
+            "0.0943413, 0.104046, 0.139314, 0.191125, 0.297597", \
+            "0.121011, 0.130607, 0.163248, 0.208417, 0.304272" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (quelm_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.000272459, -0.00171064, -0.00674559, -0.0139399, -0.028337", \
+            "-0.000438087, -0.0018763, -0.00691071, -0.0141052, -0.0285033", \
+            "-0.00072893, -0.00216684, -0.00720145, -0.0143959, -0.0287954", \
+            "-0.00103159, -0.00247178, -0.00751069, -0.0147086, -0.0291114", \
+            "-0.00152098, -0.0029656, -0.00801616, -0.0152234, -0.029635" \
+          );
+        }
+        fall_power (quelm_energy_5x5) {
+          index_1 ("0.01, 0.03, 0.08, 0.16, 0.32");
+          index_2 ("0.001, 0.003, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.000711141, -0.00214957, -0.00718479, -0.0143797, -0.0287785", \
+            "-0.000878297, -0.00231649, -0.00735131, -0.0145463, -0.0289463", \
+            "-0.00116602, -0.00260405, -0.00763838, -0.0148333, -0.0292349", \
+            "-0.00145973, -0.0028996, -0.00793793, -0.0151357, -0.0295408", \
+            "-0.00194067, -0.00338497, -0.00843494, -0.0156424, -0.0300574" \
+          );
+        }
+      }
+    }
+    pin (VBN) {
+      direction : input;
+      capacitance : 0.0740148;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

@@ -1,4 +1,4 @@
-# Spec benches buf_x1, bias and dlat
+# Spec benches buf_x1, bias, dlat and dff
 
 import os
 import re
@@ -22,6 +22,7 @@ PORTS = {
     "CML_BUF_X1": ["A", "A_N", "X", "X_N", "VBN", "VDD", "VSS"],
     "CML_BIAS": ["IREF", "VBN", "VDD", "VSS"],
     "CML_DLAT": ["D", "D_N", "GATE", "GATE_N", "Q", "Q_N", "VBN", "VDD", "VSS"],
+    "CML_DFF": ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBN", "VDD", "VSS"],
 }
 
 # Knee sweep of the tail device
@@ -62,6 +63,28 @@ DLAT_TOGGLE_PERIODS = 6
 DLAT_TOGGLE_STEPS_PER_PERIOD = 100
 DLAT_TOGGLE_MEASURED_PHASES = 4
 DLAT_TOGGLE_BISECTIONS = 5
+
+# DC states of dff, the phase stepped in 20 steps through each of its five stages
+DFF_PHASE_STEP = 0.05
+
+# Least share of its supply current that the DC DUT's two sensed tails must
+# carry together. The rest would be a tail finger that the bench missed.
+DFF_TAIL_SUM_LEAST = 0.99
+
+# Delay run of dff, from the first rising CLK, which keeps Q, to a quarter
+# period before the fourth. The edges are read from the first falling CLK on,
+# Q rising and then falling.
+DFF_DELAY_PERIODS = 2.75
+DFF_DELAY_READ_PERIODS = 0.5
+
+# Toggle runs of dff, one frequency a run. Q is sampled at the last four
+# rising CLK edges of six periods, and the bracket around the first failing
+# frequency is halved five times.
+DFF_TOGGLE_GHZ = [1, 2, 3, 4, 5, 6, 7, 8, 10]
+DFF_TOGGLE_PERIODS = 6
+DFF_TOGGLE_STEPS_PER_PERIOD = 100
+DFF_TOGGLE_MEASURED_SAMPLES = 4
+DFF_TOGGLE_BISECTIONS = 5
 
 # SPICE scale suffixes
 SPICE_SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
@@ -161,7 +184,7 @@ def check_ports(netlist, cells):
             raise BenchError(f"{cell} in {netlist} has ports {' '.join(found)}, the bench wires {' '.join(PORTS[cell])}")
 
 
-# Tail of CML_BUF_X1
+# Tail devices
 
 def spice_number(text):
     """Value of a SPICE number such as 2u, 260n or 4e-6, or None for anything else."""
@@ -171,12 +194,12 @@ def spice_number(text):
     return float(match[1]) * SPICE_SCALES[(match[2] or "").lower()]
 
 
-def tail_size(netlist, cell="CML_BUF_X1"):
-    """Width and length in um, fingers, device names and drain net of a cell's tail in a netlist.
+def tail_fingers(netlist, cell):
+    """Every tail finger of a cell in a netlist, with its size, name and drain net.
 
-    The tail is every sg13_lv_nmos with its gate on VBN between VSS and another
+    A tail finger is an sg13_lv_nmos with its gate on VBN between VSS and another
     net. Extraction writes one device per finger and may put VSS on either side,
-    so the fingers are added up and drain and source are taken alike.
+    so drain and source are taken alike.
     """
     _, body = subckt(netlist, cell)
     fingers = []
@@ -222,24 +245,23 @@ def tail_size(netlist, cell="CML_BUF_X1"):
         fingers.append({"name": name, "w": size["w"] * 1e6, "l": size["l"] * 1e6,
                         "ng": int(size["ng"]), "m": int(size["m"]), "node": node})
 
-    # Add up the fingers, which one device must be able to stand for
+    # Refuse a cell without a tail
     if not fingers:
         raise BenchError(f"{cell} in {netlist} has no tail device, an sg13_lv_nmos with its gate on VBN "
                          "between VSS and another net")
+    return fingers
+
+
+def tail_group(fingers, where):
+    """Size of tail fingers that one knee device must stand for, added up. where names them in a message."""
     lengths = sorted({round(finger["l"], 6) for finger in fingers})
     if len(lengths) > 1:
-        raise BenchError(f"the tail fingers of {cell} in {netlist} differ in length "
+        raise BenchError(f"the tail fingers of {where} differ in length "
                          f"({', '.join(f'{length:g}' for length in lengths)} um), so no one knee device can copy them")
     widths = sorted({round(finger["w"] / finger["ng"], 6) for finger in fingers})
     if len(widths) > 1:
-        raise BenchError(f"the tail fingers of {cell} in {netlist} differ in width "
+        raise BenchError(f"the tail fingers of {where} differ in width "
                          f"({', '.join(f'{width:g}' for width in widths)} um a finger), so no one knee device can copy them")
-
-    # Check that every finger drains into one net
-    nodes = sorted({finger["node"].upper() for finger in fingers})
-    if len(nodes) > 1:
-        raise BenchError(f"the tail fingers of {cell} in {netlist} drain into {', '.join(nodes)}, "
-                         "not one tail net")
     return {
         "w": round(sum(finger["w"] * finger["m"] for finger in fingers), 6),
         "l": lengths[0],
@@ -247,6 +269,23 @@ def tail_size(netlist, cell="CML_BUF_X1"):
         "devices": [finger["name"] for finger in fingers],
         "node": fingers[0]["node"],
     }
+
+
+def tail_size(netlist, cell="CML_BUF_X1"):
+    """Width and length in um, fingers, device names and drain net of a cell's tail in a netlist.
+
+    The tail is every finger that tail_fingers finds, and the fingers are
+    added up.
+    """
+    fingers = tail_fingers(netlist, cell)
+    tail = tail_group(fingers, f"{cell} in {netlist}")
+
+    # Check that every finger drains into one net
+    nodes = sorted({finger["node"].upper() for finger in fingers})
+    if len(nodes) > 1:
+        raise BenchError(f"the tail fingers of {cell} in {netlist} drain into {', '.join(nodes)}, "
+                         "not one tail net")
+    return tail
 
 
 def mirror_tail(netlist):
@@ -264,6 +303,133 @@ def describe_tail(tail):
     if "devices" in tail:
         words += f", from {' '.join(tail['devices'])}"
     return words
+
+
+# Nets of CML_DFF
+
+# Kit MOS models, whose lines name drain, gate, source and bulk
+KIT_MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.IGNORECASE)
+
+
+def mos_devices(netlist, cell):
+    """Name, gate and channel nets of each kit MOS in a cell's .subckt, nets in upper case."""
+    _, body = subckt(netlist, cell)
+    devices = []
+    for line in body:
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() not in "mx" or not KIT_MOS.fullmatch(words[5]):
+            continue
+        devices.append({"name": words[0], "gate": words[2].upper(), "channel": {words[1].upper(), words[3].upper()}})
+    return devices
+
+
+def net_spellings(netlist, cell):
+    """The first spelling of each net of a cell's .subckt, by its upper-case name."""
+    _, body = subckt(netlist, cell)
+    spellings = {}
+    for line in body:
+        words = line.split()
+        if len(words) >= 6 and words[0][0].lower() in "mx" and KIT_MOS.fullmatch(words[5]):
+            for word in words[1:5]:
+                spellings.setdefault(word.upper(), word)
+    return spellings
+
+
+def dff_nets(netlist, cell="CML_DFF"):
+    """Tails of master and slave and the master's outputs of a flip-flop in a netlist.
+
+    The tail fingers are found as tail_size finds them and split by the net
+    they drain into, which must give two nets. The master's tail is the one
+    whose clock pair (devices gated by CLK or CLK_N) feeds devices gated by D
+    and D_N, and the slave's is the other. The master's outputs are the nets
+    that the D and D_N devices drive, M_N beside D and M beside D_N, and each
+    must gate a device on the slave's output of the other sense. Inner nets are
+    named differently in a schematic and in an extraction, so only the ports
+    are found by name. Returns {"master": tail, "slave": tail, "m": net,
+    "m_n": net}, each tail as tail_size gives it.
+    """
+    where = f"{cell} in {netlist}"
+    fingers = tail_fingers(netlist, cell)
+    devices = mos_devices(netlist, cell)
+    spellings = net_spellings(netlist, cell)
+
+    # Split the tail fingers by their drain net
+    groups = {}
+    for finger in fingers:
+        groups.setdefault(finger["node"].upper(), []).append(finger)
+    if len(groups) != 2:
+        raise BenchError(f"the tail fingers of {where} drain into {', '.join(sorted(groups))}, "
+                         "not the two tail nets of a master and a slave")
+
+    # Find the clock pair on each tail and the gates of the devices it feeds
+    fed = {}
+    for tail in groups:
+        clock = [device for device in devices if device["gate"] in ("CLK", "CLK_N") and tail in device["channel"]]
+        if not clock:
+            raise BenchError(f"the tail net {tail} of {where} carries no device gated by CLK or CLK_N")
+        branches = set().union(*(device["channel"] for device in clock)) - {tail}
+        pairs = [device for device in devices if device not in clock and branches & device["channel"]]
+        fed[tail] = {"branches": branches, "pairs": pairs, "gates": {device["gate"] for device in pairs}}
+
+    # Tell the master, whose clock pair feeds D and D_N, from the slave
+    masters = [tail for tail in groups if {"D", "D_N"} <= fed[tail]["gates"]]
+    if len(masters) != 1:
+        found = "; ".join(f"{tail} feeds devices gated by {', '.join(sorted(fed[tail]['gates'])) or 'nothing'}"
+                          for tail in sorted(groups))
+        raise BenchError(f"cannot tell the master's tail from the slave's in {where}, for the master's clock pair "
+                         f"must feed devices gated by D and D_N: {found}")
+    master = masters[0]
+    slave = next(tail for tail in groups if tail != master)
+
+    # Take the net that each of D and D_N drives, beside the master's clock pair
+    outputs = {}
+    for gate in ("D", "D_N"):
+        nets = set().union(*(device["channel"] for device in fed[master]["pairs"] if device["gate"] == gate))
+        nets -= fed[master]["branches"]
+        if len(nets) != 1:
+            raise BenchError(f"the devices gated by {gate} in {where} drive {', '.join(sorted(nets)) or 'no net'}, "
+                             "not one output net of the master")
+        outputs[gate] = nets.pop()
+    m, m_n = outputs["D_N"], outputs["D"]
+    if m == m_n:
+        raise BenchError(f"the devices gated by D and by D_N in {where} both drive {m}")
+
+    # Check that M and M_N drive the slave's track pair onto Q_N and Q
+    for net, output in ((m, "Q_N"), (m_n, "Q")):
+        if not any(device["gate"] == net and output in device["channel"] for device in fed[slave]["pairs"]):
+            raise BenchError(f"the master's output {net} in {where} gates no device of the slave on {output}, "
+                             "so it is not the slave's track input")
+    return {
+        "master": tail_group(groups[master], f"the master of {where}"),
+        "slave": tail_group(groups[slave], f"the slave of {where}"),
+        "m": spellings[m],
+        "m_n": spellings[m_n],
+    }
+
+
+def write_dff_sensed(netlist, nets, path, cell="CML_DFF"):
+    """Write a copy of the flip-flop's .subckt whose tail fingers end on two sense ports instead of VSS.
+
+    The DC DUT uses the copy, so that a 0 V source in each port reads one
+    latch's tail current. The clocked flip-flop uses the netlist's own cell.
+    """
+    ports, body = subckt(netlist, cell)
+    sense = {name.upper(): "SENSE_MASTER" for name in nets["master"]["devices"]}
+    sense |= {name.upper(): "SENSE_SLAVE" for name in nets["slave"]["devices"]}
+
+    # Move the VSS end of each tail finger, drain or source as tail_fingers took it
+    lines = []
+    for line in body:
+        words = line.split()
+        if words and words[0].upper() in sense:
+            words[3 if words[3].upper() == "VSS" else 1] = sense[words[0].upper()]
+            line = " ".join(words)
+        lines.append(line)
+    text = (f"* Written by python3 -m quelm.bench dff, {cell} of {netlist} with each tail's VSS end on a sense port\n"
+            f".subckt {cell}_SENSED {' '.join(ports)} SENSE_MASTER SENSE_SLAVE\n" + "\n".join(lines) +
+            f"\n.ends {cell}_SENSED\n")
+    Path(path).write_text(text, encoding="utf-8")
+    return Path(path)
 
 
 # Deck values
@@ -346,6 +512,48 @@ def dlat_deck(header, netlist, toggle_ghz=None, table=""):
             [toggle_ghz], "v(lg) v(lg_n) v(ld) v(ld_n) v(lq) v(lq_n)", [table], DLAT_TOGGLE_PERIODS,
             DLAT_TOGGLE_STEPS_PER_PERIOD),
     })
+
+
+def dff_deck(header, netlist, sensed, toggle_ghz=None, table=""):
+    """The dff deck for one header and netlist, each knee device sized as its latch's tail.
+
+    sensed is the copy of the flip-flop that write_dff_sensed wrote. Without
+    toggle_ghz the deck runs the DC states, the knees and the delay edges. With
+    it the deck runs that toggle frequency alone into table.
+    """
+    flop = design_points.sizes("CML_DFF")
+    nets = dff_nets(netlist)
+    swing = flop["swing_mv"] / 1000
+    values = {
+        "header": Path(header).resolve(),
+        "netlist": Path(netlist).resolve(),
+        "sensed": Path(sensed).resolve(),
+        "iref_ua": design_points.sizes("CML_BIAS")["iref_ua"],
+        "swing_v": swing,
+        "high_v": "{vdd}",
+        "low_v": f"{{vdd - {swing}}}",
+        "load_ff": flop["load_ff"],
+        "master_tail": nets["master"]["node"].lower(),
+        "slave_tail": nets["slave"]["node"].lower(),
+        "master_out": nets["m"].lower(),
+        "master_out_n": nets["m_n"].lower(),
+        "phase_step": DFF_PHASE_STEP,
+        "knee_stop": KNEE_STOP_V,
+        "knee_step": KNEE_STEP_V,
+        "delay_period": f"{DELAY_PERIOD_S:.6e}",
+        "delay_start": f"{DELAY_START_S:.6e}",
+        "edge": f"{EDGE_S:.6e}",
+        "delay_step": f"{DELAY_STEP_S:.6e}",
+        "delay_stop": f"{DELAY_START_S + DFF_DELAY_PERIODS * DELAY_PERIOD_S:.6e}",
+        "fixed_runs": 1 if toggle_ghz is None else 0,
+        "toggle_runs": "" if toggle_ghz is None else toggle_runs(
+            [toggle_ghz], "v(lc) v(lc_n) v(ld) v(ld_n) v(lq) v(lq_n)", [table], DFF_TOGGLE_PERIODS,
+            DFF_TOGGLE_STEPS_PER_PERIOD),
+    }
+    for latch in ("master", "slave"):
+        values |= {f"{latch}_w": f"{nets[latch]['w']:g}", f"{latch}_l": f"{nets[latch]['l']:g}",
+                   f"{latch}_ng": nets[latch]["ng"]}
+    return fill(template("dff"), values)
 
 
 # ngspice
@@ -765,6 +973,18 @@ def dlat_toggle(folder, header, netlist, frequencies_ghz, swing_q_mv, swing_qn_m
                f"({'pass' if min(shares) >= TOGGLE_LIMIT else 'fail'})")
         return min(shares)
 
+    found, notes = search_toggle(frequencies_ghz, run, bisections, report)
+    return found, notes, points
+
+
+def search_toggle(frequencies_ghz, run, bisections, report):
+    """Highest frequency at which run passes, as (toggle_ghz, notes).
+
+    run(ghz) runs one frequency and returns its least share. The sweep stops at
+    its first failure, and the bisection then halves the bracket between the
+    last pass and that failure, one run a step. The result is the bracket's
+    passing end.
+    """
     # Sweep up to the first failure
     least = []
     for ghz in frequencies_ghz:
@@ -774,13 +994,13 @@ def dlat_toggle(folder, header, netlist, frequencies_ghz, swing_q_mv, swing_qn_m
     first = measure.first_failure([ghz * 1e9 for ghz in frequencies_ghz[:len(least)]], least, TOGGLE_LIMIT)
     if first is None:
         note = f"toggle_ghz is a lower bound, every frequency up to {frequencies_ghz[-1]:g} GHz passes"
-        return frequencies_ghz[-1], [note], points
+        return frequencies_ghz[-1], [note]
 
     # Halve the bracket
     passing, failing = measure.bisect(frequencies_ghz[first - 1], frequencies_ghz[first],
                                       lambda ghz: run(ghz) >= TOGGLE_LIMIT, bisections)
     report(f"toggle bracket {passing:.4g} to {failing:.4g} GHz after {bisections} halvings")
-    return passing, [], points
+    return passing, []
 
 
 def dlat(folder, header, netlist, frequencies_ghz=DLAT_TOGGLE_GHZ, bisections=DLAT_TOGGLE_BISECTIONS, extra="",
@@ -817,6 +1037,347 @@ def dlat(folder, header, netlist, frequencies_ghz=DLAT_TOGGLE_GHZ, bisections=DL
     return figures, notes, points
 
 
+# Figures of dff
+
+# DC states by CLK level, with the phase of the row that holds each. A state
+# of stored bit 1 is named q1_ and one of stored bit 0 q0_. CLK high leaves
+# the bit in the master while the slave passes it, CLK low in the slave while
+# the master tracks D, and an x marks D turned over against the bit. So
+# q1_c1x holds the 1 in the master while D is 0, and q1_c0x holds it in the
+# slave while the master passes it a 0.
+DFF_CLOCKS = {"c1": 1.0, "c1x": 2.0, "c0": 4.0, "c0x": 5.0}
+DFF_STATES = [f"q{bit}_{clock}" for clock in DFF_CLOCKS for bit in ("1", "0")]
+DFF_CLOCK_WORDS = {"c1": "with CLK high", "c1x": "with CLK high and D turned over",
+                   "c0": "with CLK low", "c0x": "with CLK low and D turned over"}
+
+# Sweeps by stored bit, with D high or low at the rising CLK
+DFF_SWEEPS = {"1": ("dc_one.txt", True), "0": ("dc_zero.txt", False)}
+
+# Vectors of a DC state. m and m_n are the master's outputs and the tails the
+# two latches' drain nets, named in the deck.
+DFF_VECTORS = ("v(q)", "v(q_n)", "m", "m_n", "i(vdut)", "i(vsense_master)", "i(vsense_slave)",
+               "master_tail", "slave_tail", "v(vbn)")
+
+# Phases of a sweep at which D equals the stored bit, and CLK is high
+DFF_D_AT_BIT = ((0.0, 1.0), (3.0, 4.0))
+DFF_CLK_HIGH = (1.0, 3.0)
+
+
+def dff_sweep_table(folder, name, high):
+    """One DC sweep of dff, as (table, {phase: row}) for the phases of DFF_CLOCKS and 3.
+
+    The phase runs from 0 to 5 and the table must hold a row at each whole
+    phase. D must equal the bit up to phase 1 and from 3 to 4 and be turned
+    over at 2 and 5, and CLK must be high from 1 to 3 and low elsewhere.
+    """
+    table = measure.read_table(Path(folder) / name)
+
+    # Check that every vector is there
+    needed = ("v-sweep", "v(d)", "v(d_n)", "v(c)", "v(c_n)") + DFF_VECTORS
+    missing = [vector for vector in needed if vector not in table]
+    if missing:
+        raise MeasureError(f"{name} has no column {', '.join(missing)}")
+
+    # Check that the phase runs from 0 to 5 with a row at each whole phase
+    phase = measure.column(table, "v-sweep")
+    if phase.size < 6 or abs(phase[0]) > 1e-9 or abs(phase[-1] - 5) > 1e-9 or np.any(np.diff(phase) <= 0):
+        raise MeasureError(f"{name} sweeps the phase from {phase[0]:g} to {phase[-1]:g}, not from 0 "
+                           "(CLK low) to 5 (CLK low, D turned over against the slave)")
+    rows = {}
+    for whole in (1.0, 2.0, 3.0, 4.0):
+        found = np.flatnonzero(np.abs(phase - whole) <= 1e-9)
+        if found.size != 1:
+            raise MeasureError(f"{name} has no row at phase {whole:g}")
+        rows[whole] = int(found[0])
+    rows[5.0] = phase.size - 1
+
+    # Check D against the bit
+    data = measure.column(table, "v(d)") - measure.column(table, "v(d_n)")
+    sign = 1 if high else -1
+    bit, turned = ("high", "low") if high else ("low", "high")
+    for start, stop in DFF_D_AT_BIT:
+        inside = (phase >= start - 1e-9) & (phase <= stop + 1e-9)
+        if not np.all(sign * data[inside] > 0):
+            raise MeasureError(f"{name} does not hold D {bit} from phase {start:g} to {stop:g}")
+    for whole in (2.0, 5.0):
+        row = rows[whole]
+        if not (sign * data[row] < 0 and abs(data[row] + data[0]) <= 1e-3):
+            raise MeasureError(f"{name} does not turn D {turned} at phase {whole:g}: D - D_N is {data[0]:+.3f} V "
+                               f"in the first row and {data[row]:+.3f} V there")
+
+    # Check CLK
+    clock = measure.column(table, "v(c)") - measure.column(table, "v(c_n)")
+    inside = (phase >= DFF_CLK_HIGH[0] - 1e-9) & (phase <= DFF_CLK_HIGH[1] + 1e-9)
+    low = (phase <= 1e-9) | (phase >= 4 - 1e-9)
+    if not (np.all(clock[inside] > 0) and np.all(clock[low] < 0)):
+        raise MeasureError(f"{name} does not hold CLK high from phase 1 to 3 and low at 0 and from 4 on: "
+                           f"CLK - CLK_N runs from {clock.min():+.3f} to {clock.max():+.3f} V")
+    return table, rows
+
+
+def dff_held(name, table, rows, high, latch, nominal):
+    """Held differential of one latch with D equal to its bit and with D turned over, in the bit's sense.
+
+    The master holds from phase 1, where CLK has risen, to phase 3, and its
+    bit is M - M_N. The slave holds from phase 4, where CLK has fallen, to the
+    end, and its bit is Q - Q_N. A latch that closes on the wrong bit or on
+    less than DLAT_STORED_LEAST of the nominal swing never stored the bit,
+    and a held differential that reverses at any row of its hold is the held
+    state lost. Both are failures with a message. A held differential that
+    shrinks but keeps its sign is a figure.
+    """
+    sign = 1 if high else -1
+    bit = "1" if high else "0"
+    if latch == "master":
+        plus, minus, words, close, until, edge = "m", "m_n", "M - M_N", rows[1.0], rows[3.0], "CLK has risen"
+    else:
+        plus, minus, words, close, until, edge = "v(q)", "v(q_n)", "Q - Q_N", rows[4.0], rows[5.0], "CLK has fallen"
+    held = sign * (measure.column(table, plus) - measure.column(table, minus))
+
+    # Check that the latch stored the bit
+    least = DLAT_STORED_LEAST * nominal["swing_mv"] / 1000
+    if not held[close] >= least:
+        raise MeasureError(f"the {latch} in {name} never stored a {bit}, for {words} is {sign * held[close]:+.3f} V "
+                           f"where {edge} and a stored {bit} needs {sign * least:+.3f} V or beyond")
+
+    # Check that the bit survives D turning over
+    phase = measure.column(table, "v-sweep")
+    lost = np.flatnonzero(held[close:until + 1] <= 0)
+    if lost.size:
+        row = close + int(lost[0])
+        raise MeasureError(f"the stored {bit} of the {latch} in {name} flipped when D turned over, which loses the "
+                           f"held state: {words} is {sign * held[row]:+.3f} V at phase {phase[row]:g}")
+    turned = rows[2.0] if latch == "master" else rows[5.0]
+    return float(held[close]), float(held[turned])
+
+
+def dff_dc_figures(folder, nominal):
+    """Swing, tail currents, tail drains and held shares from the two DC sweeps of dff.
+
+    Each sweep stores a bit, holds it in the master with D equal and turned
+    over while CLK is high, then in the slave with D equal and turned over
+    while CLK is low, which gives the eight states of DFF_STATES. A swing is
+    the high less the low level of Q or Q_N over the two stored bits in one
+    CLK state, and each latch's tail current is read in every state from its
+    own sense source. held_share_master_1 and held_share_master_0 are the
+    master's held differential with D turned over over the one with D equal,
+    held_share_slave_1 and held_share_slave_0 the slave's, each latch's
+    held_share the less of its two, and held_share the least of all.
+    """
+    figures, states = {}, {}
+    for bit, (name, high) in DFF_SWEEPS.items():
+        table, rows = dff_sweep_table(folder, name, high)
+
+        # Read each latch's held share
+        for latch in ("master", "slave"):
+            stored, turned = dff_held(name, table, rows, high, latch, nominal)
+            figures[f"held_share_{latch}_{bit}"] = turned / stored
+
+        # Read the rows of the four CLK states
+        for clock, phase in DFF_CLOCKS.items():
+            states[f"q{bit}_{clock}"] = {vector: float(measure.column(table, vector)[rows[phase]])
+                                         for vector in DFF_VECTORS}
+    for latch in ("master", "slave"):
+        figures[f"held_share_{latch}"] = min(figures[f"held_share_{latch}_1"], figures[f"held_share_{latch}_0"])
+    figures["held_share"] = min(figures["held_share_master"], figures["held_share_slave"])
+    q = {state: values["v(q)"] for state, values in states.items()}
+    q_n = {state: values["v(q_n)"] for state, values in states.items()}
+
+    # Check that Q and Q_N give the stored bit in every CLK state
+    for clock, words in DFF_CLOCK_WORDS.items():
+        one, zero = f"q1_{clock}", f"q0_{clock}"
+        if not q[one] > q[zero]:
+            raise MeasureError(f"Q does not give the stored bit {words}: Q is {q[zero]:.3f} V with 0 stored, "
+                               f"{q[one]:.3f} V with 1 stored")
+        if not q_n[zero] > q_n[one]:
+            raise MeasureError(f"Q_N does not give the stored bit {words}: Q_N is {q_n[zero]:.3f} V with 0 stored, "
+                               f"{q_n[one]:.3f} V with 1 stored")
+        if not (q[one] > q_n[one] and q[zero] < q_n[zero]):
+            raise MeasureError(f"Q does not give the stored bit {words}: Q - Q_N is {q[zero] - q_n[zero]:+.3f} V "
+                               f"with 0 stored, {q[one] - q_n[one]:+.3f} V with 1 stored")
+
+    # Swing of each output in each CLK state
+    for clock in DFF_CLOCKS:
+        figures[f"swing_q_{clock}_mv"] = (q[f"q1_{clock}"] - q[f"q0_{clock}"]) * 1000
+        figures[f"swing_qn_{clock}_mv"] = (q_n[f"q0_{clock}"] - q_n[f"q1_{clock}"]) * 1000
+    for output in ("q", "qn"):
+        figures[f"swing_{output}_mv"] = measure.furthest(
+            [figures[f"swing_{output}_{clock}_mv"] for clock in DFF_CLOCKS], nominal["swing_mv"])
+    figures["swing_mv"] = measure.furthest(
+        [figures[f"swing_{output}_{clock}_mv"] for output in ("q", "qn") for clock in DFF_CLOCKS], nominal["swing_mv"])
+
+    # Tail current of each latch in each state, from its sense source
+    for state in DFF_STATES:
+        supply = -states[state]["i(vdut)"] * 1e6
+        currents = {latch: states[state][f"i(vsense_{latch})"] * 1e6 for latch in ("master", "slave")}
+        for latch, current in currents.items():
+            if not current > 0:
+                raise MeasureError(f"the {latch}'s tail carries {current:g} uA in the state {state}, "
+                                   "not a positive current")
+            figures[f"tail_{latch}_{state}_ua"] = current
+        if not sum(currents.values()) >= DFF_TAIL_SUM_LEAST * supply:
+            raise MeasureError(f"the two tails carry {sum(currents.values()):.3f} uA in the state {state} and the DUT "
+                               f"draws {supply:.3f} uA from its supply, so current bypasses the sensed tail fingers")
+    figures["tail_ua"] = measure.furthest(
+        [figures[f"tail_{latch}_{state}_ua"] for latch in ("master", "slave") for state in DFF_STATES],
+        nominal["tail_ua"])
+
+    # Tail drain of each latch in each state
+    for latch in ("master", "slave"):
+        for state in DFF_STATES:
+            figures[f"tail_drain_{latch}_{state}_mv"] = states[state][f"{latch}_tail"] * 1000
+        figures[f"tail_drain_{latch}_mv"] = min(figures[f"tail_drain_{latch}_{state}_mv"] for state in DFF_STATES)
+    figures["tail_drain_mv"] = min(figures["tail_drain_master_mv"], figures["tail_drain_slave_mv"])
+    figures["vbn_mv"] = states["q1_c1"]["v(vbn)"] * 1000
+    return figures
+
+
+def dff_knee_figures(folder, figures):
+    """Knee of each latch's lone tail device and the headroom above it, the least of the two as headroom_mv."""
+    table = measure.read_table(Path(folder) / "knee.txt")
+    drain = measure.column(table, "v(knee_d)")
+    knees = {}
+    for latch in ("master", "slave"):
+        current = measure.column(table, f"i(vknee_{latch})")
+        knees[f"knee_{latch}_mv"] = measure.knee(drain, current) * 1000
+        knees[f"headroom_{latch}_mv"] = figures[f"tail_drain_{latch}_mv"] - knees[f"knee_{latch}_mv"]
+    knees["headroom_mv"] = min(knees["headroom_master_mv"], knees["headroom_slave_mv"])
+    return knees
+
+
+def dff_delay_figures(folder, nominal):
+    """CLK to Q rise and fall delay, zero crossing to zero crossing.
+
+    The rising CLK opens the slave, and Q may move only then, so the latch
+    rule of measure.clock_to_output holds with CLK as the clock. The run is
+    read from DFF_DELAY_READ_PERIODS after the start on, which leaves out the
+    first rising CLK, at which Q keeps its start value. Q - Q_N must still
+    hold DLAT_STORED_LEAST of the nominal swing where CLK rises, because an
+    output that has sagged towards zero in the hold phase crosses zero early
+    and would flatter the delay.
+    """
+    table = measure.read_table(Path(folder) / "delay.txt")
+    when = measure.column(table, "time")
+    read = when >= DELAY_START_S + DFF_DELAY_READ_PERIODS * DELAY_PERIOD_S
+    if np.count_nonzero(read) < 2:
+        raise MeasureError(f"delay.txt ends at {when[-1]:g} s, before the edges that the bench reads")
+    clock = measure.column(table, "v(lc)") - measure.column(table, "v(lc_n)")
+    out = measure.column(table, "v(lq)") - measure.column(table, "v(lq_n)")
+    rise, fall = measure.clock_to_output(when[read], clock[read], out[read])
+
+    # Check the held output where CLK rises
+    least = DLAT_STORED_LEAST * nominal["swing_mv"] / 1000
+    for moment in measure.crossings(when[read], clock[read])[0]:
+        held = float(np.interp(moment, when, out))
+        if not abs(held) >= least:
+            raise MeasureError(f"Q - Q_N is {held:+.3f} V where CLK rises at {moment * 1e12:.1f} ps in delay.txt, "
+                               f"less than the {least:.3f} V of a held bit, so its zero crossing gives no delay")
+    return {"delay_rise_ps": rise * 1e12, "delay_fall_ps": fall * 1e12, "delay_ps": measure.slower(rise, fall) * 1e12}
+
+
+def dff_samples(time, clock, data, output, count):
+    """Captured bit and output level at the last count samples, as (bit, level, level) for measure.held_share.
+
+    A sample is taken where the clock crosses zero rising, the instant at which
+    the slave opens for the next bit. Its bit is the sign of the data where the
+    clock rose the time before, which the flip-flop captured then.
+    """
+    time = np.asarray(time, dtype=float)
+    rising, _ = measure.crossings(time, clock)
+    if len(rising) < count + 1:
+        raise MeasureError(f"samples: the clock rises {len(rising)} times, fewer than the {count + 1} "
+                           f"that {count} samples need")
+    samples = []
+    for capture, sample in zip(rising[-count - 1:-1], rising[-count:]):
+        at_capture = float(np.interp(capture, time, data))
+        if at_capture == 0:
+            raise MeasureError(f"samples: the data are exactly zero at the rising clock at {capture * 1e12:.1f} ps")
+        level = float(np.interp(sample, time, output))
+        samples.append((1 if at_capture > 0 else 0, level, level))
+    return samples
+
+
+def dff_capture(folder, name, ghz, swing_q_mv, swing_qn_mv):
+    """Share of its DC hold swing that each output keeps between neighbouring samples of one toggle run, as (Q, Q_N)."""
+    table = measure.read_table(Path(folder) / name)
+    when = measure.column(table, "time")
+    period = 1e-9 / ghz
+    if when[-1] < DFF_TOGGLE_PERIODS * period * (1 - 1e-6):
+        raise MeasureError(f"{name} ends at {when[-1]:g} s, before {DFF_TOGGLE_PERIODS} periods of {ghz:g} GHz")
+
+    # Sample each output
+    clock = measure.column(table, "v(lc)") - measure.column(table, "v(lc_n)")
+    data = measure.column(table, "v(ld)") - measure.column(table, "v(ld_n)")
+    shares = []
+    for vector, swing, inverted in (("v(lq)", swing_q_mv, False), ("v(lq_n)", swing_qn_mv, True)):
+        samples = dff_samples(when, clock, data, measure.column(table, vector), DFF_TOGGLE_MEASURED_SAMPLES)
+        shares.append(measure.held_share(samples, swing / 1000, inverted))
+    return tuple(shares)
+
+
+def dff_toggle(folder, header, netlist, sensed, frequencies_ghz, swing_q_mv, swing_qn_mv,
+               bisections=DFF_TOGGLE_BISECTIONS, report=None, deck=None):
+    """Highest clock at which dff captures data toggling every cycle, by search_toggle.
+
+    Returns (toggle_ghz, notes, points), where points lists (ghz, Q share,
+    Q_N share) of every frequency run. deck makes each run's deck, dff_deck
+    unless given.
+    """
+    report = report or (lambda line: print(f"dff: {line}", flush=True))
+    deck = deck or dff_deck
+    points = []
+
+    def run(ghz):
+        # Run and judge one frequency
+        name = f"toggle_{len(points)}.txt"
+        run_ngspice(folder, f"dff_toggle_{len(points)}", deck(header, netlist, sensed, ghz, name), [name])
+        shares = dff_capture(folder, name, ghz, swing_q_mv, swing_qn_mv)
+        points.append((ghz, *shares))
+        report(f"at {ghz:.4g} GHz Q keeps {shares[0]:.3f} and Q_N {shares[1]:.3f} of the DC hold swing at the sample "
+               f"({'pass' if min(shares) >= TOGGLE_LIMIT else 'fail'})")
+        return min(shares)
+
+    found, notes = search_toggle(frequencies_ghz, run, bisections, report)
+    return found, notes, points
+
+
+def dff(folder, header, netlist, frequencies_ghz=DFF_TOGGLE_GHZ, bisections=DFF_TOGGLE_BISECTIONS, extra="",
+        report=None):
+    """Run the dff decks in folder and return (figures, notes, points).
+
+    A rise delay is the one at which Q - Q_N rises after CLK rises, a fall
+    delay the one at which it falls. The toggle shares are read against the
+    slave's DC swing with D equal (swing_q_c0_mv and swing_qn_c0_mv). extra
+    holds netlist lines that go in before the control section of every deck,
+    for tests. report prints progress.
+    """
+    flop = design_points.sizes("CML_DFF")
+    nominal = {"swing_mv": flop["swing_mv"], "tail_ua": flop["tail_ua"]}
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sensed = write_dff_sensed(netlist, dff_nets(netlist), folder / "dff_sensed.spice")
+
+    # Add the test's lines to every deck
+    deck = dff_deck
+    if extra:
+        def deck(*arguments):
+            return dff_deck(*arguments).replace("\n.control\n", f"\n{extra.strip()}\n\n.control\n", 1)
+
+    # Run the DC states, the knees and the delay edges
+    run_ngspice(folder, "dff", deck(header, netlist, sensed), ["dc_one.txt", "dc_zero.txt", "knee.txt", "delay.txt"])
+    figures = dff_dc_figures(folder, nominal)
+    figures |= dff_knee_figures(folder, figures)
+    figures |= dff_delay_figures(folder, nominal)
+
+    # Search the toggle rate
+    notes, points = [], []
+    if frequencies_ghz:
+        figures["toggle_ghz"], notes, points = dff_toggle(
+            folder, header, netlist, sensed, frequencies_ghz, figures["swing_q_c0_mv"], figures["swing_qn_c0_mv"],
+            bisections, report, deck)
+    return figures, notes, points
+
+
 # Command line
 
 ORDER = {
@@ -831,10 +1392,20 @@ ORDER = {
              "tail_drain_d1_g0_mv", "tail_drain_d0_g0_mv", "tail_drain_d1_g0x_mv", "tail_drain_d0_g0x_mv", "vbn_mv",
              "held_share", "held_share_1", "held_share_0",
              "delay_ps", "delay_rise_ps", "delay_fall_ps", "toggle_ghz"],
+    "dff": ["swing_mv", "swing_q_mv", "swing_qn_mv"]
+           + [f"swing_{output}_{clock}_mv" for output in ("q", "qn") for clock in DFF_CLOCKS]
+           + ["tail_ua"] + [f"tail_{latch}_{state}_ua" for latch in ("master", "slave") for state in DFF_STATES]
+           + ["headroom_mv", "headroom_master_mv", "headroom_slave_mv", "knee_master_mv", "knee_slave_mv",
+              "tail_drain_mv", "tail_drain_master_mv", "tail_drain_slave_mv"]
+           + [f"tail_drain_{latch}_{state}_mv" for latch in ("master", "slave") for state in DFF_STATES]
+           + ["vbn_mv", "held_share", "held_share_master", "held_share_slave", "held_share_master_1",
+              "held_share_master_0", "held_share_slave_1", "held_share_slave_0",
+              "delay_ps", "delay_rise_ps", "delay_fall_ps", "toggle_ghz"],
 }
 
 # Cells that each bench's netlist must hold
-CELLS = {"buf_x1": ["CML_BUF_X1", "CML_BIAS"], "bias": ["CML_BIAS"], "dlat": ["CML_DLAT", "CML_BUF_X1", "CML_BIAS"]}
+CELLS = {"buf_x1": ["CML_BUF_X1", "CML_BIAS"], "bias": ["CML_BIAS"], "dlat": ["CML_DLAT", "CML_BUF_X1", "CML_BIAS"],
+         "dff": ["CML_DFF", "CML_BUF_X1", "CML_BIAS"]}
 
 
 def _environment(name):
@@ -865,6 +1436,12 @@ def main(argv=None):
         elif name == "dlat":
             tail, tail_note = tail_size(netlist, "CML_DLAT"), ""
             print(f"{name} at {corner}: knee device {describe_tail(tail)}, tail net {tail['node']}", flush=True)
+        elif name == "dff":
+            nets, tail_note = dff_nets(netlist), ""
+            for latch in ("master", "slave"):
+                print(f"{name} at {corner}: {latch}'s knee device {describe_tail(nets[latch])}, "
+                      f"tail net {nets[latch]['node']}", flush=True)
+            print(f"{name} at {corner}: master's outputs {nets['m']} and {nets['m_n']}", flush=True)
         else:
             tail, tail_note = mirror_tail(netlist)
             print(f"{name} at {corner}: mirror device {describe_tail(tail)}", flush=True)
@@ -879,6 +1456,9 @@ def main(argv=None):
         elif name == "dlat":
             figures, notes, _ = dlat(folder, header, netlist, DLAT_TOGGLE_GHZ, DLAT_TOGGLE_BISECTIONS,
                                      report=lambda line: print(f"{name} at {corner}: {line}", flush=True))
+        elif name == "dff":
+            figures, notes, _ = dff(folder, header, netlist, DFF_TOGGLE_GHZ, DFF_TOGGLE_BISECTIONS,
+                                    report=lambda line: print(f"{name} at {corner}: {line}", flush=True))
         else:
             figures, notes = bias(folder, header, netlist), []
         if tail_note:

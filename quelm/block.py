@@ -445,7 +445,9 @@ def check_pin_pairs(design, pairs):
 
     # Look up the partner of every positive pin. A positive net whose partner pin sits
     # on a net of another name is caught here, which the names alone cannot show.
-    partner_of, wrong = dict(pairs), []
+    # A pair taken crossed, its positive pin on the negative net, inverts the
+    # signal and is still one pair.
+    partner_of, wrong = dict(pairs) | {negative: positive for positive, negative in pairs}, []
     for (component, pin), (cell, net) in sorted(net_of_pin.items()):
         partner_pin = next((pin + suffix for suffix in NEGATIVE_SUFFIXES if pin + suffix in pins_of_cell[cell]), None)
         if partner_pin is None:

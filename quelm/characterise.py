@@ -67,8 +67,9 @@ BIAS = "CML_BIAS"
 INPUT, COMPLEMENT = "A", "A_N"
 OUTPUTS = {"X": "positive_unate", "X_N": "negative_unate"}
 
-# The latch and its outputs
+# The latch, the flip-flop and their outputs
 LATCH = "CML_DLAT"
+FLIP_FLOP = "CML_DFF"
 LATCH_OUTPUTS = {"Q": "positive_unate", "Q_N": "negative_unate"}
 
 # Port orders that the decks wire
@@ -76,6 +77,7 @@ DECK_PORTS = {
     BUFFER: bench.PORTS[BUFFER],
     BIAS: bench.PORTS[BIAS],
     LATCH: ["D", "D_N", "GATE", "GATE_N", "Q", "Q_N", "VBN", "VDD", "VSS"],
+    FLIP_FLOP: ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBN", "VDD", "VSS"],
 }
 
 # Edges of one latch table run in order, each with its input, whether it rises
@@ -92,6 +94,27 @@ LATCH_EDGES = [
     ("open_onto_0", "GATE", True, "fall"),
 ]
 
+# Edges of one flip-flop table run in the same form. Q takes D at the rise of
+# CLK, and the run visits each of the eight states of CLK, D and Q. CLK rises
+# once onto each level of D and once onto the level that Q already holds, and
+# falls once with the master keeping its level and twice with it taking a new D.
+# On those two falls the master opens while the slave closes, and a slave that
+# has not closed before the master turns over loses Q. The schematic stand-in
+# does so at clock slews of 0.24 ns at tt and 0.16 ns at ss with 1 fF loads,
+# which the run refuses as an output that moves where the cell holds.
+FLIP_FLOP_EDGES = [
+    ("d_rise_while_low", "D", True, None),
+    ("rise_onto_1", "CLK", True, "rise"),
+    ("fall_keeping_1", "CLK", False, None),
+    ("rise_keeping_1", "CLK", True, None),
+    ("d_fall_while_high", "D", False, None),
+    ("fall_master_to_0", "CLK", False, None),
+    ("rise_onto_0", "CLK", True, "fall"),
+    ("d_rise_while_high", "D", True, None),
+    ("fall_master_to_1", "CLK", False, None),
+    ("d_fall_while_low", "D", False, None),
+]
+
 # Time after each latch edge that makes an output edge, and after one that does
 # not. The source of the pair that the clock turns off floats and settles
 # through subthreshold current alone, which draws supply current for about 2 ns,
@@ -99,6 +122,37 @@ LATCH_EDGES = [
 # to come back within 1e-3.
 LATCH_SETTLE_S = 2.4e-9
 PREPARE_S = 1.6e-9
+
+# Time after each flip-flop edge that makes no output edge. A fall of CLK
+# turns the master over onto a new D, and a D edge while CLK = 0 moves it, while
+# the sources of the pairs that the clocks cut off float in both cores. The
+# supply current of a state then comes back within 1e-3 only about 2 ns after
+# such an edge (0.2 uA of 197.5 uA still off 1.6 ns after a D edge at tt on
+# the schematic stand-in, 0.04 uA after 2.4 ns).
+FLIP_FLOP_PREPARE_S = 2.4e-9
+
+# Largest transient step of the flip-flop's table and constraint runs. A
+# table run lasts 25 ns and holds twice the latch's devices, and with 2 ps
+# instead of 1 ps it takes 45% of the CPU time, while its delays and slews move
+# by at most 0.02 ps and its energies by under 0.1% (draft extraction, tt,
+# 0.08 ns, 10 fF) and its setup and hold by at most one bisection bracket.
+FLIP_FLOP_STEP_S = 2e-12
+
+# What the decks and measurements of each clocked cell need: its clock, the
+# sense of the clock edge that closes the data input, the levels before the
+# first edge of a table run, the sources of its clock pins, the arcs into Q and
+# Q_N, the time after an edge that makes no output edge, the largest step of
+# its runs, the key of its VBN capacitance and the prefix of its run folders.
+SEQUENTIAL = {
+    LATCH: {"noun": "latch", "clock": "GATE", "closing_rising": False, "edges": LATCH_EDGES,
+            "start": {"D": 0, "GATE": 1, "Q": 0}, "sources": ("vg", "vgn"),
+            "arcs": (("D", "combinational"), ("GATE", "rising_edge")), "prepare_s": PREPARE_S, "step_s": STEP_S,
+            "vbn": "latch_VBN", "prefix": "latch"},
+    FLIP_FLOP: {"noun": "flip-flop", "clock": "CLK", "closing_rising": True, "edges": FLIP_FLOP_EDGES,
+                "start": {"D": 0, "CLK": 0, "Q": 0}, "sources": ("vclk", "vclkn"),
+                "arcs": (("CLK", "rising_edge"),), "prepare_s": FLIP_FLOP_PREPARE_S, "step_s": FLIP_FLOP_STEP_S,
+                "vbn": "flip_flop_VBN", "prefix": "flip_flop"},
+}
 
 # Time after the step on the latch's VBN. The source of the hold pair floats
 # in the same way while the latch is open, so the pin's current falls under
@@ -243,13 +297,13 @@ def control(runs):
     return lines + runs + [".endc", ".end", ""]
 
 
-def load_runs(capacitors, loads_pf, stop, table, probes):
+def load_runs(capacitors, loads_pf, stop, table, probes, step=STEP_S):
     """One transient per load on both output capacitors, each written to table_INDEX.txt"""
     runs = []
     for index, load in enumerate(loads_pf):
         runs += [f"alter {name} = {load}p" for name in capacitors]
         runs += [
-            f"tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e}",
+            f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
             f"wrdata {table}_{index}.txt {probes}",
             "destroy all",
         ]
@@ -296,71 +350,116 @@ def vbn_deck(corner, paths):
     return "\n".join(lines + control(runs))
 
 
-def latch_window(slew_ns):
-    """[(name, input, rising, Q edge, start, end)] of one latch table run, and its stop, in s."""
+def latch_window(slew_ns, cell=LATCH):
+    """[(name, input, rising, Q edge, start, end)] of one table run of a clocked cell, and its stop, in s."""
+    spec = SEQUENTIAL[cell]
     length = slew_ns * 1e-9 / SLEW_SHARE
     edges, start = [], FIRST_EDGE_S
-    for name, pin, rising, made in LATCH_EDGES:
-        end = start + length + (LATCH_SETTLE_S if made else PREPARE_S)
+    for name, pin, rising, made in spec["edges"]:
+        end = start + length + (LATCH_SETTLE_S if made else spec["prepare_s"])
         edges.append((name, pin, rising, made, start, end))
         start = end
     return edges, start
 
 
-def latch_states():
-    """Levels of D, GATE and Q before the first edge of a table run and after each edge."""
-    levels = {"D": 0, "GATE": 1, "Q": 0}
+def latch_states(cell=LATCH):
+    """Levels of D, the clock and Q before the first edge of a table run and after each edge.
+
+    Q follows D while GATE = 1 in the latch, and takes D at the rise of CLK in the flip-flop.
+    """
+    spec = SEQUENTIAL[cell]
+    clock = spec["clock"]
+    levels = dict(spec["start"])
     states = [dict(levels)]
-    for _, pin, rising, _ in LATCH_EDGES:
+    for _, pin, rising, _ in spec["edges"]:
         levels[pin] = int(rising)
-        if levels["GATE"]:
+        if cell == LATCH and levels[clock]:
+            levels["Q"] = levels["D"]
+        if cell == FLIP_FLOP and pin == clock and rising:
             levels["Q"] = levels["D"]
         states.append(dict(levels))
     return states
 
 
-def state_when(levels):
-    """The Liberty condition of one static state of the latch, Q only where it holds."""
-    pins = ["GATE", "D"] + ([] if levels["GATE"] else ["Q"])
+def state_when(levels, cell=LATCH):
+    """The Liberty condition of one static state, Q only where the latch holds and always in the flip-flop."""
+    clock = SEQUENTIAL[cell]["clock"]
+    holds = cell == FLIP_FLOP or not levels[clock]
+    pins = [clock, "D"] + (["Q"] if holds else [])
     return " & ".join(f"{pin} & !{pin}_N" if levels[pin] else f"!{pin} & {pin}_N" for pin in pins)
 
 
-def latch_table_deck(corner, paths, slew_ns, loads_pf):
-    """One run per load at one input slew, through every edge of LATCH_EDGES."""
+def start_lines(cell, vdd, q):
+    """The .nodeset that starts the flip-flop's slave on a level of Q, none for the latch.
+
+    While CLK = 0 the slave holds, so the operating point alone could settle
+    it on either level or on its balance point. Hint the level that the run
+    needs, and let the measurement refuse a run that starts elsewhere.
+    """
+    if cell != FLIP_FLOP:
+        return []
+    low = vdd - INPUT_SWING_V
+    levels = (vdd, low) if q else (low, vdd)
+    return [f".nodeset v(q)={levels[0]:.6f} v(q_n)={levels[1]:.6f}"]
+
+
+def dut_line(cell, vbn="vbn"):
+    """The instance of a clocked cell, its clock pins on their own nodes."""
+    clock = SEQUENTIAL[cell]["clock"].lower()
+    return f"xdut d d_n {clock} {clock}_n q q_n {vbn} vdd vss {cell}"
+
+
+def latch_table_deck(corner, paths, slew_ns, loads_pf, cell=LATCH):
+    """One run per load at one input slew, through every edge of the clocked cell's table run."""
+    spec = SEQUENTIAL[cell]
+    clock = spec["clock"]
+    node = clock.lower()
+    positive, negative = spec["sources"]
     vdd = vdd_of(corner)
     low = vdd - INPUT_SWING_V
     length = slew_ns * 1e-9 / SLEW_SHARE
-    edges, stop = latch_window(slew_ns)
-    starts = {pin: [edge[4] for edge in edges if edge[1] == pin] for pin in ("D", "GATE")}
-    lines = opening(f"{LATCH} tables at {corner}, input slew {slew_ns} ns", corner, paths)
+    edges, stop = latch_window(slew_ns, cell)
+    starts = {pin: [edge[4] for edge in edges if edge[1] == pin] for pin in ("D", clock)}
+    start = spec["start"]
+    lines = opening(f"{cell} tables at {corner}, input slew {slew_ns} ns", corner, paths)
     lines += [
-        pwl("vd", "d", toggles(low, vdd, False, starts["D"], length)),
-        pwl("vdn", "d_n", toggles(low, vdd, True, starts["D"], length)),
-        pwl("vg", "gate", toggles(low, vdd, True, starts["GATE"], length)),
-        pwl("vgn", "gate_n", toggles(low, vdd, False, starts["GATE"], length)),
-        f"xdut d d_n gate gate_n q q_n vbn vdd vss {LATCH}",
+        pwl("vd", "d", toggles(low, vdd, bool(start["D"]), starts["D"], length)),
+        pwl("vdn", "d_n", toggles(low, vdd, not start["D"], starts["D"], length)),
+        pwl(positive, node, toggles(low, vdd, bool(start[clock]), starts[clock], length)),
+        pwl(negative, f"{node}_n", toggles(low, vdd, not start[clock], starts[clock], length)),
+        dut_line(cell),
         f"cq q 0 {loads_pf[0]}p",
         f"cqn q_n 0 {loads_pf[0]}p",
-    ]
-    runs = load_runs(["cq", "cqn"], loads_pf, stop, "latch", "v(d) v(gate) v(q) v(q_n) i(vdd) i(vd) i(vdn) i(vg) i(vgn)")
+    ] + start_lines(cell, vdd, start["Q"])
+    probes = f"v(d) v({node}) v(q) v(q_n) i(vdd) i(vd) i(vdn) i({positive}) i({negative})"
+    runs = load_runs(["cq", "cqn"], loads_pf, stop, spec["prefix"], probes, spec["step_s"])
     return "\n".join(lines + control(runs))
 
 
-def latch_vbn_deck(corner, paths):
-    """The latch's VBN pin held at the fixture's level, then stepped up, with the latch open on D = 1."""
+def latch_vbn_deck(corner, paths, cell=LATCH):
+    """The clocked cell's VBN pin held at the fixture's level, then stepped up.
+
+    The latch is open on D = 1. The flip-flop has CLK = 0, its master open on
+    D = 1 and its slave holding Q = 1.
+    """
+    spec = SEQUENTIAL[cell]
+    node = spec["clock"].lower()
+    positive, negative = spec["sources"]
     vdd = vdd_of(corner)
-    lines = opening(f"{LATCH} VBN capacitance at {corner}", corner, paths)
+    clock_high = cell == LATCH
+    lines = opening(f"{cell} VBN capacitance at {corner}", corner, paths)
     lines += vbn_step_lines() + [
         f"vd d 0 {vdd}",
         f"vdn d_n 0 {vdd - INPUT_SWING_V}",
-        f"vg gate 0 {vdd}",
-        f"vgn gate_n 0 {vdd - INPUT_SWING_V}",
-        f"xdut d d_n gate gate_n q q_n vbn_pin vdd vss {LATCH}",
+        f"{positive} {node} 0 {vdd if clock_high else vdd - INPUT_SWING_V}",
+        f"{negative} {node}_n 0 {vdd - INPUT_SWING_V if clock_high else vdd}",
+        dut_line(cell, "vbn_pin"),
         f"cq q 0 {CAPACITANCE_LOAD_PF}p",
         f"cqn q_n 0 {CAPACITANCE_LOAD_PF}p",
-    ]
+    ] + start_lines(cell, vdd, 1)
     stop = FIRST_EDGE_S + LATCH_BIAS_SETTLE_S
-    runs = [f"tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e}", "wrdata latch_vbn_step.txt i(vstep)"]
+    output = f"{spec['prefix']}_vbn_step.txt"
+    runs = [f"tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e}", f"wrdata {output} i(vstep)"]
     return "\n".join(lines + control(runs))
 
 
@@ -374,14 +473,21 @@ def constraint_bracket(data_slew_ns, clock_slew_ns):
 
 
 def constraint_times(trial):
-    """Time at which GATE crosses mid-swing on its way down, and the stop of one run, in s."""
+    """Time at which the closing clock edge crosses mid-swing, and the stop of one run, in s."""
     earliest, _ = constraint_bracket(trial.data_slew_ns, trial.clock_slew_ns)
     closing = CONSTRAINT_START_S + trial.data_slew_ns * 1e-9 / SLEW_SHARE / 2 - earliest
     return closing, closing + max(0.0, trial.offset_s) + CAPTURE_S
 
 
-def constraint_sources(corner, trial):
-    """{source: points} of one constraint run: the latch starts open on the old data, and GATE falls."""
+def constraint_sources(corner, trial, cell=LATCH):
+    """{source: points} of one constraint run.
+
+    The cell starts on the old data, the latch open and the flip-flop with CLK
+    low, and its clock then makes the edge that closes the data input, the
+    fall of GATE or the rise of CLK.
+    """
+    spec = SEQUENTIAL[cell]
+    positive, negative = spec["sources"]
     vdd = vdd_of(corner)
     low = vdd - INPUT_SWING_V
     closing, _ = constraint_times(trial)
@@ -389,32 +495,41 @@ def constraint_sources(corner, trial):
     clock_length = trial.clock_slew_ns * 1e-9 / SLEW_SHARE
     data_start = closing + trial.offset_s - data_length / 2
     clock_start = closing - clock_length / 2
+    clock_high = not spec["closing_rising"]
     return {
         "vd": toggles(low, vdd, not trial.data_rising, [data_start], data_length),
         "vdn": toggles(low, vdd, trial.data_rising, [data_start], data_length),
-        "vg": toggles(low, vdd, True, [clock_start], clock_length),
-        "vgn": toggles(low, vdd, False, [clock_start], clock_length),
+        positive: toggles(low, vdd, clock_high, [clock_start], clock_length),
+        negative: toggles(low, vdd, not clock_high, [clock_start], clock_length),
     }
 
 
-def constraint_deck(corner, paths, trials):
+def constraint_deck(corner, paths, trials, cell=LATCH):
     """One run per trial, each with its own data edge and load, in one session."""
-    nodes = {"vd": "d", "vdn": "d_n", "vg": "gate", "vgn": "gate_n"}
-    first = constraint_sources(corner, trials[0])
-    lines = opening(f"{LATCH} setup and hold at {corner}, {len(trials)} runs", corner, paths)
+    spec = SEQUENTIAL[cell]
+    node = spec["clock"].lower()
+    positive, negative = spec["sources"]
+    nodes = {"vd": "d", "vdn": "d_n", positive: node, negative: f"{node}_n"}
+
+    # Refuse trials of both data edges, whose flip-flop would start on two levels of Q
+    senses = {trial.data_rising for trial in trials}
+    if len(senses) != 1:
+        raise CharacteriseError(f"{cell} setup and hold at {corner}: one session mixes rising and falling data edges")
+    first = constraint_sources(corner, trials[0], cell)
+    lines = opening(f"{cell} setup and hold at {corner}, {len(trials)} runs", corner, paths)
     lines += [pwl(name, nodes[name], points) for name, points in first.items()]
-    lines += [f"xdut d d_n gate gate_n q q_n vbn vdd vss {LATCH}",
-              f"cq q 0 {trials[0].load_pf}p", f"cqn q_n 0 {trials[0].load_pf}p"]
+    lines += [dut_line(cell), f"cq q 0 {trials[0].load_pf}p", f"cqn q_n 0 {trials[0].load_pf}p"]
+    lines += start_lines(cell, vdd_of(corner), int(not trials[0].data_rising))
     runs = []
     for index, trial in enumerate(trials):
         _, stop = constraint_times(trial)
-        for name, points in constraint_sources(corner, trial).items():
+        for name, points in constraint_sources(corner, trial, cell).items():
             runs.append(f"alter @{name}[pwl] = [ " + " ".join(f"{moment:.6e} {level:.6f}" for moment, level in points) + " ]")
         runs += [
             f"alter cq = {trial.load_pf}p",
             f"alter cqn = {trial.load_pf}p",
-            f"tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e}",
-            f"wrdata run_{index}.txt v(d) v(gate) v(q) v(q_n)",
+            f"tran {spec['step_s']:.3e} {stop:.6e} 0 {spec['step_s']:.3e}",
+            f"wrdata run_{index}.txt v(d) v({node}) v(q) v(q_n)",
             "destroy all",
         ]
     return "\n".join(lines + control(runs))
@@ -560,25 +675,37 @@ def pin_charge(table, corner, slew_ns):
     return found
 
 
-def latch_figures(table, corner, slew_ns):
-    """Delays, slews and supply energies of the latch's output edges, and its static currents, of one run."""
+def latch_figures(table, corner, slew_ns, cell=LATCH):
+    """Delays, slews and supply energies of a clocked cell's output edges, and its static currents, of one run."""
+    spec = SEQUENTIAL[cell]
+    clock = spec["clock"]
     vdd = vdd_of(corner)
     delay_level = vdd - float(liberty.DELAY_BELOW_VDD)
-    edges, stop = latch_window(slew_ns)
+    edges, stop = latch_window(slew_ns, cell)
     when = measure.column(table, "time")
-    if when[-1] < stop - STEP_S:
+    if when[-1] < stop - spec["step_s"]:
         raise MeasureError(f"the run ends at {when[-1] * 1e12:.1f} ps, before {stop * 1e12:.1f} ps")
     supply = -measure.column(table, "i(vdd)")
-    inputs = {"D": measure.column(table, "v(d)"), "GATE": measure.column(table, "v(gate)")}
+    inputs = {"D": measure.column(table, "v(d)"), clock: measure.column(table, f"v({clock.lower()})")}
     outputs = {"Q": measure.column(table, "v(q)"), "Q_N": measure.column(table, "v(q_n)")}
+
+    # Refuse an output that crosses mid-swing where the cell holds, first, as a state it loses also draws another current
+    for name, pin, rising, made, start, end in edges:
+        if made is not None:
+            continue
+        for output, value in outputs.items():
+            crossed = [found for edge in measure.crossings(when, value, delay_level) for found in edge if start <= found <= end]
+            if crossed:
+                raise MeasureError(f"{output} crosses {delay_level:.4f} V at {crossed[0] * 1e12:.1f} ps after {name}, "
+                                   f"where the {spec['noun']} holds")
 
     # Static supply current before the first edge and at the end of each edge's span
     moments = [edges[0][4]] + [edge[5] for edge in edges]
     currents = collections.defaultdict(list)
     after = []
-    for levels, moment in zip(latch_states(), moments):
+    for levels, moment in zip(latch_states(cell), moments):
         current = settled(when, supply, moment)
-        currents[state_when(levels)].append(current)
+        currents[state_when(levels, cell)].append(current)
         after.append(current)
 
     # Refuse a state whose current differs between its visits, as the buffer's run does between its ends
@@ -590,13 +717,7 @@ def latch_figures(table, corner, slew_ns):
 
     for (name, pin, rising, made, start, end), static in zip(edges, after[1:]):
         moment = first_crossing(when, inputs[pin], delay_level, start, rising)
-
-        # Refuse an output that crosses mid-swing where the latch holds
         if made is None:
-            for output, value in outputs.items():
-                crossed = [found for edge in measure.crossings(when, value, delay_level) for found in edge if start <= found <= end]
-                if crossed:
-                    raise MeasureError(f"{output} crosses {delay_level:.4f} V at {crossed[0] * 1e12:.1f} ps after {name}, where the latch holds")
             continue
 
         # Measure both outputs of an edge that moves Q
@@ -613,12 +734,16 @@ def latch_figures(table, corner, slew_ns):
     return figures
 
 
-def latch_pin_charge(table, corner, slew_ns):
-    """Capacitance of D, D_N, GATE and GATE_N, the mean charge over swing of each pin's edges, in pF."""
-    edges, _ = latch_window(slew_ns)
+def latch_pin_charge(table, corner, slew_ns, cell=LATCH):
+    """Capacitance of D, D_N and the two clock pins, the mean charge over swing of each pin's edges, in pF."""
+    spec = SEQUENTIAL[cell]
+    clock = spec["clock"]
+    positive, negative = spec["sources"]
+    edges, _ = latch_window(slew_ns, cell)
     when = measure.column(table, "time")
     found = {}
-    for pin, column, along in (("D", "i(vd)", True), ("D_N", "i(vdn)", False), ("GATE", "i(vg)", True), ("GATE_N", "i(vgn)", False)):
+    for pin, column, along in (("D", "i(vd)", True), ("D_N", "i(vdn)", False),
+                               (clock, f"i({positive})", True), (f"{clock}_N", f"i({negative})", False)):
         current = -measure.column(table, column)
         values = []
         for name, moved, rising, _, start, end in edges:
@@ -633,26 +758,29 @@ def latch_pin_charge(table, corner, slew_ns):
     return found
 
 
-def constraint_outcome(table, corner, kind, data_rising):
+def constraint_outcome(table, corner, kind, data_rising, cell=LATCH):
     """(passed, data edge less closing edge in s, share of the DC swing) of one constraint run.
 
-    Both edges are timed where they cross VDD - 200 mV. Setup passes when Q - Q_N
-    shows the new state with at least CAPTURE_SHARE of its DC swing CAPTURE_S
-    after the closing edge. Hold passes when the old state keeps that share at
-    every time up to CAPTURE_S after the later of the two edges.
+    Both edges are timed where they cross VDD - 200 mV, the closing edge being
+    the fall of GATE or the rise of CLK. Setup passes when Q - Q_N shows the new
+    state with at least CAPTURE_SHARE of its DC swing CAPTURE_S after the
+    closing edge. Hold passes when the old state keeps that share at every time
+    up to CAPTURE_S after the later of the two edges.
     """
+    spec = SEQUENTIAL[cell]
     vdd = vdd_of(corner)
     level = vdd - float(liberty.DELAY_BELOW_VDD)
     when = measure.column(table, "time")
     difference = measure.column(table, "v(q)") - measure.column(table, "v(q_n)")
-    closing = first_crossing(when, measure.column(table, "v(gate)"), level, 0.0, False)
+    clock = measure.column(table, f"v({spec['clock'].lower()})")
+    closing = first_crossing(when, clock, level, 0.0, spec["closing_rising"])
     data = first_crossing(when, measure.column(table, "v(d)"), level, 0.0, data_rising)
 
     # Take the DC swing of the old state before any edge
     new = 1.0 if data_rising else -1.0
     swing = -new * settled(when, difference, CONSTRAINT_START_S)
     if swing <= 0:
-        raise MeasureError("the latch does not start in the state before the data edge")
+        raise MeasureError(f"the {spec['noun']} does not start in the state before the data edge")
 
     # Read the new state at one time, or the old state over the whole run
     if kind == "setup":
@@ -661,7 +789,7 @@ def constraint_outcome(table, corner, kind, data_rising):
         moment = max(closing, data) + CAPTURE_S
     else:
         raise CharacteriseError(f"unknown constraint {kind}, expected setup or hold")
-    if when[-1] < moment - STEP_S:
+    if when[-1] < moment - spec["step_s"]:
         raise MeasureError(f"the run ends at {when[-1] * 1e12:.1f} ps, before {moment * 1e12:.1f} ps")
     if kind == "setup":
         share = new * float(np.interp(moment, when, difference)) / swing
@@ -744,28 +872,30 @@ def table_job(corner, extracted, folder, slew_index):
     return corner, "table", slew_index, found
 
 
-def latch_table_job(corner, extracted, folder, slew_index):
-    """One worker's share of the latch: the 5 loads at one slew."""
-    paths = netlists(extracted, (LATCH, BIAS))
+def latch_table_job(corner, extracted, folder, slew_index, cell=LATCH):
+    """One worker's share of a clocked cell: the 5 loads at one slew."""
+    prefix = SEQUENTIAL[cell]["prefix"]
+    paths = netlists(extracted, (cell, BIAS))
     slew = SLEWS_NS[slew_index]
-    folder = Path(folder) / f"latch_slew_{slew_index}"
-    outputs = [f"latch_{index}.txt" for index in range(len(LOADS_PF))]
-    run(folder, "latch", latch_table_deck(corner, paths, slew, LOADS_PF), outputs)
+    folder = Path(folder) / f"{prefix}_slew_{slew_index}"
+    outputs = [f"{prefix}_{index}.txt" for index in range(len(LOADS_PF))]
+    run(folder, prefix, latch_table_deck(corner, paths, slew, LOADS_PF, cell), outputs)
     found = []
     for index in range(len(LOADS_PF)):
-        table = measure.read_table(folder / f"latch_{index}.txt")
-        figures = latch_figures(table, corner, slew)
+        table = measure.read_table(folder / f"{prefix}_{index}.txt")
+        figures = latch_figures(table, corner, slew, cell)
         if slew == CAPACITANCE_SLEW_NS and LOADS_PF[index] == CAPACITANCE_LOAD_PF:
-            figures["pins"] = latch_pin_charge(table, corner, slew)
+            figures["pins"] = latch_pin_charge(table, corner, slew, cell)
         found.append(figures)
-    return corner, "latch_table", slew_index, found
+    return corner, f"{prefix}_table", slew_index, found
 
 
-def constraint_job(corner, extracted, folder, kind, data_rising):
+def constraint_job(corner, extracted, folder, kind, data_rising, cell=LATCH):
     """Setup or hold of one data edge over the 3 by 3 slews, in ns, rows by data slew."""
-    paths = netlists(extracted, (LATCH, BIAS))
+    spec = SEQUENTIAL[cell]
+    paths = netlists(extracted, (cell, BIAS))
     edge = "rise" if data_rising else "fall"
-    folder = Path(folder) / f"{kind}_{edge}"
+    folder = Path(folder) / (f"{kind}_{edge}" if cell == LATCH else f"{spec['prefix']}_{kind}_{edge}")
     load = SETUP_LOAD_PF if kind == "setup" else HOLD_LOAD_PF
 
     # Bracket each point, setup passing with the data early and hold with it late
@@ -780,26 +910,26 @@ def constraint_job(corner, extracted, folder, kind, data_rising):
         trials = [Trial(data, clock, data_rising, load, offset) for (data, clock), offset in pairs]
         name = f"session_{next(sessions)}"
         outputs = [f"run_{index}.txt" for index in range(len(trials))]
-        run(folder, name, constraint_deck(corner, paths, trials), outputs)
+        run(folder, name, constraint_deck(corner, paths, trials, cell), outputs)
         found = []
         for output in outputs:
-            passed, offset, _ = constraint_outcome(measure.read_table(folder / output), corner, kind, data_rising)
+            passed, offset, _ = constraint_outcome(measure.read_table(folder / output), corner, kind, data_rising, cell)
             found.append((passed, offset))
         return found
 
     def label(point):
-        return f"{corner} {kind} of D {edge} at data slew {point[0]} ns, clock slew {point[1]} ns"
+        return f"{corner} {cell} {kind} of D {edge} at data slew {point[0]} ns, clock slew {point[1]} ns"
 
     found = bisect(searches, simulate, label=label)
     sign = -1 if kind == "setup" else 1
     values = [[sign * found[(data, clock)][0] * 1e9 for clock in CONSTRAINT_SLEWS_NS] for data in CONSTRAINT_SLEWS_NS]
     bracket = max(width for _, width in found.values())
-    return corner, "constraint", (kind, data_rising), {"values": values, "bracket_ps": bracket * 1e12}
+    return corner, f"{spec['prefix']}_constraint", (kind, data_rising), {"values": values, "bracket_ps": bracket * 1e12}
 
 
 def pin_job(corner, extracted, folder, cells=(BUFFER, BIAS)):
-    """VBN of the buffer and of the latch, and IREF of the bias cell."""
-    paths = netlists(extracted, [cell for cell in (BUFFER, BIAS, LATCH) if cell in cells])
+    """VBN of the buffer and of each clocked cell listed, and IREF of the bias cell."""
+    paths = netlists(extracted, [cell for cell in (BUFFER, BIAS, LATCH, FLIP_FLOP) if cell in cells])
     folder = Path(folder) / "pins"
     run(folder, "vbn", vbn_deck(corner, paths), ["vbn_step.txt"])
     run(folder, "iref", iref_deck(corner, paths), ["iref_step.txt"])
@@ -808,10 +938,14 @@ def pin_job(corner, extracted, folder, cells=(BUFFER, BIAS)):
     iref, _, _ = step_capacitance(iref_table, "i(vstep)", "IREF")
     bias_supply = -settled(measure.column(iref_table, "time"), measure.column(iref_table, "i(vbias)"), FIRST_EDGE_S)
     pins = {"VBN": vbn, "IREF": iref, "bias_supply_a": bias_supply}
-    if LATCH in cells:
-        run(folder, "latch_vbn", latch_vbn_deck(corner, paths), ["latch_vbn_step.txt"])
-        table = measure.read_table(folder / "latch_vbn_step.txt")
-        pins["latch_VBN"], _, _ = step_capacitance(table, "i(vstep)", "VBN of the latch", LATCH_BIAS_SETTLE_S)
+    for cell in (LATCH, FLIP_FLOP):
+        if cell not in cells:
+            continue
+        spec = SEQUENTIAL[cell]
+        output = f"{spec['prefix']}_vbn_step.txt"
+        run(folder, f"{spec['prefix']}_vbn", latch_vbn_deck(corner, paths, cell), [output])
+        table = measure.read_table(folder / output)
+        pins[spec["vbn"]], _, _ = step_capacitance(table, "i(vstep)", f"VBN of the {spec['noun']}", LATCH_BIAS_SETTLE_S)
     return corner, "pins", None, pins
 
 
@@ -847,8 +981,8 @@ def complete(corner, tables, what):
     return grid
 
 
-def assemble(corner, tables, pins, latch=None):
-    """Liberty data of the cells at one corner from the finished jobs, the latch's if given."""
+def assemble(corner, tables, pins, latch=None, flip_flop=None):
+    """Liberty data of the cells at one corner from the finished jobs, the latch's and the flip-flop's if given."""
     vdd = vdd_of(corner)
     grid = complete(corner, tables, "")
 
@@ -884,21 +1018,23 @@ def assemble(corner, tables, pins, latch=None):
         "arcs": {},
     }
     data = {"slews": SLEWS_NS, "loads": LOADS_PF, "cells": {BUFFER: buffer, BIAS: bias}}
-    if latch is not None:
-        data["cells"][LATCH] = assemble_latch(corner, latch["tables"], pins, latch["constraints"])
-        data["constraint_slews"] = CONSTRAINT_SLEWS_NS
+    for cell, found in ((LATCH, latch), (FLIP_FLOP, flip_flop)):
+        if found is not None:
+            data["cells"][cell] = assemble_latch(corner, found["tables"], pins, found["constraints"], cell)
+            data["constraint_slews"] = CONSTRAINT_SLEWS_NS
     return data
 
 
-def assemble_latch(corner, tables, pins, constraints):
-    """Liberty data of the latch at one corner."""
+def assemble_latch(corner, tables, pins, constraints, cell=LATCH):
+    """Liberty data of a clocked cell at one corner."""
+    spec = SEQUENTIAL[cell]
     vdd = vdd_of(corner)
-    grid = complete(corner, tables, "latch ")
+    grid = complete(corner, tables, f"{spec['noun']} ")
     rows, columns = range(len(SLEWS_NS)), range(len(LOADS_PF))
 
-    # Edges of Q from D through the open latch and from the opening edge of GATE
+    # Edges of Q from D through the open latch and from the opening edge of GATE or the rise of CLK
     events = {}
-    for name, pin, _, made in LATCH_EDGES:
+    for name, pin, _, made in spec["edges"]:
         if made:
             events[(pin, "Q", made)] = name
             events[(pin, "Q_N", "fall" if made == "rise" else "rise")] = name
@@ -906,7 +1042,7 @@ def assemble_latch(corner, tables, pins, constraints):
     arcs = {}
     for output, sense in LATCH_OUTPUTS.items():
         arcs[output] = []
-        for related, kind in (("D", "combinational"), ("GATE", "rising_edge")):
+        for related, kind in spec["arcs"]:
             arc = {"related_pin": related, "type": kind, "sense": sense if kind == "combinational" else "non_unate"}
             for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 arc[key] = [[grid[row][column][(related, output, key)] for column in columns] for row in rows]
@@ -916,36 +1052,42 @@ def assemble_latch(corner, tables, pins, constraints):
                              for column in columns] for row in rows]
             arcs[output].append(arc)
 
-    # Setup and hold of D against the fall of GATE, rise_constraint for a rising D
+    # Setup and hold of D against the closing edge, rise_constraint for a rising D
+    closing = "rising" if spec["closing_rising"] else "falling"
     found = {}
     for kind in ("setup", "hold"):
-        entry = {"related_pin": "GATE", "type": f"{kind}_falling"}
+        entry = {"related_pin": spec["clock"], "type": f"{kind}_{closing}"}
         for rising, group in ((True, "rise_constraint"), (False, "fall_constraint")):
             if (kind, rising) not in constraints:
-                raise CharacteriseError(f"{corner}: no {kind} of D {'rising' if rising else 'falling'}")
+                raise CharacteriseError(f"{corner}: no {kind} of D {'rising' if rising else 'falling'} of {cell}")
             entry[group] = constraints[(kind, rising)]["values"]
         found.setdefault("D", []).append(entry)
 
     # Pin capacitances and static power of every state that a table run visits
+    if spec["vbn"] not in pins:
+        raise CharacteriseError(f"{corner}: no VBN capacitance of {cell}")
     middle = grid[SLEWS_NS.index(CAPACITANCE_SLEW_NS)][LOADS_PF.index(CAPACITANCE_LOAD_PF)]
     leakage = {when: current * vdd * 1e9 for when, current in middle["static_a"].items()}
     return {
-        "capacitance": {**middle["pins"], "VBN": pins["latch_VBN"]},
+        "capacitance": {**middle["pins"], "VBN": pins[spec["vbn"]]},
         "leakage": leakage,
         "cell_leakage": sum(leakage.values()) / len(leakage),
         "arcs": arcs,
         "constraints": found,
-        "notes": constraint_notes(),
+        "notes": constraint_notes(cell),
     }
 
 
-def constraint_notes():
-    """The Liberty header's account of how setup and hold of the latch were taken."""
+def constraint_notes(cell=LATCH):
+    """The Liberty header's account of how setup and hold of a clocked cell were taken."""
+    spec = SEQUENTIAL[cell]
+    sense = "rise" if spec["closing_rising"] else "fall"
+    edge = f"{sense} of {spec['clock']}"
     return [
-        f"Setup and hold of {LATCH} come from a bisection of the data edge against the fall",
-        f"of GATE, {BISECTION_STEPS} halvings of a bracket whose ends are simulated first, both edges",
+        f"Setup and hold of {cell} come from a bisection of the data edge against the {sense}",
+        f"of {spec['clock']}, {BISECTION_STEPS} halvings of a bracket whose ends are simulated first, both edges",
         f"timed at VDD - 200 mV. Setup is met when Q - Q_N shows the new state with {CAPTURE_SHARE:g} of",
-        f"its DC swing {CAPTURE_S * 1e12:g} ps after the fall of GATE, with {SETUP_LOAD_PF * 1000:g} fF on each output. Hold is",
+        f"its DC swing {CAPTURE_S * 1e12:g} ps after the {edge}, with {SETUP_LOAD_PF * 1000:g} fF on each output. Hold is",
         f"met when the old state keeps {CAPTURE_SHARE:g} of that swing until {CAPTURE_S * 1e12:g} ps after the later edge,",
         f"with {HOLD_LOAD_PF * 1000:g} fF on each output. Each table gives the bracket's end that meets it.",
     ]
@@ -967,25 +1109,32 @@ def characterise(corners, extracted, work, jobs, cells=None):
     """Run every job of the corners in a pool of one-thread ngspice workers.
 
     The cells are liberty.CELLS unless given. The buffer and the bias cell are
-    always among them, and the latch's jobs run only when it is one of them.
+    always among them, and the jobs of the latch and of the flip-flop run only
+    when they are among them.
     """
     cells = list(liberty.CELLS) if cells is None else list(cells)
-    unknown = sorted(set(cells) - {BUFFER, BIAS, LATCH})
+    unknown = sorted(set(cells) - {BUFFER, BIAS, LATCH, FLIP_FLOP})
     if unknown or BUFFER not in cells or BIAS not in cells:
-        raise CharacteriseError(f"quelm.characterise runs {BUFFER} and {BIAS}, and {LATCH} if listed, not {', '.join(cells)}")
+        raise CharacteriseError(f"quelm.characterise runs {BUFFER} and {BIAS}, and {LATCH} and {FLIP_FLOP} if listed, "
+                                f"not {', '.join(cells)}")
+    clocked = [cell for cell in (LATCH, FLIP_FLOP) if cell in cells]
+
+    # Check every netlist before any job, so that a cell not yet extracted fails at once with its hint
+    netlists(extracted, cells)
     work = Path(work)
-    results = {corner: {"table": {}, "latch_table": {}, "constraint": {}, "pins": {}} for corner in corners}
+    kinds = ["table", "pins"] + [f"{SEQUENTIAL[cell]['prefix']}_{part}" for cell in clocked for part in ("table", "constraint")]
+    results = {corner: {kind: {} for kind in kinds} for corner in corners}
     started = time.monotonic()
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        # Submit the longest jobs first
+        # Submit the longest jobs first, the flip-flop's before the latch's
         futures = []
         for corner in corners:
             folder = work / corner
-            if LATCH in cells:
+            for cell in reversed(clocked):
                 for kind, rising in itertools.product(("setup", "hold"), (True, False)):
-                    futures.append(pool.submit(constraint_job, corner, extracted, folder, kind, rising))
+                    futures.append(pool.submit(constraint_job, corner, extracted, folder, kind, rising, cell))
                 for index in range(len(SLEWS_NS)):
-                    futures.append(pool.submit(latch_table_job, corner, extracted, folder, index))
+                    futures.append(pool.submit(latch_table_job, corner, extracted, folder, index, cell))
             for index in range(len(SLEWS_NS)):
                 futures.append(pool.submit(table_job, corner, extracted, folder, index))
             futures.append(pool.submit(pin_job, corner, extracted, folder, cells))
@@ -995,24 +1144,28 @@ def characterise(corners, extracted, work, jobs, cells=None):
         for future in futures:
             corner, kind, key, found = future.result()
             results[corner][kind][key] = found
-            if kind == "constraint":
-                what = f"{key[0]} of D {'rising' if key[1] else 'falling'}, brackets within {found['bracket_ps']:.2f} ps"
+            owner = [cell for cell in clocked if kind.startswith(SEQUENTIAL[cell]["prefix"] + "_")]
+            prefix = f"{owner[0]} " if owner else ""
+            if kind.endswith("constraint"):
+                what = (f"{prefix}{key[0]} of D {'rising' if key[1] else 'falling'}, "
+                        f"brackets within {found['bracket_ps']:.2f} ps")
             elif kind == "pins":
                 what = "pins"
             else:
-                what = f"{'latch ' if kind == 'latch_table' else ''}slew {SLEWS_NS[key]} ns"
+                what = f"{prefix}slew {SLEWS_NS[key]} ns"
             print(f"characterise: {corner} {what} done, {time.monotonic() - started:.1f} s", flush=True)
 
     # Assemble each corner
     data = {}
     for corner in corners:
         found = results[corner]
-        latch = None
-        if LATCH in cells:
-            latch = {"tables": [found["latch_table"].get(index) for index in range(len(SLEWS_NS))],
-                     "constraints": found["constraint"]}
+        clocked_data = {}
+        for cell in clocked:
+            prefix = SEQUENTIAL[cell]["prefix"]
+            clocked_data[cell] = {"tables": [found[f"{prefix}_table"].get(index) for index in range(len(SLEWS_NS))],
+                                  "constraints": found[f"{prefix}_constraint"]}
         data[corner] = assemble(corner, [found["table"].get(index) for index in range(len(SLEWS_NS))],
-                                found["pins"][None], latch)
+                                found["pins"][None], clocked_data.get(LATCH), clocked_data.get(FLIP_FLOP))
     return data
 
 

@@ -70,10 +70,27 @@ LATCH_FIGURES = {
     "held": ("dlat.held_share", ""),
 }
 
+# Bench figures of the CML_DFF datasheet, with their units
+FLIP_FLOP_FIGURES = {
+    "swing": ("dff.swing_mv", "mV"),
+    "tail": ("dff.tail_ua", "uA"),
+    "headroom": ("dff.headroom_mv", "mV"),
+    "delay": ("dff.delay_ps", "ps"),
+    "toggle": ("dff.toggle_ghz", "GHz"),
+    "held": ("dff.held_share", ""),
+}
+
+# Clock rates of the power comparison of CML_DFF, GHz
+POWER_GHZ = (1, 2, 4)
+
 # Latch pins of the Liberty figures
 LATCH_DATA = ("D", "D_N")
 LATCH_CLOCK = ("GATE", "GATE_N")
 LATCH_OUTPUTS = ("Q", "Q_N")
+
+# Flip-flop pins of the Liberty figures
+FLIP_FLOP_DATA = ("D", "D_N")
+FLIP_FLOP_CLOCK = ("CLK", "CLK_N")
 
 # Hold-drain spacing of the Quelm deck, as its log prints it
 DRC_COMMAND = "make quelm-drc"
@@ -97,6 +114,17 @@ MEANINGS = {
         "GATE": "enable, Q follows D while GATE = 1",
         "GATE_N": "enable, complement of GATE",
         "Q": "output, D while GATE = 1, held while GATE = 0",
+        "Q_N": "output, complement of Q",
+        "VBN": "tail bias from CML_BIAS",
+        "VDD": "supply",
+        "VSS": "ground",
+    },
+    "CML_DFF": {
+        "D": "data input, true side",
+        "D_N": "data input, complement of D",
+        "CLK": "clock, Q takes D at its rise",
+        "CLK_N": "clock, complement of CLK",
+        "Q": "output, D as it was at the last rise of CLK",
         "Q_N": "output, complement of Q",
         "VBN": "tail bias from CML_BIAS",
         "VDD": "supply",
@@ -538,6 +566,60 @@ def latch_data(values, libraries, kits, drain, netlist):
     return data
 
 
+def flip_flop_data(values, libraries, kits):
+    """Every figure of the CML_DFF datasheet"""
+    cell = "CML_DFF"
+    point = design_points.sizes(cell)
+    load = point["load_ff"] * 1e-15
+    limits = spec_limits(values.config)
+    data = {"cell": cell, "point": point, "iref_ua": design_points.sizes("CML_BIAS")["iref_ua"], "corners": {},
+            "kit": {}, "misses": [], "sources": {corner: library.source for corner, library in libraries.items()}}
+    try:
+        data["pins"] = pins(cell, libraries)
+    except LibertyReadError as error:
+        raise DatasheetError(str(error)) from None
+    for corner, library in libraries.items():
+        figures = {}
+
+        # Take the bench figures and the rows that they miss
+        for key, (figure, unit) in FLIP_FLOP_FIGURES.items():
+            figures[key] = values.get(figure, unit, corner)
+            for row, bound in misses(limits, figure, corner, figures[key][0]):
+                data["misses"].append({"key": key, "corner": corner, "row": row, "bound": f"{bound} {unit}",
+                                       "value": figures[key][0], "unit": unit, "source": figures[key][1]})
+
+        # Read the Liberty at the design-point load and a CML_BUF_X1's slew
+        try:
+            slew = kit.own_slew(library, "CML_BUF_X1", ["X", "X_N"], "A", load)
+            ours = kit.flip_flop_figures(library, cell, load, slew, LATCH_OUTPUTS)
+            data_input = max(library.pin_capacitance(cell, pin) for pin in FLIP_FLOP_DATA)
+            clock_input = max(library.pin_capacitance(cell, pin) for pin in FLIP_FLOP_CLOCK)
+        except (LibertyReadError, KitError) as error:
+            raise DatasheetError(f"the Liberty figures of {cell} at {corner} are missing or unreadable, {error}") from None
+        if ours["leakage_w"] <= 0:
+            raise DatasheetError(f"the static power of {cell} at {corner} is {ours['leakage_w'] * 1e6:g} uW, not positive")
+        source = library.source
+        figures.update({
+            "slew": (slew * 1e12, source),
+            "clock_to_q": (ours["clock_to_output_s"] * 1e12, source),
+            "setup": (ours["setup_s"] * 1e12, source),
+            "hold": (ours["hold_s"] * 1e12, source),
+            "static": (ours["leakage_w"] * 1e6, source),
+            "data_input": (data_input * 1e15, source),
+            "clock_input": (clock_input * 1e15, source),
+            "area": (ours["area_um2"], source),
+        })
+        figures["ours"] = ours
+        data["corners"][corner] = figures
+
+        # Read the kit's flip-flop at the same load and slew
+        try:
+            data["kit"][corner] = kit.flip_flop_figures(kits[corner], kit.KIT_FLIP_FLOP, load, slew, ["Q"])
+        except KitError as error:
+            raise DatasheetError(f"the kit's {kit.KIT_FLIP_FLOP} at {corner} is missing or unreadable, {error}") from None
+    return data
+
+
 # Pair balance
 
 def capacitor_value(text):
@@ -970,23 +1052,23 @@ def wiring_blocks(data):
     ]
 
 
-def latch_comparison_blocks(data):
-    load_ff = data["point"]["load_ff"]
-    name = kit.KIT_LATCH
+def side_by_side(data, name, clock, extra=()):
+    """Rows of a storage cell beside the kit's, the names of both libraries and the area ratio"""
     ours, theirs = data["corners"], data["kit"]
     here = COMPARISON_CORNER
 
     # Set the figures side by side
     rows = [["Area (um2)", show(ours[here]["area"][0]), show(theirs[here]["area_um2"])]]
-    for key, label, kit_key in (("slew", "Input slew on GATE and D", "slew_s"),
-                                ("clock_to_q", "Delay GATE to Q, slower edge", "clock_to_output_s"),
+    for key, label, kit_key in (("slew", f"Input slew on {clock} and D", "slew_s"),
+                                ("clock_to_q", f"Delay {clock} to Q, slower edge", "clock_to_output_s"),
                                 ("setup", "Setup of D, larger edge", "setup_s"),
                                 ("hold", "Hold of D, larger edge", "hold_s")):
         for corner in CORNERS:
             rows.append([f"{label} at {corner} (ps)", show(ours[corner][key][0]), show(theirs[corner][kit_key] * 1e12)])
+    rows += list(extra)
     rows.append([f"Input capacitance of D at {here} (fF)", show(ours[here]["data_input"][0]),
                  show(theirs[here]["data_input_f"] * 1e15)])
-    rows.append([f"Input capacitance of GATE at {here} (fF)", show(ours[here]["clock_input"][0]),
+    rows.append([f"Input capacitance of {clock} at {here} (fF)", show(ours[here]["clock_input"][0]),
                  show(theirs[here]["clock_input_f"] * 1e15)])
     table = list_table(["Figure", data["cell"], name], rows, [44, 20, 20])
 
@@ -995,6 +1077,13 @@ def latch_comparison_blocks(data):
     ours_names = " and ".join(data["sources"][corner] for corner in CORNERS)
     ours_names = ours_names.replace("make lib, ", "") + " of make lib" if "make lib" in ours_names else ours_names
     ratio = ours[here]["area"][0] / theirs[here]["area_um2"]
+    return table, kit_names, ours_names, ratio
+
+
+def latch_comparison_blocks(data):
+    load_ff = data["point"]["load_ff"]
+    name = kit.KIT_LATCH
+    table, kit_names, ours_names, ratio = side_by_side(data, name, "GATE")
     return [
         heading("Beside the kit's latch", "-"),
         paragraph(
@@ -1011,6 +1100,98 @@ def latch_comparison_blocks(data):
             "where an edge of the Quelm latch sweeps 240 mV.",
             "Each delay is the slower of rise and fall, and each setup and hold the larger of a rising and a falling D.",
             f"The input capacitance of {data['cell']} is the larger pin of each pair."),
+        table,
+        paragraph(f"{data['cell']} takes {show(ratio, 2)} times the area of {name}."),
+    ]
+
+
+def flip_flop_text(data, command):
+    point = data["point"]
+    track, hold, clock, tail, load = point["track"], point["hold"], point["clock"], point["tail"], point["load"]
+    swing, tail_ua, load_ff, iref = point["swing_mv"], point["tail_ua"], point["load_ff"], data["iref_ua"]
+    rows = [
+        ("swing", f"Swing of each output, the one furthest from {swing} mV", "mV"),
+        ("tail", f"Tail current of each latch with IREF = {iref} uA", "uA"),
+        ("headroom", "Headroom of either tail drain above its knee", "mV"),
+        ("delay", "Delay CLK to Q at the zero crossings, slower edge", "ps"),
+        ("clock_to_q", f"Liberty delay CLK to Q at {load_ff} fF, slower edge and output", "ps"),
+        ("slew", "Input slew of the Liberty figures, on CLK and D", "ps"),
+        ("setup", "Setup of D before the rise of CLK, larger edge", "ps"),
+        ("hold", "Hold of D after the rise of CLK, larger edge", "ps"),
+        ("toggle", "Highest clock that captures data toggling every cycle", "GHz"),
+        ("held", "Held share of the weaker latch against a turned input", ""),
+        ("static", "Static power, VDD times both tail currents", "uW"),
+        ("data_input", "Input capacitance, the larger of D and D_N", "fF"),
+        ("clock_input", "Input capacitance, the larger of CLK and CLK_N", "fF"),
+        ("area", "Area", "um2"),
+    ]
+
+    def device(size):
+        return f"{size['w']:g} um wide, {size['l']:g} um long, {size['ng']} fingers"
+
+    blocks = [
+        paragraph(
+            "CML_DFF is a current-mode logic D flip-flop for differential signals. Q takes the value of D at the rise of CLK.",
+            "It is two latch cores in series. The master is transparent while CLK = 0 and the slave while CLK = 1,",
+            "so that the slave holds what the master held when CLK rose.",
+            f"Each core has a track pair ({device(track)}), a cross-coupled hold pair ({device(hold)}),",
+            f"two rppd loads of {load['r_ohm'] / 1000:.2f} kohm and a clock pair ({device(clock)})",
+            f"over its own tail ({device(tail)}), which mirrors the reference current of CML_BIAS through VBN, one to one.",
+            f"Each core is built for a tail current of {tail_ua} uA, a swing of {swing} mV and {load_ff} fF on each output.",
+            "The clock pair is half that of CML_DLAT and the hold pair wider, so that the slave holds against a master",
+            "that has turned for a whole low clock phase behind one CML_BUF_X1 clock driver."),
+        heading("Pins", "-"),
+        pin_table(data),
+        heading("Normal use", "-"),
+        paragraph(
+            "Drive D and D_N with a differential signal at VDD-referenced levels,",
+            f"high at VDD and low at VDD - {swing} mV, and CLK and CLK_N with a differential clock at the same levels.",
+            "Give each CML_DFF its own CML_BUF_X1 on the clock, because its CLK pin carries two clock pairs.",
+            f"Tie VBN to the VBN net of one CML_BIAS that takes IREF = {iref} uA.",
+            "D must settle the setup time before CLK rises and stay for the hold time after it.",
+            "Q_N is always the complement of Q."),
+        paragraph(
+            "The cell draws both tail currents from VDD whenever VBN is biased, at every clock rate."),
+        heading("Figures", "-"),
+        paragraph(
+            "Each figure names the run that made it.",
+            "A signoff run figure comes from the extracted layout,",
+            f"with D and CLK driven by CML_BUF_X1 cells and {load_ff} fF on each output.",
+            "A Liberty figure comes from the Liberty of that corner,",
+            f"read at {load_ff} fF on each output and at the input slew that a CML_BUF_X1 gives into {load_ff} fF,",
+            "the same on CLK and on D."),
+    ]
+    for corner, figures in data["corners"].items():
+        blocks += [heading(CORNERS[corner]["about"], "~"), figure_table(rows, figures)]
+    blocks.append(paragraph(f"The critical charge of {data['cell']} is not measured yet."))
+    return document(command, data["cell"], blocks + miss_blocks(data, rows) + flip_flop_comparison_blocks(data))
+
+
+def flip_flop_comparison_blocks(data):
+    load_ff = data["point"]["load_ff"]
+    name = kit.KIT_FLIP_FLOP
+    ours, theirs = data["corners"], data["kit"]
+    here = COMPARISON_CORNER
+
+    # Add the power at each clock rate
+    power = [[f"Power at {ghz} GHz at {here} (uW)", show(kit.cmos_power(ours[here]["ours"], ghz * 1e9) * 1e6),
+              show(kit.cmos_power(theirs[here], ghz * 1e9) * 1e6)] for ghz in POWER_GHZ]
+    table, kit_names, ours_names, ratio = side_by_side(data, name, "CLK", power)
+    return [
+        heading("Beside the kit's flip-flop", "-"),
+        paragraph(
+            f"The table sets {data['cell']} beside the kit's {name}, a static CMOS flip-flop",
+            "with an active-low reset that Q also takes at the rise of CLK.",
+            f"Both are read at {load_ff} fF on each output and at the same slew on CLK and D,",
+            f"the slew that a CML_BUF_X1 gives into {load_ff} fF at that corner.",
+            f"The kit's figures are read from its own Liberty, {kit_names},",
+            f"and those of {data['cell']} from {ours_names}."),
+        paragraph(
+            "The power at a clock rate is the static power plus the rate times the energy of a cycle",
+            "in which the data toggle every cycle: half a rise and half a fall of each output from CLK,",
+            "each with half its C VDD squared. The clock pin's own energy is left out for both cells,",
+            "which leaves the kit's figure lower than its real power.",
+            f"{data['cell']} draws its tail currents at every rate, so its power hardly changes with the clock."),
         table,
         paragraph(f"{data['cell']} takes {show(ratio, 2)} times the area of {name}."),
     ]
@@ -1045,6 +1226,11 @@ def write(values_path=VALUES, config=CONFIG, library_dir=LIBRARY_DIR, out=OUT, c
         texts["CML_DLAT"] = latch_text(latch_data(values, libraries, kits, drain, Path(extracted_dir) / "CML_DLAT.spice"), command)
     except DatasheetError as error:
         errors.append(f"CML_DLAT: {error}")
+    try:
+        kits = kit_libraries()
+        texts["CML_DFF"] = flip_flop_text(flip_flop_data(values, libraries, kits), command)
+    except DatasheetError as error:
+        errors.append(f"CML_DFF: {error}")
     try:
         texts["CML_BIAS"] = bias_text(bias_data(values, libraries), command)
     except DatasheetError as error:

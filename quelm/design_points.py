@@ -17,9 +17,16 @@ CELLS = ["CML_BUF_X1", "CML_BIAS", "CML_DLAT", "CML_DFF", "CML_BUF_X4",
 STACK = {"CML_BUF_X1": 1, "CML_BUF_X4": 1, "CML_AND2": 2, "CML_MUX2": 2,
          "CML_XOR2": 2, "CML_DLAT": 2, "CML_DFF": 2}
 
-# Latch pairs of CML_DLAT and each stage of CML_DFF, um at 100 uA
+# Latch pairs of CML_DLAT and each stage of CML_DFF, um at 100 uA. A
+# flip-flop's slave holds against a master that has turned for a whole low
+# clock phase, and one CML_BUF_X1 drives its two clock pairs. A schematic scan
+# at ss and 1 GHz kept 89% of the swing at the sample with a 3 um hold pair on
+# a 4 um clock pair, where CML_DLAT's sizing kept 25%.
 LATCHES = ("CML_DLAT", "CML_DFF")
-LATCH_WIDTHS = {"track": 3.0, "hold": 2.5, "clock": 8.0}
+LATCH_WIDTHS = {
+    "CML_DLAT": {"track": 3.0, "hold": 2.5, "clock": 8.0},
+    "CML_DFF": {"track": 3.0, "hold": 3.0, "clock": 4.0},
+}
 
 # Fingers of each latch device. The hold devices take four, which halves
 # their fingers' length and the core's width for the same drain area, unless
@@ -360,7 +367,7 @@ def sizes(cell, table=None):
     # Latch pairs, widths per 100 uA of tail current, each device in a fixed
     # finger count whose fingers grow with the current
     if cell in LATCHES:
-        for device, width in LATCH_WIDTHS.items():
+        for device, width in LATCH_WIDTHS[cell].items():
             if device == "clock":
                 width += CLOCK_WIDTH_PER_SWING * max(0, swing - 400)
             if device == "hold":

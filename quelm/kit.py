@@ -14,9 +14,16 @@ KIT_LIBRARIES = {
     "ss": "sg13g2_stdcell_slow_1p08V_125C",
 }
 
-# Kit buffers set beside CML_BUF_X1, and the kit latch beside CML_DLAT
+# Kit buffers set beside CML_BUF_X1, the kit latch beside CML_DLAT and the
+# kit flip-flop beside CML_DFF
 KIT_BUFFERS = ["sg13g2_buf_1", "sg13g2_buf_4"]
 KIT_LATCH = "sg13g2_dlhq_1"
+KIT_FLIP_FLOP = "sg13g2_dfrbp_1"
+
+# Timing types of a flip-flop that takes its data on the rise of its clock
+CLOCKED_ARC = "rising_edge"
+SETUP_RISING = "setup_rising"
+HOLD_RISING = "hold_rising"
 
 # Timing types of a latch that opens on the rise of its enable
 OPENING_ARC = "rising_edge"
@@ -218,6 +225,64 @@ def latch_figures(library, cell, load_f, slew_s, outputs, data="D", clock="GATE"
             "hold_rise_s": hold_rise,
             "hold_fall_s": hold_fall,
             "hold_s": max(hold_rise, hold_fall),
+        }
+    except LibertyReadError as error:
+        raise KitError(str(error)) from None
+
+
+# Flip-flops at one point
+
+def check_flip_flop(library, cell, data, clock):
+    """Refuse a cell whose ff group is missing or not clocked by clock with next state data"""
+    try:
+        group = library.cell(cell).child("ff")
+        clocked_on, next_state = group.attribute("clocked_on"), group.attribute("next_state")
+    except LibertyReadError as error:
+        raise KitError(str(error)) from None
+    if clocked_on.strip('"') != clock or next_state.strip('"') != data:
+        raise KitError(f"{group.where()} is clocked on {clocked_on} with next state {next_state}, not {clock} and {data}")
+
+
+def flip_flop_figures(library, cell, load_f, slew_s, outputs, data="D", clock="CLK"):
+    """Area, input capacitances, clock-to-output, setup, hold, leakage and output energies of a flip-flop.
+
+    Every slew, of data and of clock, is slew_s, and each output carries
+    load_f. Each figure that has two edges is the larger of the two. The
+    energy of a clock cycle is half a rise and half a fall of each output
+    from the clock with half its C VDD squared, as when the data toggle every
+    cycle. The clock pin's own energy is left out.
+    """
+    check_flip_flop(library, cell, data, clock)
+    try:
+        # Refuse an arc that is not taken on the rise of the clock
+        for output in outputs:
+            arc = library.arc(cell, output, clock)
+            kind = arc.attribute("timing_type") if arc.has("timing_type") else "none"
+            if kind != CLOCKED_ARC:
+                raise KitError(f"{arc.where()} has the timing type {kind}, not {CLOCKED_ARC}")
+
+        # Read the arcs, both constraints and the output energies at one point
+        rise, fall = delays(library, cell, outputs, clock, slew_s, load_f)
+        setup_rise, setup_fall = constraint(library, cell, data, clock, SETUP_RISING, slew_s, slew_s)
+        hold_rise, hold_fall = constraint(library, cell, data, clock, HOLD_RISING, slew_s, slew_s)
+        vdd = library.voltage_of_library()
+        energy = 0.0
+        for output in outputs:
+            energy_rise, energy_fall = internal_energy(library, cell, output, clock, slew_s, load_f)
+            energy += (energy_rise + energy_fall) / 2 + load_f * vdd ** 2 / 2
+        return {
+            "area_um2": library.area(cell),
+            "data_input_f": library.pin_capacitance(cell, data),
+            "clock_input_f": library.pin_capacitance(cell, clock),
+            "leakage_w": library.leakage_power(cell),
+            "vdd_v": vdd,
+            "slew_s": slew_s,
+            "clock_to_output_rise_s": rise,
+            "clock_to_output_fall_s": fall,
+            "clock_to_output_s": max(rise, fall),
+            "setup_s": max(setup_rise, setup_fall),
+            "hold_s": max(hold_rise, hold_fall),
+            "energy_cycle_j": energy,
         }
     except LibertyReadError as error:
         raise KitError(str(error)) from None

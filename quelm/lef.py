@@ -12,6 +12,7 @@ METAL_LAYERS = [
     # LEF name, drawing, pin, text
     ("Metal1", (8, 0), (8, 2), (8, 25)),
     ("Metal2", (10, 0), (10, 2), (10, 25)),
+    ("Metal3", (30, 0), (30, 2), (30, 25)),
 ]
 BOUNDARY_LAYER = (189, 4)
 

@@ -23,31 +23,44 @@ SLEW_LOWER_PCT = Decimal("20")
 SLEW_UPPER_PCT = Decimal("80")
 
 # Cells that the characteriser knows, their output functions, the outputs that
-# have none and the latch that holds their state
+# have none and the latch or flip-flop that holds their state
 KNOWN = {
     "CML_BUF_X1": {"functions": {"X": "A", "X_N": "!A"}, "no_function": []},
     "CML_BIAS": {"functions": {}, "no_function": ["VBN"]},
     "CML_DLAT": {"functions": {"Q": "IQ", "Q_N": "IQN"}, "no_function": [],
                  "latch": {"states": ["IQ", "IQN"], "enable": "GATE", "data_in": "D"},
                  "max_load_pf": 0.01},
+    "CML_DFF": {"functions": {"Q": "IQ", "Q_N": "IQN"}, "no_function": [],
+                "ff": {"states": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"},
+                "max_load_pf": 0.01},
 }
 
-# A latch's setup is taken at the design-point load and grows with the load
-# (26 ps at 10 fF, 154 ps at 40 fF at tt on the schematic stand-in), so its
-# outputs are limited to that load, though its delay tables run to the largest.
+# The setup of a latch or flip-flop is taken at the design-point load and
+# grows with the load (for the latch 26 ps at 10 fF and 154 ps at 40 fF, for
+# the flip-flop -3.9 ps at 1 fF and -2.8 ps at 10 fF, both at tt on schematic
+# stand-ins), so their outputs are limited to that load, though their delay
+# tables run to the largest.
+
+# Storage groups, each with its clock and data attributes and the setup and
+# hold that its data input must have. The latch's enable is active high and
+# closes on its fall, the flip-flop's clock takes D on its rise.
+STORAGE = {
+    "latch": {"noun": "latch", "clock": "enable", "data": "data_in", "checks": ("setup_falling", "hold_falling")},
+    "ff": {"noun": "flip-flop", "clock": "clocked_on", "data": "next_state", "checks": ("setup_rising", "hold_rising")},
+}
 
 # Cells of make lib, each drawn and extracted. This list alone chooses what
 # quelm.characterise runs and what the Liberty and the Verilog delays hold.
-CELLS = {name: KNOWN[name] for name in ["CML_BUF_X1", "CML_BIAS", "CML_DLAT"]}
+CELLS = {name: KNOWN[name] for name in ["CML_BUF_X1", "CML_BIAS", "CML_DLAT", "CML_DFF"]}
 
 # Table templates of the characterised arcs and constraints
 DELAY_TEMPLATE = "quelm_delay_5x5"
 ENERGY_TEMPLATE = "quelm_energy_5x5"
 CONSTRAINT_TEMPLATE = "quelm_constraint_3x3"
 
-# Timing types of the arcs into an output and of the constraints of an input
+# Timing types of the arcs into an output. The constraints of an input take
+# the types of their cell's storage group.
 ARC_TYPES = ("combinational", "rising_edge")
-CONSTRAINT_TYPES = ("setup_falling", "hold_falling")
 
 # Supply ports
 POWER = "VDD"
@@ -161,10 +174,15 @@ def cell_view(name, lef_dir, cells_dir):
                                f"but quelm.liberty lists it as an output")
         pins.append({"name": port, "direction": direction, "function": function})
 
-    # Check that functions read inputs and the latch's states only
+    # Find the latch or flip-flop that holds the state, at most one
     inputs = {pin["name"] for pin in pins if pin["direction"] == "input"}
-    latch = entry.get("latch")
-    states = set(latch["states"]) if latch else set()
+    kinds = [kind for kind in STORAGE if kind in entry]
+    if len(kinds) > 1:
+        raise LibertyError(f"{name}: quelm.liberty gives it both a latch and a flip-flop")
+    storage = dict(entry[kinds[0]], kind=kinds[0]) if kinds else None
+    states = set(storage["states"]) if storage else set()
+
+    # Check that functions read inputs and the stored states only
     for output, function in entry["functions"].items():
         if output not in {pin["name"] for pin in pins}:
             raise LibertyError(f"{name}: quelm.liberty gives a function to {output}, "
@@ -174,15 +192,21 @@ def cell_view(name, lef_dir, cells_dir):
                 raise LibertyError(f"{name}: function of {output} reads {variable}, "
                                    f"which is no input in {cdl}")
 
-    # Check that the latch is enabled and fed by inputs
-    if latch:
-        for key in ("enable", "data_in"):
-            for variable in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", latch[key]):
+    # Check that the latch or flip-flop is clocked and fed by inputs
+    if storage:
+        kind = STORAGE[storage["kind"]]
+        for key in (kind["clock"], kind["data"]):
+            for variable in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", storage[key]):
                 if variable not in inputs:
-                    raise LibertyError(f"{name}: the {key} of its latch reads {variable}, "
+                    raise LibertyError(f"{name}: the {key} of its {kind['noun']} reads {variable}, "
                                        f"which is no input in {cdl}")
 
-    return {"name": name, "area": width * height, "pins": pins, "latch": latch}
+        # Refuse an inverted or combined clock, whose closing edge the setup and hold types would not match
+        if storage[kind["clock"]] not in inputs:
+            raise LibertyError(f"{name}: the {kind['clock']} of its {kind['noun']} is {storage[kind['clock']]}, "
+                               f"not one input pin")
+
+    return {"name": name, "area": width * height, "pins": pins, "storage": storage}
 
 
 def table_number(value):
@@ -244,12 +268,12 @@ def arc_lines(arc, slews, loads):
     return lines
 
 
-def constraint_lines(constraint, constraint_slews):
+def constraint_lines(constraint, constraint_slews, checks):
     """Return the timing group of one setup or hold of an input pin, rows by its own slew"""
     kind = constraint["type"]
-    if kind not in CONSTRAINT_TYPES:
+    if kind not in checks:
         raise LibertyError(f"constraint against {constraint['related_pin']} has the timing type {kind}, "
-                           f"not one of {', '.join(CONSTRAINT_TYPES)}")
+                           f"not one of {', '.join(checks)}")
     lines = ["      timing () {", f'        related_pin : "{constraint["related_pin"]}";', f"        timing_type : {kind};"]
     for group in ("rise_constraint", "fall_constraint"):
         lines += table_lines(8, group, CONSTRAINT_TEMPLATE, constraint[group], constraint_slews, constraint_slews)
@@ -257,11 +281,12 @@ def constraint_lines(constraint, constraint_slews):
     return lines
 
 
-def latch_lines(latch):
-    """Return the latch group of a cell"""
-    first, second = latch["states"]
-    return [f"    latch ({first}, {second}) {{", f'      enable : "{latch["enable"]}";',
-            f'      data_in : "{latch["data_in"]}";', "    }"]
+def storage_lines(storage):
+    """Return the latch or ff group of a cell"""
+    kind = STORAGE[storage["kind"]]
+    first, second = storage["states"]
+    return [f"    {storage['kind']} ({first}, {second}) {{", f'      {kind["clock"]} : "{storage[kind["clock"]]}";',
+            f'      {kind["data"]} : "{storage[kind["data"]]}";', "    }"]
 
 
 def format_liberty(corner, cells, command, data):
@@ -339,11 +364,12 @@ def format_liberty(corner, cells, command, data):
             lines.append(f"      voltage_name : {supply};")
             lines.append(f"      pg_type : {kind};")
             lines.append("    }")
-        if cell["latch"]:
-            lines += latch_lines(cell["latch"])
+        storage = cell["storage"]
+        if storage:
+            lines += storage_lines(storage)
         constraints = measured.get("constraints", {})
-        if constraints and not cell["latch"]:
-            raise LibertyError(f"{cell['name']}: the characterised data gives constraints to a cell without a latch")
+        if constraints and not storage:
+            raise LibertyError(f"{cell['name']}: the characterised data gives constraints to a cell without a latch or flip-flop")
         for pin in cell["pins"]:
             lines.append(f"    pin ({pin['name']}) {{")
             lines.append(f"      direction : {pin['direction']};")
@@ -364,16 +390,21 @@ def format_liberty(corner, cells, command, data):
             for constraint in constraints.get(pin["name"], []):
                 if pin["direction"] != "input":
                     raise LibertyError(f"{cell['name']}: the characterised data gives a constraint to {pin['name']}, which is no input")
-                lines += constraint_lines(constraint, data["constraint_slews"])
+                clock = storage[STORAGE[storage["kind"]]["clock"]]
+                if constraint["related_pin"] != clock:
+                    raise LibertyError(f"{cell['name']}: the characterised data times {pin['name']} against "
+                                       f"{constraint['related_pin']}, not against the clock {clock}")
+                lines += constraint_lines(constraint, data["constraint_slews"], STORAGE[storage["kind"]]["checks"])
             lines.append("    }")
 
-        # Refuse a latch whose data input has no setup or hold
-        if cell["latch"]:
-            data_in = cell["latch"]["data_in"]
+        # Refuse a latch or flip-flop whose data input lacks its setup or hold on the closing edge
+        if storage:
+            kind = STORAGE[storage["kind"]]
+            data_in = storage[kind["data"]]
             kinds = sorted(constraint["type"] for constraint in constraints.get(data_in, []))
-            if kinds != sorted(CONSTRAINT_TYPES):
+            if kinds != sorted(kind["checks"]):
                 raise LibertyError(f"{cell['name']}: the data input {data_in} has the constraints {kinds}, "
-                                   f"not {', '.join(sorted(CONSTRAINT_TYPES))}")
+                                   f"not {', '.join(sorted(kind['checks']))}")
             unknown = sorted(set(constraints) - {pin["name"] for pin in cell["pins"]})
             if unknown:
                 raise LibertyError(f"{cell['name']}: the characterised data gives constraints to {', '.join(unknown)}, which are no pins")

@@ -421,7 +421,7 @@ quelm_cells.each do |cell|
   ptap = ((cell.layer(:activ) & cell.layer(:psd)) - cell.layer(:nwell)).merged
   closed = RBA::Region.new(ptap.each.select { |polygon| polygon.holes.positive? })
   rings[cell] = { gates: gates, rings: closed, holes: closed.holes }
-  logger.info("#{cell.name} has #{gates.count} NMOS gates and #{closed.count} closed ptap rings")
+  logger.info("#{cell.name} has #{gates.count} NMOS gates and #{closed.count} closed ptap rings, #{closed.holes.count} hole(s)")
 end
 
 # Rule Q.ring.a: Every NMOS gate lies in the hole of one closed ring of Activ
@@ -522,6 +522,18 @@ class QuelmNets
   end
 end
 
+# Name a ring by its number, counted from the left
+ring_name = ->(index) { "ring #{index + 1}" }
+
+# Name the rings that hold one device
+device_rings = lambda do |indices|
+  case indices.size
+  when 0 then 'no ring'
+  when 1 then ring_name.call(indices.first)
+  else "rings #{indices[0..-2].map { |index| index + 1 }.join(', ')} and #{indices.last + 1}"
+  end
+end
+
 # Name a hold pair by the labels of its two nets
 pair_nets = lambda do |pair|
   labelled = pair[:names].compact.sort
@@ -542,6 +554,10 @@ in_um = ->(value) { format("%.#{decimals}f", value * layout_dbu).sub(/(\.\d\d\d*
 # are a device, and two devices are a hold pair when the gate of each lies on
 # the drain net of the other. Each device's drain is the Activ of its own
 # drain strips, so that a track device on the same net is not measured.
+#
+# Each pair then goes to the closed ring whose hole holds the drains of both
+# its devices. A ring is a hole of the Q.ring derivation, not a ptap polygon,
+# because two cores that share a ring side leave one polygon with two holes.
 hold = {}
 quelm_cells.each do |cell|
   _, expected = HOLD_STAGES.find { |base, _| cell.name == base || cell.name.start_with?("#{base}_") }
@@ -580,9 +596,32 @@ quelm_cells.each do |cell|
     drains = [devices[[first, second]], devices[[second, first]]]
     { names: [nets.name(first), nets.name(second)], drains: drains, box: drains[0].bbox + drains[1].bbox }
   end
-  hold[cell] = { expected: expected, pairs: pairs, unread: unread }
+
+  # Number the holes of the closed rings from the left
+  holes = rings[cell][:holes].each.sort_by { |hole| [hole.bbox.left, hole.bbox.bottom] }
+
+  # Find the rings of each device, then the one ring of each pair
+  pairs.each do |pair|
+    pair[:rings] = pair[:drains].map do |drains|
+      holes.each_index.reject { |index| drains.interacting(RBA::Region.new(holes[index])).is_empty? }
+    end
+    whole = pair[:rings].uniq.size == 1 && pair[:rings].first.size == 1
+    pair[:ring] = whole ? pair[:rings].first.first : nil
+  end
+
+  # Count the pairs of each ring, and judge every ring with a hold device
+  counts = holes.each_index.map { |index| pairs.count { |pair| pair[:ring] == index } }
+  judged = pairs.flat_map { |pair| pair[:rings].flatten }.uniq.sort
+
+  hold[cell] = { expected: expected, pairs: pairs, unread: unread, holes: holes, counts: counts, judged: judged }
   logger.info("#{cell.name} has #{gates.count} NMOS gates, #{pairs.size} cross-coupled hold pair(s), expected #{expected}")
-  pairs.each { |pair| logger.info("#{cell.name} hold #{describe_pair.call(cell, pair)}") }
+  pairs.each do |pair|
+    where = pair[:ring] ? "in #{ring_name.call(pair[:ring])}" : "with its devices in #{pair[:rings].map(&device_rings).join(' and ')}"
+    logger.info("#{cell.name} hold #{describe_pair.call(cell, pair)} #{where}")
+  end
+  holes.each_with_index do |hole, index|
+    logger.info("#{cell.name} #{ring_name.call(index)} at #{cell.where(hole.bbox)} um holds #{counts[index]} hold pair(s)")
+  end
 end
 
 # Rule Q.drain.a: Min. spacing of the two hold-stage drains of a hold pair is
@@ -616,18 +655,41 @@ end
 finish_rule.call(q_drain_a)
 
 # Rule Q.drain.b: A cell with a hold stage has exactly its number of hold
-# pairs, and every NMOS gate in it has one GatPoly and two diffusions beside it
+# pairs, both devices of each pair lie in one closed ring, every ring that holds
+# a hold device holds one pair, and every NMOS gate in the cell has one GatPoly
+# and two diffusions beside it
 logger.info('Executing rule Q.drain.b')
-q_drain_b_value = HOLD_STAGES.map { |base, count| "#{count} in #{base}" }.join(', ')
+q_drain_b_value = (['1 per ring'] + HOLD_STAGES.map { |base, count| "#{count} in #{base}" }).join(', ')
 q_drain_b = QuelmRule.new('Q.drain.b', 'Cross-coupled hold pairs found from connectivity', q_drain_b_value)
 hold.each do |cell, found|
   found[:unread].each do |finger, sides, polys|
     q_drain_b.mark(cell, finger, "NMOS gate with #{sides} diffusion(s) beside it and #{polys} GatPoly, expected 2 and 1")
   end
+
+  # Mark each pair whose devices do not share one ring
+  found[:pairs].each do |pair|
+    next if pair[:ring]
+
+    first, second = pair[:rings].map(&device_rings)
+    q_drain_b.mark(cell, RBA::Region.new(pair[:box]),
+                   "#{pair_nets.call(pair)} has one device in #{first} and the other in #{second}, expected both in one ring")
+  end
+
+  # Mark each ring with a hold device and not one pair
+  found[:judged].each do |index|
+    next if found[:counts][index] == 1
+
+    q_drain_b.mark(cell, RBA::Region.new(found[:holes][index]),
+                   "#{ring_name.call(index)} holds #{found[:counts][index]} cross-coupled hold pair(s), expected 1")
+  end
+
+  # Mark the cell when its total is off, with every ring's count
   next if found[:pairs].size == found[:expected]
 
+  per_ring = found[:counts].each_with_index.map { |count, index| "#{ring_name.call(index)} holds #{count}" }
+  per_ring = ['no closed ring'] if per_ring.empty?
   q_drain_b.mark(cell, RBA::Region.new(cell.boundary),
-                 "found #{found[:pairs].size} cross-coupled hold pair(s), expected #{found[:expected]}")
+                 "found #{found[:pairs].size} cross-coupled hold pair(s), expected #{found[:expected]} (#{per_ring.join(', ')})")
 end
 finish_rule.call(q_drain_b)
 

@@ -156,6 +156,15 @@ def test_crossed_pins_fail(tmp_path):
     refused(path, "pin of b2 A is on n1 and A_N on A_N, which are not one pair")
 
 
+def test_pair_taken_crossed_is_one_pair(tmp_path):
+    # Take b2's input pair crossed, A on n1_n and A_N on n1, which inverts it
+    path = edited(tmp_path, "    - n1 ( b1 X ) ( b2 A )", "    - n1 ( b1 X ) ( b2 A_N )")
+    path = edited(tmp_path, "    - n1_n ( b1 X_N ) ( b2 A_N )", "    - n1_n ( b1 X_N ) ( b2 A )", source=path)
+    result = measure(path)
+    print(f"block: crossed pair read, {len(result['pairs'])} pairs")
+    assert ("n1", "n1_n") in [pair["nets"] for pair in result["pairs"]]
+
+
 def test_unconnected_partner_pin_fails(tmp_path):
     # Leave A_N of b2 on no net, while b1 shows that the cell has that pin
     path = edited(tmp_path, "( b1 X_N ) ( b2 A_N )", "( b1 X_N )")

@@ -753,24 +753,49 @@ LATCH_PULSES = {"d_rise": (0.05, 20, 50e-6), "d_fall": (0.10, 10, 30e-6),
 LATCH_PIN_FF = {"D": [5.0, 6.0, 4.0, 4.5], "D_N": [5.5, 6.5, 4.2, 4.1],
                 "GATE": [12.0, 13.0, 11.0, 12.5], "GATE_N": [13.5, 12.5, 14.0, 13.0]}
 
+# The same for the flip-flop, whose run moves Q on two rises of CLK and visits
+# eight states, and whose clock pins each see six edges
+FLIP_FLOP_OUTPUT_EDGES = {
+    ("rise_onto_1", "Q"): (0.08, 0.14), ("rise_onto_1", "Q_N"): (0.11, 0.09),
+    ("rise_onto_0", "Q"): (0.13, 0.12), ("rise_onto_0", "Q_N"): (0.07, 0.18),
+}
+FLIP_FLOP_STATIC = {"!CLK & CLK_N & !D & D_N & !Q & Q_N": 197.1e-6, "!CLK & CLK_N & D & !D_N & !Q & Q_N": 197.2e-6,
+                    "CLK & !CLK_N & D & !D_N & Q & !Q_N": 197.3e-6, "!CLK & CLK_N & D & !D_N & Q & !Q_N": 197.4e-6,
+                    "CLK & !CLK_N & !D & D_N & Q & !Q_N": 196.5e-6, "!CLK & CLK_N & !D & D_N & Q & !Q_N": 196.6e-6,
+                    "CLK & !CLK_N & !D & D_N & !Q & Q_N": 196.7e-6, "CLK & !CLK_N & D & !D_N & !Q & Q_N": 196.8e-6}
+FLIP_FLOP_PULSES = {"rise_onto_1": (0.06, 22, 45e-6), "rise_onto_0": (0.08, 14, 35e-6)}
+FLIP_FLOP_PIN_FF = {"D": [4.0, 4.5, 4.2, 4.6], "D_N": [4.1, 4.4, 4.3, 4.7],
+                    "CLK": [26.0, 27.0, 25.5, 26.5, 28.0, 27.5], "CLK_N": [25.0, 26.2, 27.2, 25.8, 26.8, 28.2]}
 
-def latch_run(corner, slew_ns=0.08, edges=None, pin_ff=None, static=None, end_share=1.0, end_early_s=0.0, glitch=None, drop=()):
-    """A made-up table of one latch run as characterise.latch_table_deck would write it.
+# Made-up cases of each clocked cell, its clock and its clock's sources
+RUN_CASES = {
+    "CML_DLAT": {"outputs": LATCH_OUTPUT_EDGES, "static": LATCH_STATIC, "pulses": LATCH_PULSES, "pins": LATCH_PIN_FF,
+                 "clock": "GATE", "sources": ("vg", "vgn")},
+    "CML_DFF": {"outputs": FLIP_FLOP_OUTPUT_EDGES, "static": FLIP_FLOP_STATIC, "pulses": FLIP_FLOP_PULSES,
+                "pins": FLIP_FLOP_PIN_FF, "clock": "CLK", "sources": ("vclk", "vclkn")},
+}
+
+
+def latch_run(corner, slew_ns=0.08, edges=None, pin_ff=None, static=None, end_share=1.0, end_early_s=0.0, glitch=None, drop=(),
+              cell="CML_DLAT"):
+    """A made-up table of one run of a clocked cell as characterise.latch_table_deck would write it.
 
     end_share scales the supply current of the last 100 ps, glitch is (edge
     name, output) of an output that crosses mid-swing and back after a holding
     edge, end_early_s cuts the run short.
     """
-    edges = {**LATCH_OUTPUT_EDGES, **(edges or {})}
-    static = {**LATCH_STATIC, **(static or {})}
+    case = RUN_CASES[cell]
+    clock = case["clock"]
+    edges = {**case["outputs"], **(edges or {})}
+    static = {**case["static"], **(static or {})}
     vdd = VDD[corner]
     low = vdd - 0.4
     length = slew_ns * 1e-9 / 0.6
-    window, stop = characterise.latch_window(slew_ns)
-    states = characterise.latch_states()
+    window, stop = characterise.latch_window(slew_ns, cell)
+    states = characterise.latch_states(cell)
 
     # Build the inputs' breakpoints, and the outputs' ramps at each edge that moves Q
-    inputs = {"D": [(0, low)], "GATE": [(0, vdd)]}
+    inputs = {"D": [(0, low)], clock: [(0, vdd if cell == "CML_DLAT" else low)]}
     outputs = {"Q": [(0, low)], "Q_N": [(0, vdd)]}
     for (name, pin, rising, made, start, end) in window:
         inputs[pin] += ramp_points(low, vdd, start, length, rising)
@@ -781,17 +806,17 @@ def latch_run(corner, slew_ns=0.08, edges=None, pin_ff=None, static=None, end_sh
                 outputs[output] += ramp_points(low, vdd, start + offset * 1e-9, duration * 1e-9, up)
 
     # Build the supply current, a step to each state's current at each edge and one pulse per Q edge
-    supply = [(0, static[characterise.state_when(states[0])])]
+    supply = [(0, static[characterise.state_when(states[0], cell)])]
     pulses = []
     for (name, pin, rising, made, start, end), after in zip(window, states[1:]):
-        supply += [(start, supply[-1][1]), (start + JUMP_S, static[characterise.state_when(after)])]
+        supply += [(start, supply[-1][1]), (start + JUMP_S, static[characterise.state_when(after, cell)])]
         if made:
-            offset, width_ps, height = LATCH_PULSES[name]
+            offset, width_ps, height = case["pulses"][name]
             pulses.append((start + offset * 1e-9, start + offset * 1e-9 + width_ps * 1e-12, height))
     ending = stop - 100e-12
 
     # Push each pin's charge in a 20 ps pulse 20 ps into each of its edges
-    pin_ff = pin_ff or LATCH_PIN_FF
+    pin_ff = pin_ff or case["pins"]
     charges = {pin: [] for pin in pin_ff}
     for pin in pin_ff:
         moved = [edge for edge in window if edge[1] == pin.removesuffix("_N")]
@@ -804,21 +829,22 @@ def latch_run(corner, slew_ns=0.08, edges=None, pin_ff=None, static=None, end_sh
     breakpoints += [moment + shift for start, end, _ in pulses for moment in (start, end) for shift in (0, JUMP_S)]
     breakpoints += [moment + shift for pin in charges for start, _ in charges[pin]
                     for moment in (start, start + 20e-12) for shift in (0, JUMP_S)]
-    breakpoints += [ending, ending + JUMP_S]
+    breakpoints += [ending, ending + JUMP_S, stop - end_early_s]
     when = time_grid(stop, breakpoints)
 
     def sample(points):
         times, values = zip(*(points + [(stop + 10e-12, points[-1][1])]))
         return np.interp(when, times, values)
 
-    table = {"time": when, "v(d)": sample(inputs["D"]), "v(gate)": sample(inputs["GATE"]),
+    table = {"time": when, "v(d)": sample(inputs["D"]), f"v({clock.lower()})": sample(inputs[clock]),
              "v(q)": sample(outputs["Q"]), "v(q_n)": sample(outputs["Q_N"])}
     current = sample(supply)
     for start, end, height in pulses:
         current[(when > start) & (when <= end)] += height
     current[when > ending] *= end_share
     table["i(vdd)"] = -current
-    for pin, column in (("D", "i(vd)"), ("D_N", "i(vdn)"), ("GATE", "i(vg)"), ("GATE_N", "i(vgn)")):
+    positive, negative = case["sources"]
+    for pin, column in (("D", "i(vd)"), ("D_N", "i(vdn)"), (clock, f"i({positive})"), (f"{clock}_N", f"i({negative})")):
         flow = np.zeros_like(when)
         for start, charge in charges[pin]:
             flow[(when > start) & (when <= start + 20e-12)] += charge / 20e-12
@@ -836,15 +862,15 @@ def latch_run(corner, slew_ns=0.08, edges=None, pin_ff=None, static=None, end_sh
     return {name: values[keep] for name, values in table.items() if name not in drop}
 
 
-def latch_hand(slew_ns=0.08):
+def latch_hand(slew_ns=0.08, cell="CML_DLAT"):
     """{(input, output, table): ns} of the made-up ramps, the input crossing mid-swing half way through its ramp."""
     half = slew_ns / 0.6 / 2
     found = {}
-    for name, pin, _, made in characterise.LATCH_EDGES:
+    for name, pin, _, made in characterise.SEQUENTIAL[cell]["edges"]:
         if not made:
             continue
         for output in ("Q", "Q_N"):
-            offset, duration = LATCH_OUTPUT_EDGES[(name, output)]
+            offset, duration = RUN_CASES[cell]["outputs"][(name, output)]
             direction = made if output == "Q" else ("fall" if made == "rise" else "rise")
             found[(pin, output, f"cell_{direction}")] = offset + duration / 2 - half
             found[(pin, output, f"{direction}_transition")] = 0.6 * duration
@@ -978,12 +1004,15 @@ def test_constraint_run_times_by_hand():
     assert characterise.constraint_sources("tt", late)["vd"][0] == (0, 1.2)
 
 
-def constraint_run(corner, data_rising, offset_ps, shape, closing_ns=0.5, stop_ns=None):
-    """A made-up constraint run: GATE falls through mid-swing at closing_ns, D at offset_ps after it.
+def constraint_run(corner, data_rising, offset_ps, shape, closing_ns=0.5, stop_ns=None, cell="CML_DLAT", clock_rising=None):
+    """A made-up constraint run: the clock's closing edge crosses mid-swing at closing_ns, D at offset_ps after it.
 
-    shape gives Q - Q_N in shares of the 0.4 V swing, the old state being -1,
-    as [(ns after closing, share)].
+    The closing edge is the fall of GATE or the rise of CLK unless
+    clock_rising says otherwise. shape gives Q - Q_N in shares of the 0.4 V
+    swing, the old state being -1, as [(ns after closing, share)].
     """
+    if clock_rising is None:
+        clock_rising = cell == "CML_DFF"
     vdd = VDD[corner]
     low = vdd - 0.4
     closing = closing_ns * 1e-9
@@ -992,7 +1021,7 @@ def constraint_run(corner, data_rising, offset_ps, shape, closing_ns=0.5, stop_n
     new = 1 if data_rising else -1
     points = [(0, -new * 0.4), (closing - 20e-12, -new * 0.4)]
     points += [(closing + moment * 1e-9, new * share * 0.4) for moment, share in shape]
-    gate = ramp_points(low, vdd, closing - 10e-12, 20e-12, False)
+    gate = ramp_points(low, vdd, closing - 10e-12, 20e-12, clock_rising)
     level = ramp_points(low, vdd, data - 10e-12, 20e-12, data_rising)
     when = time_grid(stop, [moment for moment, _ in points + gate + level])
 
@@ -1001,7 +1030,8 @@ def constraint_run(corner, data_rising, offset_ps, shape, closing_ns=0.5, stop_n
         return np.interp(when, times, values)
 
     difference = sample(-new * 0.4, points[1:])
-    return {"time": when, "v(gate)": sample(vdd, gate), "v(d)": sample(low if data_rising else vdd, level),
+    clock = RUN_CASES[cell]["clock"].lower()
+    return {"time": when, f"v({clock})": sample(low if clock_rising else vdd, gate), "v(d)": sample(low if data_rising else vdd, level),
             "v(q)": vdd - 0.2 + difference / 2, "v(q_n)": vdd - 0.2 - difference / 2}
 
 
@@ -1207,7 +1237,437 @@ def test_assemble_without_a_latch_slew_row_fails():
         characterise.assemble("tt", made_up_tables(), dict(PINS, latch_VBN=0.0124), latch)
 
 
-@pytest.mark.parametrize("cells", [["CML_BUF_X1"], ["CML_BIAS", "CML_DLAT"], ["CML_BUF_X1", "CML_BIAS", "CML_DFF"]],
+# The flip-flop's edges and states
+
+def test_flip_flop_edges_make_the_q_edges_that_their_states_show():
+    # Q moves only at a rise of CLK, onto D, and each edge that names a Q edge makes it
+    states = characterise.latch_states("CML_DFF")
+    for (name, pin, rising, made), before, after in zip(characterise.FLIP_FLOP_EDGES, states, states[1:]):
+        assert after[pin] == int(rising) and before[pin] == 1 - int(rising), name
+        if made is None:
+            assert after["Q"] == before["Q"], name
+        else:
+            assert (pin, rising) == ("CLK", True), name
+            assert (before["Q"], after["Q"]) == ((0, 1) if made == "rise" else (1, 0)), name
+        if pin == "CLK" and rising:
+            assert after["Q"] == before["D"], name
+        print(f"{name}: {before} -> {after}, Q {made or 'holds'}")
+
+    # Check that a run ends where it began and visits all eight states of CLK, D and Q
+    assert states[0] == states[-1] == {"D": 0, "CLK": 0, "Q": 0}
+    assert {(levels["CLK"], levels["D"], levels["Q"]) for levels in states} == set(itertools.product((0, 1), repeat=3))
+    whens = {characterise.state_when(levels, "CML_DFF") for levels in states}
+    assert whens == set(FLIP_FLOP_STATIC)
+
+
+@pytest.mark.parametrize("levels, when", [
+    ({"D": 1, "CLK": 1, "Q": 1}, "CLK & !CLK_N & D & !D_N & Q & !Q_N"),
+    ({"D": 0, "CLK": 1, "Q": 1}, "CLK & !CLK_N & !D & D_N & Q & !Q_N"),
+    ({"D": 1, "CLK": 0, "Q": 0}, "!CLK & CLK_N & D & !D_N & !Q & Q_N"),
+    ({"D": 0, "CLK": 0, "Q": 1}, "!CLK & CLK_N & !D & D_N & Q & !Q_N"),
+])
+def test_flip_flop_state_when_by_hand(levels, when):
+    # Q is in every state of the flip-flop, the slave following the master and not D while CLK = 1
+    assert characterise.state_when(levels, "CML_DFF") == when
+
+
+def test_flip_flop_window_by_hand():
+    # Ramps of 0.08 / 0.6 ns, then 2.4 ns after every edge, whether it moves Q or not
+    edges, stop = characterise.latch_window(0.08, "CML_DFF")
+    starts = [edge[4] for edge in edges]
+    hand = [0.3e-9 + index * (0.08e-9 / 0.6 + 2.4e-9) for index in range(11)]
+    print(f"flip-flop window: starts {[f'{start * 1e9:.4f}' for start in starts]} ns, stop {stop * 1e9:.4f} ns")
+    assert starts == pytest.approx(hand[:-1], abs=1e-18)
+    assert stop == pytest.approx(hand[-1], abs=1e-18)
+    assert stop == pytest.approx(25.633333e-9, abs=1e-15)      # 0.3 + 10 x (0.133333 + 2.4)
+
+
+# Made-up flip-flop runs
+
+# Hand values of FLIP_FLOP_OUTPUT_EDGES at a slew of 0.08 ns, in ns. CLK
+# crosses mid-swing 0.066667 ns after its ramp begins, each output half way
+# through its ramp, and the slew is 0.6 of the ramp.
+FLIP_FLOP_HAND = {
+    ("CLK", "Q", "cell_rise"): 0.083333,         # 0.08 + 0.07 - 0.066667
+    ("CLK", "Q", "rise_transition"): 0.084,      # 0.6 x 0.14
+    ("CLK", "Q_N", "cell_fall"): 0.088333,       # 0.11 + 0.045 - 0.066667
+    ("CLK", "Q_N", "fall_transition"): 0.054,    # 0.6 x 0.09
+    ("CLK", "Q", "cell_fall"): 0.123333,         # 0.13 + 0.06 - 0.066667
+    ("CLK", "Q", "fall_transition"): 0.072,      # 0.6 x 0.12
+    ("CLK", "Q_N", "cell_rise"): 0.093333,       # 0.07 + 0.09 - 0.066667
+    ("CLK", "Q_N", "rise_transition"): 0.108,    # 0.6 x 0.18
+}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_flip_flop_figures_of_straight_ramps_equal_the_hand_values(corner):
+    figures = characterise.latch_figures(latch_run(corner, cell="CML_DFF"), corner, 0.08, "CML_DFF")
+
+    # Compare every delay and slew of both outputs on both rises of CLK
+    for key, value in FLIP_FLOP_HAND.items():
+        print(f"{corner} {key[0]} -> {key[1]} {key[2]}: {figures[key]:.6f} ns, by hand {value:.6f} ns")
+        assert figures[key] == pytest.approx(value, abs=2e-6)
+    assert sorted(key for key in figures if isinstance(key, tuple) and key[0] != "energy") == sorted(FLIP_FLOP_HAND)
+    assert len(set(FLIP_FLOP_HAND.values())) == len(FLIP_FLOP_HAND)
+    assert FLIP_FLOP_HAND == pytest.approx(latch_hand(cell="CML_DFF"), abs=1e-6)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_flip_flop_energy_and_static_currents(corner):
+    figures = characterise.latch_figures(latch_run(corner, cell="CML_DFF"), corner, 0.08, "CML_DFF")
+
+    # Compare each Q edge's energy with VDD times its pulse's charge, 0.99 fC and 0.49 fC
+    for name, charge in (("rise_onto_1", 0.99e-15), ("rise_onto_0", 0.49e-15)):
+        hand = VDD[corner] * charge * 1e12
+        print(f"{corner} {name}: {figures[('energy', name)]:.6e} pJ, VDD Q = {hand:.6e} pJ")
+        assert figures[("energy", name)] == pytest.approx(hand, rel=1e-6)
+    assert sorted(key[1] for key in figures if key[0] == "energy") == sorted(FLIP_FLOP_PULSES)
+
+    # Check the static current of each of the eight states
+    print(f"{corner} static: {figures['static_a']}")
+    assert figures["static_a"] == pytest.approx(FLIP_FLOP_STATIC, rel=1e-12)
+
+
+def test_flip_flop_figures_with_the_states_exchanged():
+    # Give the states with CLK = 1 the currents of those with CLK = 0 and back
+    low = [when for when in FLIP_FLOP_STATIC if when.startswith("!CLK")]
+    high = [when for when in FLIP_FLOP_STATIC if not when.startswith("!CLK")]
+    exchanged = {**{when: FLIP_FLOP_STATIC[other] for when, other in zip(low, high)},
+                 **{when: FLIP_FLOP_STATIC[other] for when, other in zip(high, low)}}
+    figures = characterise.latch_figures(latch_run("tt", static=exchanged, cell="CML_DFF"), "tt", 0.08, "CML_DFF")
+    assert figures["static_a"] == pytest.approx(exchanged, rel=1e-12)
+    assert figures["static_a"] != pytest.approx(FLIP_FLOP_STATIC, rel=1e-6)
+    for name, (_, width_ps, height) in FLIP_FLOP_PULSES.items():
+        assert figures[("energy", name)] == pytest.approx(1.2 * height * width_ps * 1e-12 * 1e12, rel=1e-6)
+    print(f"exchanged states: {figures['static_a']}")
+
+
+@pytest.mark.parametrize("share, fails", [(1.0011, True), (0.9989, True), (1.0009, False), (0.9991, False)])
+def test_flip_flop_state_that_differs_between_visits(share, fails):
+    # Move the current of the last 100 ps, the second visit of the state it starts in, just past or inside 1e-3
+    run = latch_run("tt", end_share=share, cell="CML_DFF")
+    print(f"end current {share:.4f} times the start")
+    if fails:
+        with pytest.raises(MeasureError, match="the supply current of the state !CLK & CLK_N & !D & D_N & !Q & Q_N differs"):
+            characterise.latch_figures(run, "tt", 0.08, "CML_DFF")
+    else:
+        characterise.latch_figures(run, "tt", 0.08, "CML_DFF")
+
+
+@pytest.mark.parametrize("edge, output", [("rise_keeping_1", "Q"), ("d_rise_while_high", "Q_N"),
+                                          ("fall_master_to_0", "Q"), ("d_rise_while_low", "Q_N")])
+def test_flip_flop_output_that_moves_while_it_holds_fails(edge, output):
+    with pytest.raises(MeasureError, match=f"{output} crosses 1.0000 V at .* after {edge}, where the flip-flop holds") as caught:
+        characterise.latch_figures(latch_run("tt", glitch=(edge, output), cell="CML_DFF"), "tt", 0.08, "CML_DFF")
+    print(caught.value)
+
+
+def test_flip_flop_output_late_past_the_next_input_edge_fails():
+    # Begin the rise of Q 2.5 ns after CLK rises, past the 2.4 ns that the run gives it. The edge
+    # then crosses mid-swing after the fall of CLK that follows, where the flip-flop holds.
+    run = latch_run("tt", edges={("rise_onto_1", "Q"): (2.5, 0.10)}, cell="CML_DFF")
+    with pytest.raises(MeasureError, match="Q crosses 1.0000 V at .* after fall_keeping_1, where the flip-flop holds") as caught:
+        characterise.latch_figures(run, "tt", 0.08, "CML_DFF")
+    print(caught.value)
+
+
+def test_flip_flop_output_that_ends_late_in_its_own_window_fails():
+    # Let the rise of Q cross mid-swing inside its window, which ends 2.5333 ns after CLK, and still move at its end (2.3 ns plus a 0.2334 ns ramp)
+    run = latch_run("tt", edges={("rise_onto_1", "Q"): (2.3, 0.2334)}, cell="CML_DFF")
+    with pytest.raises(MeasureError, match="Q after rise_onto_1 does not finish its edge before the next input edge") as caught:
+        characterise.latch_figures(run, "tt", 0.08, "CML_DFF")
+    print(caught.value)
+
+
+@pytest.mark.parametrize("early_ps, fails", [(2.5, True), (1.5, False)])
+def test_flip_flop_run_that_ends_early(early_ps, fails):
+    # The flip-flop's runs step by up to 2 ps, so a run may end one such step early, not more
+    run = latch_run("tt", end_early_s=early_ps * 1e-12, cell="CML_DFF")
+    print(f"flip-flop run ends {early_ps} ps early")
+    if fails:
+        with pytest.raises(MeasureError, match="the run ends at"):
+            characterise.latch_figures(run, "tt", 0.08, "CML_DFF")
+    else:
+        characterise.latch_figures(run, "tt", 0.08, "CML_DFF")
+
+
+@pytest.mark.parametrize("column", ["v(d)", "v(clk)", "v(q)", "v(q_n)", "i(vdd)", "time"])
+def test_flip_flop_run_without_a_column_fails(column):
+    with pytest.raises(MeasureError, match=re.escape(f"no column {column}")) as caught:
+        characterise.latch_figures(latch_run("tt", drop=(column,), cell="CML_DFF"), "tt", 0.08, "CML_DFF")
+    print(caught.value)
+
+
+def test_flip_flop_run_read_as_a_latch_fails():
+    # A flip-flop's run holds CLK, not GATE, and its edges do not fit the latch's window
+    with pytest.raises(MeasureError, match=re.escape("no column v(gate)")) as caught:
+        characterise.latch_figures(latch_run("tt", cell="CML_DFF"), "tt", 0.08)
+    print(caught.value)
+
+
+def test_flip_flop_pin_charge_gives_the_mean_of_each_pins_edges():
+    # D and D_N move four times, CLK and CLK_N six times
+    found = characterise.latch_pin_charge(latch_run("tt", cell="CML_DFF"), "tt", 0.08, "CML_DFF")
+    hand = {"D": 4.325, "D_N": 4.375, "CLK": 26.75, "CLK_N": 26.533333}
+    for pin, value in hand.items():
+        print(f"{pin}: {found[pin] * 1000:.4f} fF, by hand {value:.4f} fF")
+        assert found[pin] == pytest.approx(value / 1000, rel=1e-5)
+    assert sorted(found) == sorted(hand)
+
+
+@pytest.mark.parametrize("pin, index", [("CLK", 4), ("D_N", 0)])
+def test_flip_flop_pin_charge_of_a_negative_capacitance_fails(pin, index):
+    values = {name: list(farads) for name, farads in FLIP_FLOP_PIN_FF.items()}
+    values[pin][index] = -2.0
+    with pytest.raises(MeasureError, match=f"{pin} takes .* on the edge .*, not a positive capacitance") as caught:
+        characterise.latch_pin_charge(latch_run("tt", pin_ff=values, cell="CML_DFF"), "tt", 0.08, "CML_DFF")
+    print(caught.value)
+
+
+# Decks of the flip-flop
+
+def test_start_lines_by_hand():
+    # The flip-flop's slave starts on the level asked for, the latch needs no hint
+    assert characterise.start_lines("CML_DFF", 1.08, 0) == [".nodeset v(q)=0.680000 v(q_n)=1.080000"]
+    assert characterise.start_lines("CML_DFF", 1.2, 1) == [".nodeset v(q)=1.200000 v(q_n)=0.800000"]
+    assert characterise.start_lines("CML_DLAT", 1.2, 1) == []
+
+
+def test_flip_flop_decks_wire_its_clock_and_start_its_slave():
+    paths = characterise.netlists(CASES / "extracted", ("CML_DFF", "CML_BIAS"))
+
+    # Start the table run with CLK low and Q on 0
+    table = characterise.latch_table_deck("tt", paths, 0.08, characterise.LOADS_PF, "CML_DFF").splitlines()
+    assert "xdut d d_n clk clk_n q q_n vbn vdd vss CML_DFF" in table
+    assert ".nodeset v(q)=0.800000 v(q_n)=1.200000" in table
+    assert any(line.startswith("vclk clk 0 pwl(0.000000e+00 0.800000 ") for line in table)
+    assert any(line.startswith("vclkn clk_n 0 pwl(0.000000e+00 1.200000 ") for line in table)
+    assert any("wrdata flip_flop_4.txt v(d) v(clk) v(q) v(q_n) i(vdd) i(vd) i(vdn) i(vclk) i(vclkn)" in line for line in table)
+    assert sum("tran 2.000e-12 2.563333e-08 0 2.000e-12" in line for line in table) == 5
+
+    # Start a constraint run of a falling D on Q = 1, and the VBN step with CLK low on Q = 1
+    trial = characterise.Trial(0.08, 0.08, False, 0.001, 0.02e-9)
+    constraint = characterise.constraint_deck("tt", paths, [trial], "CML_DFF").splitlines()
+    assert ".nodeset v(q)=1.200000 v(q_n)=0.800000" in constraint
+    assert "wrdata run_0.txt v(d) v(clk) v(q) v(q_n)" in constraint
+    assert any(line.startswith("tran 2.000e-12 ") for line in constraint)
+    vbn = characterise.latch_vbn_deck("tt", paths, "CML_DFF").splitlines()
+    levels = {line.split()[0]: float(line.split()[3]) for line in vbn if line.split()[:1] in (["vclk"], ["vclkn"])}
+    assert levels == pytest.approx({"vclk": 0.8, "vclkn": 1.2}, abs=1e-9)
+    assert "xdut d d_n clk clk_n q q_n vbn_pin vdd vss CML_DFF" in vbn
+    assert ".nodeset v(q)=1.200000 v(q_n)=0.800000" in vbn
+
+    # Keep the latch's decks free of any hint and on 1 ps steps
+    latch_paths = characterise.netlists(CASES / "extracted", ("CML_DLAT", "CML_BIAS"))
+    latch = characterise.latch_table_deck("tt", latch_paths, 0.08, characterise.LOADS_PF)
+    assert ".nodeset" not in latch
+    assert "tran 1.000e-12 " in latch and "tran 2.000e-12 " not in latch
+    print("flip-flop decks wire CLK and CLK_N and start the slave on the old Q")
+
+
+def test_constraint_deck_of_both_data_edges_fails():
+    paths = characterise.netlists(CASES / "extracted", ("CML_DFF", "CML_BIAS"))
+    trials = [characterise.Trial(0.08, 0.08, rising, 0.001, 0.0) for rising in (True, False)]
+    with pytest.raises(CharacteriseError, match="one session mixes rising and falling data edges") as caught:
+        characterise.constraint_deck("tt", paths, trials, "CML_DFF")
+    print(caught.value)
+
+
+# Setup and hold of the flip-flop
+
+def test_flip_flop_constraint_sources_by_hand():
+    # As for the latch, but CLK rises where GATE falls, mid-swing at 0.65 ns
+    trial = characterise.Trial(0.08, 0.32, True, 0.01, -0.05e-9)
+    sources = characterise.constraint_sources("tt", trial, "CML_DFF")
+    hand = {"vd": [(0, 0.8), (0.533333e-9, 0.8), (0.666667e-9, 1.2)], "vdn": [(0, 1.2), (0.533333e-9, 1.2), (0.666667e-9, 0.8)],
+            "vclk": [(0, 0.8), (0.383333e-9, 0.8), (0.916667e-9, 1.2)], "vclkn": [(0, 1.2), (0.383333e-9, 1.2), (0.916667e-9, 0.8)]}
+    assert sorted(sources) == sorted(hand)
+    for name, points in hand.items():
+        print(f"{name}: {sources[name]}")
+        assert [moment for moment, _ in sources[name]] == pytest.approx([moment for moment, _ in points], abs=1e-15)
+        assert [level for _, level in sources[name]] == pytest.approx([level for _, level in points], abs=1e-12)
+
+
+@pytest.mark.parametrize("data_rising", [True, False], ids=["D rising", "D falling"])
+@pytest.mark.parametrize("share, passes", [(0.501, True), (0.499, False)])
+def test_flip_flop_setup_just_past_and_inside_half_the_swing(data_rising, share, passes):
+    # Bring the new state to share of the swing 0.3 ns after the rise of CLK
+    run = constraint_run("tt", data_rising, -20, [(0.05, -0.9), (0.3, share), (0.35, 1.0)], cell="CML_DFF")
+    passed, offset, found = characterise.constraint_outcome(run, "tt", "setup", data_rising, "CML_DFF")
+    print(f"flip-flop setup at {share} of the swing: passed {passed}, offset {offset * 1e12:.2f} ps, share {found:.4f}")
+    assert passed is passes
+    assert found == pytest.approx(share, abs=1e-6)
+    assert offset == pytest.approx(-20e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("data_rising", [True, False], ids=["D rising", "D falling"])
+@pytest.mark.parametrize("share, passes", [(0.501, True), (0.499, False)])
+def test_flip_flop_hold_just_past_and_inside_half_the_swing(data_rising, share, passes):
+    # Let the old state dip to share of the swing 0.1 ns after the rise of CLK and come back
+    run = constraint_run("tt", data_rising, 15, [(0.08, -1.0), (0.1, -share), (0.12, -1.0)], cell="CML_DFF")
+    passed, offset, found = characterise.constraint_outcome(run, "tt", "hold", data_rising, "CML_DFF")
+    print(f"flip-flop hold down to {share} of the swing: passed {passed}, offset {offset * 1e12:.2f} ps, share {found:.4f}")
+    assert passed is passes
+    assert found == pytest.approx(share, abs=1e-6)
+    assert offset == pytest.approx(15e-12, abs=1e-15)
+
+
+def test_flip_flop_constraint_timed_from_the_rise_of_clk():
+    # Let CLK fall at 0.5 ns and rise again at 0.7 ns, so that only the rise gives an offset of -220 ps
+    run = constraint_run("tt", True, -20, [(0.3, 1.0)], cell="CML_DFF", stop_ns=1.2)
+    when = run["time"]
+    clock = np.interp(when, [0, 0.49e-9, 0.51e-9, 0.69e-9, 0.71e-9], [1.2, 1.2, 0.8, 0.8, 1.2])
+    run["v(clk)"] = clock
+    _, offset, _ = characterise.constraint_outcome(run, "tt", "setup", True, "CML_DFF")
+    print(f"offset from the rise of CLK: {offset * 1e12:.2f} ps")
+    assert offset == pytest.approx(-220e-12, abs=1e-15)
+
+
+def test_flip_flop_constraint_run_whose_clock_only_falls_fails():
+    run = constraint_run("tt", True, -20, [(0.3, 1.0)], cell="CML_DFF", clock_rising=False)
+    with pytest.raises(MeasureError, match="no rising crossing of 1.0000 V") as caught:
+        characterise.constraint_outcome(run, "tt", "setup", True, "CML_DFF")
+    print(caught.value)
+
+
+def test_flip_flop_constraint_run_that_starts_in_the_new_state_fails():
+    run = constraint_run("tt", True, -20, [(0.3, 1.0)], cell="CML_DFF")
+    run["v(d)"] = run["v(d)"][::-1].copy()
+    with pytest.raises(MeasureError, match="the flip-flop does not start in the state before the data edge") as caught:
+        characterise.constraint_outcome(run, "tt", "hold", False, "CML_DFF")
+    print(caught.value)
+
+
+@pytest.mark.parametrize("early_ps, fails", [(2.5, True), (1.5, False)])
+def test_flip_flop_constraint_run_that_ends_before_its_reading(early_ps, fails):
+    # Read setup 0.3 ns after the rise of CLK at 0.5 ns, from a run that ends up to one 2 ps step before
+    run = constraint_run("tt", True, -20, [(0.3, 1.0)], cell="CML_DFF")
+    end = 0.8e-9 - early_ps * 1e-12
+    keep = run["time"] < end
+    run = {name: np.append(values[keep], np.interp(end, run["time"], values)) for name, values in run.items()}
+    print(f"flip-flop setup: run ends {early_ps} ps before 0.8 ns, at {run['time'][-1] * 1e12:.1f} ps")
+    if fails:
+        with pytest.raises(MeasureError, match="the run ends at .* before 800.0 ps") as caught:
+            characterise.constraint_outcome(run, "tt", "setup", True, "CML_DFF")
+        print(caught.value)
+    else:
+        characterise.constraint_outcome(run, "tt", "setup", True, "CML_DFF")
+
+
+@pytest.mark.parametrize("column", ["v(clk)", "v(d)", "v(q)", "v(q_n)", "time"])
+def test_flip_flop_constraint_run_without_a_column_fails(column):
+    run = constraint_run("tt", True, -20, [(0.3, 1.0)], cell="CML_DFF")
+    del run[column]
+    with pytest.raises(MeasureError, match=re.escape(f"no column {column}")):
+        characterise.constraint_outcome(run, "tt", "setup", True, "CML_DFF")
+
+
+# Assembly of the flip-flop
+
+def made_up_flip_flop_figures(row, column):
+    figures = {("energy", "rise_onto_1"): 0.61 + row * 0.01 + column * 0.001,
+               ("energy", "rise_onto_0"): 0.72 + row * 0.01 + column * 0.001}
+    for base, output in enumerate(("Q", "Q_N")):
+        for offset, key in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+            figures[("CLK", output, key)] = 6 + base + offset * 0.1 + row * 0.01 + column * 0.001
+    figures["static_a"] = {when: current + row * 1e-6 + column * 1e-7 for when, current in FLIP_FLOP_STATIC.items()}
+    if (row, column) == MIDDLE:
+        figures["pins"] = {"D": 0.0043, "D_N": 0.0044, "CLK": 0.0265, "CLK_N": 0.0266}
+    return figures
+
+
+def made_up_flip_flop():
+    constraints = {(kind, rising): {"values": [[base + rising * 0.5 + row * 0.01 + column * 0.001 for column in range(3)]
+                                               for row in range(3)]}
+                   for kind, base in (("setup", 5.0), ("hold", 7.0)) for rising in (True, False)}
+    return {"tables": [[made_up_flip_flop_figures(row, column) for column in range(len(LOADS))] for row in range(len(SLEWS))],
+            "constraints": constraints}
+
+
+FLIP_FLOP_PINS = dict(PINS, latch_VBN=0.0124, flip_flop_VBN=0.0247)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_assemble_puts_each_flip_flop_figure_in_its_place(corner):
+    vdd = VDD[corner]
+    flip_flop = made_up_flip_flop()
+    data = characterise.assemble(corner, made_up_tables(), FLIP_FLOP_PINS, made_up_latch(), flip_flop)
+    cell = data["cells"]["CML_DFF"]
+    assert data["constraint_slews"] == [0.01, 0.08, 0.32]
+    assert "CML_DLAT" in data["cells"]
+
+    # Check the one arc into each output, from the rise of CLK, with Q rising on rise_onto_1
+    events = {"Q": ("rise_onto_1", "rise_onto_0"), "Q_N": ("rise_onto_0", "rise_onto_1")}
+    energies = {"rise_onto_1": 0.61, "rise_onto_0": 0.72}
+    for output in ("Q", "Q_N"):
+        arc, = cell["arcs"][output]
+        assert (arc["related_pin"], arc["type"], arc["sense"]) == ("CLK", "rising_edge", "non_unate")
+        base = 6 + ["Q", "Q_N"].index(output)
+        for row, column in itertools.product(range(len(SLEWS)), range(len(LOADS))):
+            for offset, key in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+                assert arc[key][row][column] == pytest.approx(base + offset * 0.1 + row * 0.01 + column * 0.001, abs=1e-12)
+            for key, event in zip(("rise_power", "fall_power"), events[output]):
+                energy = energies[event] + row * 0.01 + column * 0.001
+                assert arc[key][row][column] == pytest.approx((energy - LOADS[column] * vdd ** 2) / 2, abs=1e-12)
+        print(f"{corner} CLK -> {output}: rise_power from {events[output][0]}, fall_power from {events[output][1]}")
+
+    # Check setup and hold against the rise of CLK, rise_constraint for a rising D
+    constraints = cell["constraints"]["D"]
+    assert [(entry["related_pin"], entry["type"]) for entry in constraints] == [("CLK", "setup_rising"), ("CLK", "hold_rising")]
+    for entry, kind in zip(constraints, ("setup", "hold")):
+        assert entry["rise_constraint"] == flip_flop["constraints"][(kind, True)]["values"]
+        assert entry["fall_constraint"] == flip_flop["constraints"][(kind, False)]["values"]
+    assert sorted(cell["constraints"]) == ["D"]
+
+    # Check capacitances, the eight leakage states at the middle point and the notes
+    assert cell["capacitance"] == {"D": 0.0043, "D_N": 0.0044, "CLK": 0.0265, "CLK_N": 0.0266, "VBN": 0.0247}
+    middle = {when: (current + 2.2e-6) * vdd * 1e9 for when, current in FLIP_FLOP_STATIC.items()}
+    assert cell["leakage"] == pytest.approx(middle, rel=1e-12)
+    assert cell["cell_leakage"] == pytest.approx(sum(middle.values()) / 8, rel=1e-12)
+    assert cell["notes"][0] == "Setup and hold of CML_DFF come from a bisection of the data edge against the rise"
+    assert cell["notes"][1].startswith("of CLK, 11 halvings")
+    print(f"{corner} flip-flop leakage {cell['leakage']}")
+
+
+def test_assemble_without_a_flip_flop_constraint_fails():
+    flip_flop = made_up_flip_flop()
+    del flip_flop["constraints"][("setup", True)]
+    with pytest.raises(CharacteriseError, match="tt: no setup of D rising of CML_DFF") as caught:
+        characterise.assemble("tt", made_up_tables(), FLIP_FLOP_PINS, None, flip_flop)
+    print(caught.value)
+
+
+def test_assemble_without_a_flip_flop_slew_row_fails():
+    flip_flop = made_up_flip_flop()
+    flip_flop["tables"][1] = None
+    with pytest.raises(CharacteriseError, match=re.escape("tt: no flip-flop results for the slews [1]")) as caught:
+        characterise.assemble("tt", made_up_tables(), FLIP_FLOP_PINS, None, flip_flop)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("missing, cell", [("flip_flop_VBN", "CML_DFF"), ("latch_VBN", "CML_DLAT")])
+def test_assemble_without_a_vbn_capacitance_fails(missing, cell):
+    pins = {key: value for key, value in FLIP_FLOP_PINS.items() if key != missing}
+    with pytest.raises(CharacteriseError, match=f"tt: no VBN capacitance of {cell}") as caught:
+        characterise.assemble("tt", made_up_tables(), pins, made_up_latch(), made_up_flip_flop())
+    print(caught.value)
+
+
+def test_characterise_checks_every_netlist_before_any_job(tmp_path):
+    # Leave CML_DFF out of an extracted folder, as before its layout is drawn, with the cells of make lib
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for cell in ("CML_BUF_X1", "CML_BIAS", "CML_DLAT"):
+        shutil.copy(CASES / "extracted" / f"{cell}.spice", extracted)
+    work = tmp_path / "work"
+    assert "CML_DFF" in characterise.liberty.CELLS
+    with pytest.raises(CharacteriseError, match="no extracted netlist .*CML_DFF.spice; run signoff extract signoff/quelm.toml CML_DFF") as caught:
+        characterise.characterise(["tt", "ss"], extracted, work, 2)
+    print(caught.value)
+    assert not work.exists()
+
+
+@pytest.mark.parametrize("cells", [["CML_BUF_X1"], ["CML_BIAS", "CML_DLAT"], ["CML_BUF_X1", "CML_BIAS", "CML_BUF_X4"]],
                          ids=["no bias cell", "no buffer", "unknown cell"])
 def test_characterise_refuses_a_cell_list_it_cannot_run(tmp_path, cells):
     with pytest.raises(CharacteriseError, match="quelm.characterise runs CML_BUF_X1 and CML_BIAS") as caught:
@@ -1218,7 +1678,7 @@ def test_characterise_refuses_a_cell_list_it_cannot_run(tmp_path, cells):
 
 def test_characterise_runs_the_cells_of_quelm_liberty(tmp_path, monkeypatch):
     # List a cell that it cannot run in quelm.liberty alone, which the run must refuse before any job
-    listed = {**characterise.liberty.CELLS, "CML_DFF": {}}
+    listed = {**characterise.liberty.CELLS, "CML_BUF_X4": {}}
     monkeypatch.setattr(characterise.liberty, "CELLS", listed)
     with pytest.raises(CharacteriseError, match=f"not {', '.join(listed)}$") as caught:
         characterise.characterise(["tt"], CASES / "extracted", tmp_path, 1)
@@ -1252,6 +1712,36 @@ def test_latch_netlist_without_its_subckt_fails(tmp_path):
     shutil.copy(CASES / "extracted" / "CML_BIAS.spice", tmp_path)
     with pytest.raises(CharacteriseError, match="holds no .subckt CML_DLAT") as caught:
         characterise.netlists(tmp_path, ("CML_DLAT", "CML_BIAS"))
+    print(caught.value)
+
+
+# Netlists of the flip-flop
+
+def test_flip_flop_netlists_of_the_case_folder():
+    paths = characterise.netlists(CASES / "extracted", ("CML_DFF", "CML_BIAS"))
+    assert paths == {"CML_DFF": (CASES / "extracted" / "CML_DFF.spice").resolve(),
+                     "CML_BIAS": (CASES / "extracted" / "CML_BIAS.spice").resolve()}
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("ports_swapped", "CML_DFF in .* has ports CLK CLK_N D D_N Q Q_N VBN VDD VSS, the decks wire D D_N CLK CLK_N"),
+    ("no_flip_flop", "no extracted netlist .*CML_DFF.spice; run signoff extract signoff/quelm.toml CML_DFF"),
+])
+def test_bad_flip_flop_netlist_fails(tmp_path, folder, message):
+    path = CASES / folder if folder != "no_flip_flop" else tmp_path
+    if folder == "no_flip_flop":
+        shutil.copy(CASES / "extracted" / "CML_BIAS.spice", tmp_path)
+    with pytest.raises(CharacteriseError, match=message) as caught:
+        characterise.netlists(path, ("CML_DFF", "CML_BIAS"))
+    print(caught.value)
+
+
+def test_flip_flop_netlist_of_the_latch_fails(tmp_path):
+    # Hand the latch's netlist over as the flip-flop's, as a wrong copy would
+    (tmp_path / "CML_DFF.spice").write_text((CASES / "extracted" / "CML_DLAT.spice").read_text())
+    shutil.copy(CASES / "extracted" / "CML_BIAS.spice", tmp_path)
+    with pytest.raises(CharacteriseError, match="holds no .subckt CML_DFF") as caught:
+        characterise.netlists(tmp_path, ("CML_DFF", "CML_BIAS"))
     print(caught.value)
 
 
@@ -1394,6 +1884,13 @@ def test_latch_netlist_of_an_unknown_device_fails(tmp_path):
     print(caught.value)
 
 
+@pytest.mark.ngspice
+def test_flip_flop_netlist_of_an_unknown_device_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="ngspice failed on flip_flop") as caught:
+        characterise.latch_table_job("tt", CASES / "unknown_device", tmp_path, 2, "CML_DFF")
+    print(caught.value)
+
+
 # Loads of the constraint runs
 
 LIMIT_SLEW_NS = 0.08
@@ -1401,10 +1898,11 @@ SETUP_LOAD_FF, HOLD_LOAD_FF = 10.0, 1.0
 
 
 @pytest.mark.ngspice
-def test_setup_grows_and_hold_shrinks_with_the_load(tmp_path):
+@pytest.mark.parametrize("cell", ["CML_DLAT", "CML_DFF"])
+def test_setup_grows_and_hold_shrinks_with_the_load(tmp_path, cell):
     # The tables take setup at 10 fF and hold at 1 fF, each the larger over that range
     corner = "tt"
-    netlists = latch_netlists()
+    netlists = latch_netlists() if cell == "CML_DLAT" else flip_flop_netlists()
     found = {}
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(characterise, "CONSTRAINT_SLEWS_NS", [LIMIT_SLEW_NS])
@@ -1412,9 +1910,9 @@ def test_setup_grows_and_hold_shrinks_with_the_load(tmp_path):
             patch.setattr(characterise, "SETUP_LOAD_PF", loads[0] / 1000)
             patch.setattr(characterise, "HOLD_LOAD_PF", loads[1] / 1000)
             for kind, load in zip(("setup", "hold"), loads):
-                _, _, _, limit = characterise.constraint_job(corner, netlists, tmp_path / folder, kind, True)
+                _, _, _, limit = characterise.constraint_job(corner, netlists, tmp_path / folder, kind, True, cell)
                 found[(kind, load)] = limit["values"][0][0] * 1e-9
-                print(f"{corner} {kind} of D rising at {load:g} fF: {found[(kind, load)] * 1e12:.2f} ps, "
+                print(f"{corner} {cell} {kind} of D rising at {load:g} fF: {found[(kind, load)] * 1e12:.2f} ps, "
                       f"bracket {limit['bracket_ps']:.2f} ps")
     assert found[("setup", HOLD_LOAD_FF)] < found[("setup", SETUP_LOAD_FF)]
     assert found[("hold", SETUP_LOAD_FF)] < found[("hold", HOLD_LOAD_FF)]
@@ -1458,3 +1956,59 @@ print c_vbn > ac.txt
     assert abs(share) <= 0.15
     library = committed_liberty(corner)
     assert library.pin_capacitance("CML_DLAT", "VBN") == pytest.approx(stepped * 1e-12, rel=1e-3)
+
+
+# VBN of the flip-flop
+
+def flip_flop_netlists():
+    """The folder of the extracted flip-flop and bias cell, or a failure that says so."""
+    path = EXTRACTED / "CML_DFF.spice"
+    if not path.is_file():
+        pytest.fail(f"no extracted netlist {path}; run make lib first")
+    extracted_netlists()
+    return EXTRACTED
+
+
+@pytest.mark.ngspice
+def test_flip_flop_vbn_capacitance_matches_an_ac_analysis(tmp_path):
+    corner, vdd = "tt", VDD["tt"]
+    netlists = flip_flop_netlists()
+    paths = characterise.netlists(netlists, ("CML_DFF", "CML_BIAS"))
+
+    # Step VBN as the characteriser does
+    characterise.run(tmp_path / "step", "flip_flop_vbn", characterise.latch_vbn_deck(corner, paths, "CML_DFF"),
+                     ["flip_flop_vbn_step.txt"])
+    table = characterise.measure.read_table(tmp_path / "step" / "flip_flop_vbn_step.txt")
+    stepped, _, _ = characterise.step_capacitance(table, "i(vstep)", "VBN of the flip-flop", characterise.LATCH_BIAS_SETTLE_S)
+
+    # Hold VBN at the fixture's level through a source with an AC part, CLK low, D = 1 and the slave on Q = 1
+    includes = "\n".join(f'.include "{netlists / name}.spice"' for name in ("CML_DFF", "CML_BIAS"))
+    deck = f"""* CML_DFF VBN by AC at tt
+{spice_header(corner)}
+{includes}
+vdd vdd 0 {vdd}
+vvss vss 0 0
+{fixture_lines()}
+evbn vbn_level 0 vbn 0 1
+vpin vbn_pin vbn_level dc 0 ac 1
+vd d 0 {vdd}
+vdn d_n 0 {vdd - 0.4:.4f}
+vclk clk 0 {vdd - 0.4:.4f}
+vclkn clk_n 0 {vdd}
+xdut d d_n clk clk_n q q_n vbn_pin vdd vss CML_DFF
+cq q 0 {LOAD_FF:g}f
+cqn q_n 0 {LOAD_FF:g}f
+.nodeset v(q)={vdd} v(q_n)={vdd - 0.4:.4f}
+.control
+ac lin 1 100meg 100meg
+let c_vbn = imag(-i(vpin)) / (2 * pi * 1e8)
+print c_vbn > ac.txt
+.endc
+.end
+"""
+    found = run_prints(tmp_path, "ac", deck, "ac.txt")
+    share = stepped * 1e-12 / found["c_vbn"] - 1
+    print(f"CML_DFF VBN: step {stepped * 1000:.3f} fF, AC {found['c_vbn'] * 1e15:.3f} fF, {share:+.1%}")
+    assert abs(share) <= 0.15
+    library = committed_liberty(corner)
+    assert library.pin_capacitance("CML_DFF", "VBN") == pytest.approx(stepped * 1e-12, rel=1e-3)

@@ -19,7 +19,8 @@ SMALL = CASES / "small.lib"
 
 # values.csv of signoff run signoff/quelm.toml, with the rows bias_iref added
 # from the iref_mv that signoff sim signoff/quelm.toml bias printed. Refresh it
-# when a design point or the Liberty changes.
+# when a design point or the Liberty changes. Its dff rows are written by hand,
+# because no signoff run has measured CML_DFF yet.
 VALUES = CASES / "values.csv"
 CONFIG = CASES / "quelm.toml"
 STAND_IN = CASES / "lib"

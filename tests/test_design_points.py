@@ -289,16 +289,21 @@ def test_tail_scales_with_the_current(tail_ua, tail):
 # fingers. 79 uA gives 1.975 / 4 = 0.494 um, so 2 fingers of 0.9875 um, drawn
 # at 0.99 um on the 5 nm grid. 81 uA gives 2.025 / 4 = 0.506 um, drawn at
 # 0.505 um. 70 and 100 uA are the study grid's points on either side.
-@pytest.mark.parametrize("cell", LATCHES)
-@pytest.mark.parametrize("tail_ua, hold", [
-    (70, {"w": 1.75, "l": 0.13, "ng": 2}),
-    (79, {"w": 1.98, "l": 0.13, "ng": 2}),
-    (80, {"w": 2.0, "l": 0.13, "ng": 4}),
-    (81, {"w": 2.02, "l": 0.13, "ng": 4}),
-    (100, {"w": 2.5, "l": 0.13, "ng": 4}),
+@pytest.mark.parametrize("cell, tail_ua, hold", [
+    ("CML_DLAT", 70, {"w": 1.75, "l": 0.13, "ng": 2}),
+    ("CML_DLAT", 79, {"w": 1.98, "l": 0.13, "ng": 2}),
+    ("CML_DLAT", 80, {"w": 2.0, "l": 0.13, "ng": 4}),
+    ("CML_DLAT", 81, {"w": 2.02, "l": 0.13, "ng": 4}),
+    ("CML_DLAT", 100, {"w": 2.5, "l": 0.13, "ng": 4}),
+    # CML_DFF's 3 um at 100 uA reaches 0.5 um a finger at 66.7 uA: 66 uA gives
+    # 1.98 / 4 = 0.495 um, 67 uA gives 2.01 / 4 = 0.5025 um, drawn at 0.5 um
+    ("CML_DFF", 66, {"w": 1.98, "l": 0.13, "ng": 2}),
+    ("CML_DFF", 67, {"w": 2.0, "l": 0.13, "ng": 4}),
+    ("CML_DFF", 100, {"w": 3.0, "l": 0.13, "ng": 4}),
 ])
 def test_hold_fingers_around_the_least_finger(cell, tail_ua, hold):
-    assert HOLD_FINGER_MIN_UM == 0.5 and LATCH_WIDTHS["hold"] == 2.5 and LATCH_FINGERS["hold"] == 4
+    assert HOLD_FINGER_MIN_UM == 0.5 and LATCH_FINGERS["hold"] == 4
+    assert LATCH_WIDTHS["CML_DLAT"]["hold"] == 2.5 and LATCH_WIDTHS["CML_DFF"]["hold"] == 3.0
     table = copy.deepcopy(load())
     table["cells"][cell]["tail_ua"] = tail_ua
     size = sizes(cell, table)

@@ -45,8 +45,8 @@ def test_build_flattens_the_pcells(tmp_path):
 
 
 def test_missing_macro_fails(tmp_path):
-    with pytest.raises(layout.LayoutError, match="CML_DFF: no macro cells/CML_DFF/CML_DFF.rb"):
-        layout.build("CML_DFF", tmp_path)
+    with pytest.raises(layout.LayoutError, match="CML_BUF_X4: no macro cells/CML_BUF_X4/CML_BUF_X4.rb"):
+        layout.build("CML_BUF_X4", tmp_path)
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
@@ -77,5 +77,5 @@ def test_macro_error_fails(tmp_path, monkeypatch):
 
 
 def test_command_line_reports_an_error(tmp_path, capsys):
-    assert layout.main(["CML_DFF", "--out", str(tmp_path)]) == 1
-    assert "layout: ERROR: CML_DFF: no macro" in capsys.readouterr().err
+    assert layout.main(["CML_BUF_X4", "--out", str(tmp_path)]) == 1
+    assert "layout: ERROR: CML_BUF_X4: no macro" in capsys.readouterr().err

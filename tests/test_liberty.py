@@ -688,3 +688,229 @@ def test_reader_refuses_a_template_with_one_axis_twice(tmp_path, with_latch):
     with pytest.raises(LibertyReadError, match="gives the constrained axis twice") as caught:
         library.table(timing, "rise_constraint", library.time)
     print(caught.value)
+
+
+# The flip-flop, written only while quelm.liberty lists it
+
+FLIP_FLOP_CASE = json.loads((CASES / "flip_flop.json").read_text(encoding="utf-8"))
+MAKE_LIB_CELLS = ("CML_BUF_X1", "CML_BIAS", "CML_DLAT", "CML_DFF")
+
+# The cells of make lib as quelm.liberty lists them, read before any test narrows them
+LISTED = list(liberty.CELLS)
+FLIP_FLOP_STATES = 8
+
+
+def flip_flop_data():
+    """The latch case's data with the flip-flop's added"""
+    data = latch_data()
+    data["cells"]["CML_DFF"] = copy.deepcopy(FLIP_FLOP_CASE["cell"])
+    return data
+
+
+@pytest.fixture
+def with_flip_flop(monkeypatch):
+    monkeypatch.setattr(liberty, "CELLS", {name: liberty.KNOWN[name] for name in MAKE_LIB_CELLS})
+
+
+def test_make_lib_writes_the_flip_flop():
+    # make lib characterises the four cells of release one drawn so far, CML_DFF among them
+    print(f"liberty: make lib writes {', '.join(LISTED)}")
+    assert LISTED == list(MAKE_LIB_CELLS)
+
+
+def test_flip_flop_case_data_has_distinct_numbers():
+    # Every table entry of the flip-flop differs from every other and from the latch's
+    cell = FLIP_FLOP_CASE["cell"]
+    values = [value for arcs in cell["arcs"].values() for arc in arcs
+              for group in DELAY_GROUPS + POWER_GROUPS for row in arc[group] for value in row]
+    values += [value for constraint in cell["constraints"]["D"] for group in CONSTRAINT_GROUPS
+               for row in constraint[group] for value in row]
+    latch = [value for arcs in LATCH_CASE["cell"]["arcs"].values() for arc in arcs
+             for group in DELAY_GROUPS + POWER_GROUPS for row in arc[group] for value in row]
+    print(f"liberty: {len(values)} table values in the flip-flop case")
+    assert len(values) == 2 * 6 * 25 + 4 * 9
+    assert len(set(values)) == len(values)
+    assert not set(values) & set(latch)
+
+
+def test_cells_not_listed_leave_the_flip_flop_out(tmp_path, with_latch):
+    # Give the flip-flop's data while CELLS lists the other three
+    text = write(tmp_path, "tt", data=flip_flop_data())
+    assert "CML_DFF" not in text
+    assert "ff (" not in text
+    assert "First note of the flip-flop case." not in text
+    print("liberty: without CML_DFF in CELLS the library holds no flip-flop and no note of it")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_flip_flop_group_and_pins(tmp_path, with_flip_flop, corner):
+    text = write(tmp_path, corner, data=flip_flop_data())
+    cell = cell_group(text, "CML_DFF")
+
+    # Check the area from the case LEF, 17.76 um by 7.56 um, the ff group and the pins in schematic order
+    assert attribute(cell, "area") == "134.2656"
+    assert '    ff (IQ, IQN) {\n      clocked_on : "CLK";\n      next_state : "D";\n    }' in cell
+    assert "latch (" not in cell
+    pins = re.findall(r"^    pin \((\w+)\)", cell, re.MULTILINE)
+    assert pins == ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBN"]
+    for pin in ("D", "D_N", "CLK", "CLK_N", "VBN"):
+        group = pin_group(cell, pin)
+        assert attribute(group, "direction") == "input"
+        assert float(attribute(group, "capacitance")) == FLIP_FLOP_CASE["cell"]["capacitance"][pin]
+    for pin, function in (("Q", "IQ"), ("Q_N", "IQN")):
+        group = pin_group(cell, pin)
+        assert attribute(group, "function") == function
+        assert attribute(group, "max_capacitance") == "0.01"
+
+    # Check the eight leakage states and their mean, 236004.5 written to six digits
+    states = re.findall(r'leakage_power \(\) \{\s*value : (\S+);\s*when : "([^"]+)";\s*\}', cell)
+    assert [(float(value), when) for value, when in states] == [(value, when) for when, value in FLIP_FLOP_CASE["cell"]["leakage"].items()]
+    assert len(states) == FLIP_FLOP_STATES
+    assert attribute(cell, "cell_leakage_power") == "236004"
+    print(f"liberty: {corner} CML_DFF with {len(pins)} pins and {len(states)} leakage states")
+
+
+def test_flip_flop_notes_follow_the_latch_notes(tmp_path, with_flip_flop):
+    lines = write(tmp_path, "tt", data=flip_flop_data()).splitlines()
+    end = lines.index("   its datasheet states the power that IREF delivers into it.")
+    print("\n".join(lines[:end + 5]))
+    assert lines[end + 1:end + 6] == ["   First note of the latch case.", "   Second note of the latch case.",
+                                      "   First note of the flip-flop case.", "   Second note of the flip-flop case. */", ""]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_flip_flop_arcs_in_their_pin_and_group(tmp_path, with_flip_flop, corner):
+    output = tmp_path / f"{corner}.lib"
+    write_liberty(corner, output, LEF_DIR, CELLS_DIR, COMMAND, flip_flop_data())
+    library = Library(output)
+    slews, loads = DATA["slews"], DATA["loads"]
+
+    # Check the one arc into each output, from the rise of CLK, and look up a point off the diagonal of each table
+    for pin in ("Q", "Q_N"):
+        arc, = FLIP_FLOP_CASE["cell"]["arcs"][pin]
+        timing = library.arc("CML_DFF", pin, "CLK")
+        assert timing.attribute("timing_type") == "rising_edge"
+        assert timing.attribute("timing_sense") == "non_unate"
+        power = library.internal_power("CML_DFF", pin, "CLK")
+        for parent, groups in ((timing, DELAY_GROUPS), (power, POWER_GROUPS)):
+            for group in groups:
+                scale = library.energy if group in POWER_GROUPS else library.time
+                found = library.table(parent, group, scale).at(slew=slews[1] * 1e-9, load=loads[4] * 1e-12) / scale
+                assert found == pytest.approx(arc[group][1][4], rel=1e-9), f"{pin} {group}"
+        assert len(library.cell("CML_DFF").child("pin", pin).children("timing")) == 1
+        print(f"liberty: {corner} CLK -> {pin} rising_edge non_unate as given")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_flip_flop_setup_and_hold_in_their_group(tmp_path, with_flip_flop, corner):
+    output = tmp_path / f"{corner}.lib"
+    write_liberty(corner, output, LEF_DIR, CELLS_DIR, COMMAND, flip_flop_data())
+    library = Library(output)
+    slews = FLIP_FLOP_CASE["constraint_slews"]
+
+    # Look up the points off the diagonal, where exchanged axes show, against the rise of CLK
+    for constraint in FLIP_FLOP_CASE["cell"]["constraints"]["D"]:
+        timing = library.constraint("CML_DFF", "D", "CLK", constraint["type"])
+        for group in CONSTRAINT_GROUPS:
+            table = library.table(timing, group, library.time)
+            for row, column in ((0, 2), (2, 0), (1, 2)):
+                found = table.at(constrained=slews[row] * 1e-9, related=slews[column] * 1e-9) / 1e-9
+                assert found == pytest.approx(constraint[group][row][column], rel=1e-9)
+            print(f"liberty: {corner} {constraint['type']} {group} of D against CLK as given")
+
+    # Check that D_N, like the latch's, carries no constraint of its own
+    assert not library.cell("CML_DFF").child("pin", "D_N").children("timing")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: cell["constraints"]["D"][0].update(type="setup_falling"),
+     "timing type setup_falling, not one of setup_rising, hold_rising"),
+    (lambda cell: cell["constraints"]["D"].pop(), r"the data input D has the constraints \['setup_rising'\], not hold_rising, setup_rising"),
+    (lambda cell: cell["constraints"]["D"][1].update(related_pin="CLK_N"), "times D against CLK_N, not against the clock CLK"),
+    (lambda cell: cell["constraints"].update(Q_N=cell["constraints"]["D"]), "gives a constraint to Q_N, which is no input"),
+    (lambda cell: cell["constraints"]["D"][0]["rise_constraint"].pop(), "rise_constraint: table of 2 rows does not match the 3 by 3 grid"),
+    (lambda cell: cell["arcs"]["Q"][0].update(type="falling_edge"), "timing type falling_edge"),
+    (lambda cell: cell["arcs"].pop("Q"), "CML_DFF: no characterised arc into output Q"),
+    (lambda cell: cell["capacitance"].pop("CLK_N"), "CML_DFF: no measured capacitance of input CLK_N"),
+    (lambda cell: cell["constraints"]["D"][1]["fall_constraint"][0].__setitem__(1, math.inf), "is not a finite number"),
+], ids=["falling constraint", "no hold", "against CLK_N", "constraint on an output", "row missing", "arc type", "no arc",
+        "no CLK_N capacitance", "not a number"])
+def test_bad_flip_flop_data_fails(tmp_path, with_flip_flop, change, message):
+    data = flip_flop_data()
+    change(data["cells"]["CML_DFF"])
+    refused(tmp_path, message, data=data)
+
+
+def test_latch_timed_against_the_rise_fails(tmp_path, with_flip_flop):
+    # The latch closes on the fall of GATE, so a rising setup is no check of it
+    data = flip_flop_data()
+    data["cells"]["CML_DLAT"]["constraints"]["D"][1].update(type="hold_rising")
+    refused(tmp_path, "timing type hold_rising, not one of setup_falling, hold_falling", data=data)
+
+
+def test_flip_flop_without_its_data_fails(tmp_path, with_flip_flop):
+    refused(tmp_path, "CML_DFF: the characterised data holds no such cell", data=latch_data())
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("clocked_on", "GATE", "the clocked_on of its flip-flop reads GATE, which is no input"),
+    ("next_state", "Q", "the next_state of its flip-flop reads Q, which is no input"),
+    ("clocked_on", "!CLK", "the clocked_on of its flip-flop is !CLK, not one input pin"),
+    ("clocked_on", "CLK & CLK_N", "the clocked_on of its flip-flop is CLK & CLK_N, not one input pin"),
+], ids=["clock", "data", "inverted clock", "combined clock"])
+def test_flip_flop_with_a_bad_clock_or_data_fails(tmp_path, monkeypatch, key, value, message):
+    entry = copy.deepcopy(liberty.KNOWN["CML_DFF"])
+    entry["ff"][key] = value
+    monkeypatch.setattr(liberty, "CELLS", {**{name: liberty.KNOWN[name] for name in MAKE_LIB_CELLS}, "CML_DFF": entry})
+    refused(tmp_path, message, data=flip_flop_data())
+
+
+def test_cell_with_a_latch_and_a_flip_flop_fails(tmp_path, monkeypatch):
+    entry = copy.deepcopy(liberty.KNOWN["CML_DFF"])
+    entry["latch"] = {"states": ["IQ", "IQN"], "enable": "CLK", "data_in": "D"}
+    monkeypatch.setattr(liberty, "CELLS", {**{name: liberty.KNOWN[name] for name in MAKE_LIB_CELLS}, "CML_DFF": entry})
+    refused(tmp_path, "CML_DFF: quelm.liberty gives it both a latch and a flip-flop", data=flip_flop_data())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_opensta_reads_the_flip_flop_without_warning(tmp_path, with_flip_flop, corner):
+    sta = shutil.which("sta")
+    assert sta, "sta (OpenSTA) not found"
+    output = tmp_path / f"{corner}.lib"
+    write_liberty(corner, output, LEF_DIR, CELLS_DIR, COMMAND, flip_flop_data())
+
+    # Read the library and report the flip-flop's arcs
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {output}\nputs \"cells [llength [get_lib_cells */*]]\"\n"
+                      f"report_lib_cell {LIBRARIES[corner][0]}/CML_DFF\n")
+    result = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    print(log)
+    assert result.returncode == 0, log
+    assert "cells 4" in log
+    assert not re.search(r"warning|error", log, re.IGNORECASE), log
+
+    # Check the roles that OpenSTA gives the flip-flop's arcs and constraints
+    assert " Q output function=IQ\n" in log and " Q_N output function=IQN\n" in log
+    assert " IQ internal\n" in log and " IQN internal\n" in log
+    assert " CLK -> D\n  setup\n  ^ -> ^\n  ^ -> v\n" in log
+    assert " CLK -> D\n  hold\n  ^ -> ^\n  ^ -> v\n" in log
+    for output in ("Q", "Q_N"):
+        assert f" CLK -> {output}\n  Reg Clk to Q\n  ^ -> ^\n  ^ -> v\n" in log
+    assert " D -> Q" not in log and "CLK_N ->" not in log
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_yosys_reads_the_flip_flop_without_warning(tmp_path, with_flip_flop, corner):
+    yosys = shutil.which("yosys")
+    assert yosys, "yosys not found"
+    output = tmp_path / f"{corner}.lib"
+    write_liberty(corner, output, LEF_DIR, CELLS_DIR, COMMAND, flip_flop_data())
+
+    # Read the library as cell types only
+    result = subprocess.run([yosys, "-p", f"read_liberty -lib {output}"], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "Imported 4 cell types from liberty file." in log
+    assert not re.search(r"warning|error", log, re.IGNORECASE), log
+    print(f"liberty: yosys imported 4 cell types at {corner}")

@@ -1,5 +1,6 @@
 """Tests of the Quelm rule deck"""
 
+import os
 import re
 import shutil
 import subprocess
@@ -63,10 +64,16 @@ VERDICTS = [
     ("dlat_two_pairs", {"Q.drain.b"}),
     ("dlat_gate_one_side", {"Q.drain.b"}),
     ("dlatx_not_judged", set()),
-    ("dff_2p00", set()),
-    ("dff_master_1p99", {"Q.drain.a"}),
-    ("dff_slave_1p99", {"Q.drain.a"}),
+    ("dlat_pair_across_rings", {"Q.drain.b"}),
+    ("dlat_no_ring", {"Q.ring.a", "Q.drain.b"}),
+    ("dff_2p00", {"Q.drain.b"}),
+    ("dff_master_1p99", {"Q.drain.a", "Q.drain.b"}),
+    ("dff_slave_1p99", {"Q.drain.a", "Q.drain.b"}),
     ("dff_one_pair", {"Q.drain.b"}),
+    ("dff_two_cores", set()),
+    ("dff_shared_ring_side", set()),
+    ("dff_core_open", {"Q.drain.b"}),
+    ("dff_three_cores", {"Q.drain.b"}),
 ]
 
 # Hold pairs that the deck must find in a cell, by the cell's name
@@ -88,11 +95,43 @@ HOLD_SPACINGS = [
 
 # Latch cases that must fail Q.drain.b, with what the marker must say
 HOLD_PAIR_COUNTS = [
-    ("dlat_not_cross_coupled", "CML_DLAT: Q.drain.b: found 0 cross-coupled hold pair(s), expected 1"),
-    ("dlat_two_pairs", "CML_DLAT: Q.drain.b: found 2 cross-coupled hold pair(s), expected 1"),
-    ("dff_one_pair", "CML_DFF: Q.drain.b: found 1 cross-coupled hold pair(s), expected 2"),
+    ("dlat_not_cross_coupled", "CML_DLAT: Q.drain.b: found 0 cross-coupled hold pair(s), expected 1 (ring 1 holds 0)"),
+    ("dlat_two_pairs", "CML_DLAT: Q.drain.b: found 2 cross-coupled hold pair(s), expected 1 (ring 1 holds 2)"),
+    ("dff_one_pair", "CML_DFF: Q.drain.b: found 1 cross-coupled hold pair(s), expected 2 (ring 1 holds 1)"),
     ("dlat_gate_one_side", "CML_DLAT: Q.drain.b: NMOS gate with 1 diffusion(s) beside it and 1 GatPoly"),
 ]
+
+# Hold cases judged ring by ring, with every Q.drain.b marker each must print.
+# The dff cases of the template draw both latches in one ring, the cores cases
+# copy the drawn CML_DLAT, each core in its own ring.
+RING_MARKERS = [
+    ("dff_two_cores", "CML_DFF", []),
+    ("dff_shared_ring_side", "CML_DFF", []),
+    ("dff_core_open", "CML_DFF", ["found 1 cross-coupled hold pair(s), expected 2 (ring 1 holds 1, ring 2 holds 0)"]),
+    ("dff_three_cores", "CML_DFF", [
+        "found 3 cross-coupled hold pair(s), expected 2 (ring 1 holds 1, ring 2 holds 1, ring 3 holds 1)",
+    ]),
+    ("dff_2p00", "CML_DFF", ["ring 1 holds 2 cross-coupled hold pair(s), expected 1"]),
+    ("dff_one_pair", "CML_DFF", ["found 1 cross-coupled hold pair(s), expected 2 (ring 1 holds 1)"]),
+    ("dlat_two_pairs", "CML_DLAT", [
+        "ring 1 holds 2 cross-coupled hold pair(s), expected 1",
+        "found 2 cross-coupled hold pair(s), expected 1 (ring 1 holds 2)",
+    ]),
+    ("dlat_pair_across_rings", "CML_DLAT", [
+        "pair on Q and Q_N has one device in ring 1 and the other in ring 2, expected both in one ring",
+        "ring 1 holds 0 cross-coupled hold pair(s), expected 1",
+        "ring 2 holds 0 cross-coupled hold pair(s), expected 1",
+    ]),
+    ("dlat_no_ring", "CML_DLAT", ["pair on Q and Q_N has one device in no ring and the other in no ring, expected both in one ring"]),
+]
+
+# Rings of the cores cases and the pairs each must log in it
+RING_PAIRS = {
+    "dff_two_cores": {"pair on Q and Q_N": "1", "pair on SLAVE_Q and SLAVE_Q_N": "2"},
+    "dff_shared_ring_side": {"pair on Q and Q_N": "1", "pair on SLAVE_Q and SLAVE_Q_N": "2"},
+    "dff_core_open": {"pair on Q and Q_N": "1"},
+    "dff_three_cores": {"pair on Q and Q_N": "1", "pair on SLAVE_Q and SLAVE_Q_N": "2", "pair on EXTRA_Q and EXTRA_Q_N": "3"},
+}
 
 # Cases whose rule must mark each listed cell once, with what each marker says.
 # Every cell of a batch after the first must be judged too.
@@ -102,7 +141,9 @@ CELL_MARKERS = [
         "QUELM_LOOSE: Q.ring.d: ring Metal1 not connected to VSS",
     ]),
     ("gate_in_nwell_ring", "Q.ring.a", ["QUELM_CASE: Q.ring.a: NMOS gate and no closed ptap ring in the cell"]),
-    ("batch_dlat_open_hold", "Q.drain.b", ["CML_DLAT_OPEN: Q.drain.b: found 0 cross-coupled hold pair(s), expected 1"]),
+    ("batch_dlat_open_hold", "Q.drain.b", [
+        "CML_DLAT_OPEN: Q.drain.b: found 0 cross-coupled hold pair(s), expected 1 (ring 1 holds 0)",
+    ]),
 ]
 
 # Rule files that must stop the deck, with what it must say
@@ -119,11 +160,16 @@ BAD_RULE_FILES = [
 ]
 
 
+def draw_case(case, gds, env=None):
+    """Run a case script and return its run."""
+    print(f"drawing {case}", flush=True)
+    return subprocess.run([sys.executable, str(CASES / f"{case}.py"), str(gds)], capture_output=True, text=True, env=env)
+
+
 def draw(case, folder):
     """Run a case script and return the GDS it drew."""
     gds = folder / f"{case}.gds"
-    print(f"drawing {case}", flush=True)
-    done = subprocess.run([sys.executable, str(CASES / f"{case}.py"), str(gds)], capture_output=True, text=True)
+    done = draw_case(case, gds)
     assert done.returncode == 0, done.stderr
     assert gds.is_file()
     return gds
@@ -216,8 +262,13 @@ def test_rules_print_their_values(tmp_path):
     for line in ["Rule Q.template.a : Cell height : 7.56 um", "Rule Q.template.b : Cell width a multiple of the site width : 0.48 um",
                  "Rule Q.ring.b : Min. guard ring width : 0.3 um", "Rule Q.template.c : VSS and VDD rails along the bottom and top edges : Metal1",
                  "Rule Q.drain.a : Min. hold-stage drain spacing : 2.0 um",
-                 "Rule Q.drain.b : Cross-coupled hold pairs found from connectivity : 1 in CML_DLAT, 2 in CML_DFF"]:
+                 "Rule Q.drain.b : Cross-coupled hold pairs found from connectivity : 1 per ring, 1 in CML_DLAT, 2 in CML_DFF"]:
         assert line in output
+
+
+def ring_pairs(output, cell):
+    """Each hold pair that the deck logged in one ring of a cell, as its nets and ring number."""
+    return re.findall(rf"^quelm\.drc: {re.escape(cell)} hold (pair on .+?) at \S+ \S+ um in ring (\d+)$", output, re.M)
 
 
 def hold_spacings(output, cell):
@@ -250,6 +301,57 @@ def test_latch_without_its_hold_pairs_fails(case, message, tmp_path):
     assert code == 1, output
     assert message in output, output
     assert "Quelm deck: PASS" not in output
+
+
+@pytest.mark.parametrize("case, cell, lines", RING_MARKERS, ids=[case for case, *_ in RING_MARKERS])
+def test_hold_pairs_are_judged_ring_by_ring(case, cell, lines, tmp_path):
+    gds = draw(case, tmp_path)
+    code, output, _ = run_deck(gds, tmp_path)
+    counts = marker_counts(output)
+    print(f"{case}: {counts['Q.drain.b']} marker(s) in Q.drain.b, pairs by ring {ring_pairs(output, cell)}", flush=True)
+
+    # Check every marker line and their number
+    assert counts["Q.drain.b"] == len(lines), output
+    for line in lines:
+        assert re.search(rf"^  {re.escape(cell)}: Q\.drain\.b: {re.escape(line)} at ", output, re.M), output
+    if lines:
+        assert code == 1, output
+        assert "Quelm deck: PASS" not in output
+
+    # Check that each pair of the cores cases is logged in its own core's ring
+    if case in RING_PAIRS:
+        logged = ring_pairs(output, cell)
+        assert len(logged) == len(RING_PAIRS[case]) and dict(logged) == RING_PAIRS[case], output
+        for ring in RING_PAIRS[case].values():
+            assert re.search(rf"^quelm\.drc: {cell} ring {ring} at \S+ \S+ um holds 1 hold pair\(s\)$", output, re.M), output
+
+
+# Latch GDS files that the cores cases must refuse, with what they must say
+BAD_LATCHES = [
+    ("missing", None, "run make gds first"),
+    ("garbled", b"not a GDS file\n", "cannot read"),
+]
+
+
+@pytest.mark.parametrize("name, content, message", BAD_LATCHES, ids=[name for name, *_ in BAD_LATCHES])
+def test_cores_case_without_drawn_latch_fails(name, content, message, tmp_path):
+    latch = tmp_path / "CML_DLAT.gds"
+    if content is not None:
+        latch.write_bytes(content)
+    gds = tmp_path / "dff_two_cores.gds"
+    done = draw_case("dff_two_cores", gds, env={**os.environ, "QUELM_LATCH_GDS": str(latch)})
+    print(f"{name} latch: exit {done.returncode}, {done.stderr.strip()}", flush=True)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not gds.exists()
+
+
+def test_cores_case_of_another_cell_fails(tmp_path):
+    gds = draw("ring_0p30", tmp_path)
+    done = draw_case("dff_two_cores", tmp_path / "dff_two_cores.gds", env={**os.environ, "QUELM_LATCH_GDS": str(gds)})
+    print(f"ring_0p30 as latch: exit {done.returncode}, {done.stderr.strip()}", flush=True)
+    assert done.returncode != 0
+    assert "expected CML_DLAT alone" in done.stderr
 
 
 @pytest.mark.parametrize("case, cell", [("ring_0p30", "QUELM_CASE"), ("dlatx_not_judged", "CML_DLATX")])
@@ -332,9 +434,13 @@ def test_drawn_cells_are_judged_for_hold_drains(drawn_batch, tmp_path):
             assert f"quelm.drc: {cell} has no hold stage, Q.drain does not apply" in output
             continue
         spacings = hold_spacings(output, cell)
-        print(f"{cell}: hold drains {spacings}", flush=True)
+        rings = ring_pairs(output, cell)
+        print(f"{cell}: hold drains {spacings}, pairs by ring {rings}", flush=True)
         assert len(spacings) == expected, output
         assert all(float(spacing) >= 2.0 for _, spacing in spacings), output
+
+        # Check that each pair lies in a ring of its own
+        assert len(rings) == expected and len({ring for _, ring in rings}) == expected, output
 
 
 def test_batch_places_cells_apart(drawn_batch):

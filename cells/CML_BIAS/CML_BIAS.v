@@ -1,11 +1,18 @@
 // CML_BIAS functional model
 
-`timescale 1ns/1ps
+`timescale 1ns/10fs
 `celldefine
-module CML_BIAS (VBN, IREF);
+module CML_BIAS (VBN, IREF
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+  );
   output VBN;
   input IREF;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
 
-  // analog bias, no logic function
+  // Analog bias, no logic function
 endmodule
 `endcelldefine

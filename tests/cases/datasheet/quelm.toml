@@ -111,3 +111,60 @@ min = 0.80
 name = "dlat_toggle"
 figure = "dlat.toggle_ghz"
 min = 4.0
+
+# CML_DFF, the rows and limits of the lock. No signoff run has measured the
+# flip-flop yet, so its values in the case values.csv are written by hand.
+# The delay at tt, the toggle rate at ss and the held share at ss miss their
+# rows, so that the datasheet lists them.
+[[spec]]
+name = "dff_swing"
+figure = "dff.swing_mv"
+min = 320
+max = 480
+
+[[spec]]
+name = "dff_swing_tt"
+figure = "dff.swing_mv"
+min = 360
+max = 440
+corners = ["tt"]
+
+[[spec]]
+name = "dff_tail"
+figure = "dff.tail_ua"
+min = 80
+max = 120
+
+[[spec]]
+name = "dff_tail_tt"
+figure = "dff.tail_ua"
+min = 90
+max = 110
+corners = ["tt"]
+
+[[spec]]
+name = "dff_headroom"
+figure = "dff.headroom_mv"
+min = 50
+
+[[spec]]
+name = "dff_delay_tt"
+figure = "dff.delay_ps"
+max = 70
+corners = ["tt"]
+
+[[spec]]
+name = "dff_delay_ss"
+figure = "dff.delay_ps"
+max = 95
+corners = ["ss"]
+
+[[spec]]
+name = "dff_held_share"
+figure = "dff.held_share"
+min = 0.80
+
+[[spec]]
+name = "dff_toggle"
+figure = "dff.toggle_ghz"
+min = 4.0

@@ -9,9 +9,9 @@ HERE = Path(__file__).resolve().parent
 # Corners with VDD and the tail currents of the case values.csv
 CORNERS = {
     "tt": {"library": "quelm_tt_1p20V_25C", "vdd": 1.2, "temperature": 25, "tail_ua": 96.7586, "latch_tail_ua": 95.5165,
-           "r_scale": 1.0},
+           "flip_flop_tail_ua": 96.1186, "r_scale": 1.0},
     "ss": {"library": "quelm_ss_1p08V_125C", "vdd": 1.08, "temperature": 125, "tail_ua": 89.9624, "latch_tail_ua": 88.3531,
-           "r_scale": 1.1},
+           "flip_flop_tail_ua": 89.0412, "r_scale": 1.1},
 }
 
 # RC rule of the stand-in tables, no measured figure
@@ -26,9 +26,10 @@ EDGE_ENERGY_PJ = 0.0001
 SLEWS_NS = [0.01, 0.03, 0.06, 0.1, 0.2]
 LOADS_PF = [0.002, 0.005, 0.01, 0.02, 0.04]
 
-# Placeholder input capacitance and the areas of the committed Liberty
+# Placeholder input capacitance, the areas of the committed Liberty and that
+# of the CML_DFF LEF, 32.16 um by 7.56 um
 CAPACITANCE_PF = "0.005"
-AREAS = {"CML_BUF_X1": "58.0608", "CML_BIAS": "47.1744", "CML_DLAT": "141.5232"}
+AREAS = {"CML_BUF_X1": "58.0608", "CML_BIAS": "47.1744", "CML_DLAT": "141.5232", "CML_DFF": "243.1296"}
 
 # Latch rules, no measured figure. GATE to Q is the RC delay plus a share of
 # the slew and an offset in ns for each output and edge, and the Q_N rise is
@@ -51,10 +52,31 @@ CONSTRAINTS = {
 }
 
 
-def table(kind, template, rule, indent):
+# Flip-flop rules, no measured figure. CLK to Q is the RC delay plus a share
+# of the slew and an offset in ns for each output and edge, and the Q fall is
+# the slowest. Each edge's internal energy is an offset in pJ less half of
+# C VDD squared, so that the energy of a cycle is the mean of the offsets.
+FLIP_FLOP_CAPACITANCES_PF = {"D": "0.0048", "D_N": "0.0049", "CLK": "0.0262", "CLK_N": "0.0271", "VBN": "0.024"}
+FLIP_FLOP_CLOCK_SLEW_SHARE = 0.35
+FLIP_FLOP_OFFSETS_NS = {("Q", "cell_rise"): 0.018, ("Q", "cell_fall"): 0.021,
+                        ("Q_N", "cell_rise"): 0.016, ("Q_N", "cell_fall"): 0.019}
+FLIP_FLOP_ENERGIES_PJ = {("Q", "rise_power"): 0.0004, ("Q", "fall_power"): 0.0002,
+                         ("Q_N", "rise_power"): 0.0003, ("Q_N", "fall_power"): 0.0001}
+
+# Flip-flop constraints as (offset, data slew share, clock slew share), the
+# rising D setup and the falling D hold the larger
+FLIP_FLOP_CONSTRAINTS = {
+    ("setup_rising", "rise_constraint"): (0.016, 0.12, 0.04),
+    ("setup_rising", "fall_constraint"): (0.013, 0.12, 0.04),
+    ("hold_rising", "rise_constraint"): (-0.009, 0.04, -0.03),
+    ("hold_rising", "fall_constraint"): (-0.006, 0.04, -0.03),
+}
+
+
+def table(kind, template, rule, indent, digits=6):
     """One 5 by 5 table group from a rule over slew and load in ns and pF"""
     pad = " " * indent
-    rows = ", \\\n".join(f'{pad}    "' + ", ".join(f"{rule(slew, load):.6f}" for load in LOADS_PF) + '"'
+    rows = ", \\\n".join(f'{pad}    "' + ", ".join(f"{rule(slew, load):.{digits}f}" for load in LOADS_PF) + '"'
                          for slew in SLEWS_NS)
     return (f"{pad}{kind} ({template}) {{\n"
             f'{pad}  index_1 ("{", ".join(map(str, SLEWS_NS))}");\n'
@@ -157,6 +179,53 @@ def latch_cell(about):
     return text + input_pin("VBN", LATCH_CAPACITANCES_PF["VBN"]) + "  }\n"
 
 
+def flip_flop_cell(about):
+    """CML_DFF in the characteriser's form, its ff group, constraints on D and arcs from the rise of CLK"""
+    resistance = LOAD_OHMS * about["r_scale"]
+    vdd = about["vdd"]
+
+    def delay(offset):
+        return lambda slew, load: (math.log(2) * resistance * (INNER_FARADS + load * 1e-12) * 1e9
+                                   + FLIP_FLOP_CLOCK_SLEW_SHARE * slew + offset)
+
+    def transition(slew, load):
+        return math.log(4) * resistance * (INNER_FARADS + load * 1e-12) * 1e9 + TRANSITION_SLEW_SHARE * slew
+
+    def energy(offset):
+        return lambda slew, load: offset - load * vdd ** 2 / 2
+
+    # Write setup and hold of D against CLK
+    timing = ""
+    for kind in ("setup_rising", "hold_rising"):
+        timing += f'      timing () {{\n        related_pin : "CLK";\n        timing_type : {kind};\n'
+        for group in ("rise_constraint", "fall_constraint"):
+            timing += constraint_table(group, FLIP_FLOP_CONSTRAINTS[(kind, group)], about["r_scale"])
+        timing += "      }\n"
+    text = (f"  cell (CML_DFF) {{\n    area : {AREAS['CML_DFF']};\n"
+            f"    cell_leakage_power : {vdd * 2 * about['flip_flop_tail_ua'] * 1000:.1f};\n{supplies()}"
+            f'    ff (IQ, IQN) {{\n      clocked_on : "CLK";\n      next_state : "D";\n    }}\n')
+    text += input_pin("D", FLIP_FLOP_CAPACITANCES_PF["D"], timing)
+    for pin in ("D_N", "CLK", "CLK_N"):
+        text += input_pin(pin, FLIP_FLOP_CAPACITANCES_PF[pin])
+
+    # Write each output's one arc, from the rise of CLK, and its energies
+    for pin, function in (("Q", "IQ"), ("Q_N", "IQN")):
+        text += (f"    pin ({pin}) {{\n      direction : output;\n      function : \"{function}\";\n"
+                 f"      max_capacitance : {LATCH_MAX_LOAD_PF};\n"
+                 f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+                 f'      timing () {{\n        related_pin : "CLK";\n'
+                 f"        timing_sense : non_unate;\n        timing_type : rising_edge;\n")
+        text += table("cell_rise", "delay_5x5", delay(FLIP_FLOP_OFFSETS_NS[(pin, "cell_rise")]), 8)
+        text += table("rise_transition", "delay_5x5", transition, 8)
+        text += table("cell_fall", "delay_5x5", delay(FLIP_FLOP_OFFSETS_NS[(pin, "cell_fall")]), 8)
+        text += table("fall_transition", "delay_5x5", transition, 8)
+        text += '      }\n      internal_power () {\n        related_pin : "CLK";\n'
+        for group in ("rise_power", "fall_power"):
+            text += table(group, "energy_5x5", energy(FLIP_FLOP_ENERGIES_PJ[(pin, group)]), 8, digits=7)
+        text += "      }\n    }\n"
+    return text + input_pin("VBN", FLIP_FLOP_CAPACITANCES_PF["VBN"]) + "  }\n"
+
+
 def supplies():
     return ("    pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }\n"
             "    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n")
@@ -172,9 +241,10 @@ def library(corner):
                 f'    index_1 ("{", ".join(map(str, SLEWS_NS))}");\n    index_2 ("{", ".join(map(str, LOADS_PF))}");')
     text = f"""/* Written by python3 tests/cases/datasheet/write_stand_in.py */
 /* Stand-in for the characteriser's Liberty at {corner}, a test case of the datasheet.
-   Its tables follow an RC rule over the design-point load, and the latch's
-   constraints a linear rule over the two slews, not a simulation.
-   cell_leakage_power is VDD times the tail current of the case values.csv. */
+   Its tables follow an RC rule over the design-point load, and the constraints
+   of the latch and the flip-flop a linear rule over the two slews, not a
+   simulation. cell_leakage_power is VDD times the tail current of the case
+   values.csv, for CML_DFF times both tail currents. */
 
 library ({about['library']}) {{
   delay_model : table_lookup;
@@ -232,7 +302,7 @@ library ({about['library']}) {{
   }}
 
 """
-    return text + latch_cell(about) + "}\n"
+    return text + latch_cell(about) + "\n" + flip_flop_cell(about) + "}\n"
 
 
 def main():

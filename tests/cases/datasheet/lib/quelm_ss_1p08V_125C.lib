@@ -1,8 +1,9 @@
 /* Written by python3 tests/cases/datasheet/write_stand_in.py */
 /* Stand-in for the characteriser's Liberty at ss, a test case of the datasheet.
-   Its tables follow an RC rule over the design-point load, and the latch's
-   constraints a linear rule over the two slews, not a simulation.
-   cell_leakage_power is VDD times the tail current of the case values.csv. */
+   Its tables follow an RC rule over the design-point load, and the constraints
+   of the latch and the flip-flop a linear rule over the two slews, not a
+   simulation. cell_leakage_power is VDD times the tail current of the case
+   values.csv, for CML_DFF times both tail currents. */
 
 library (quelm_ss_1p08V_125C) {
   delay_model : table_lookup;
@@ -649,6 +650,251 @@ library (quelm_ss_1p08V_125C) {
     pin (VBN) {
       direction : input;
       capacitance : 0.012;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+
+  cell (CML_DFF) {
+    area : 243.1296;
+    cell_leakage_power : 192329.0;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0048;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.019360, 0.022440, 0.033000", \
+            "0.028600, 0.031680, 0.042240", \
+            "0.060280, 0.063360, 0.073920" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.016060, 0.019140, 0.029700", \
+            "0.025300, 0.028380, 0.038940", \
+            "0.056980, 0.060060, 0.070620" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "-0.009790, -0.012100, -0.020020", \
+            "-0.006710, -0.009020, -0.016940", \
+            "0.003850, 0.001540, -0.006380" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.006490, -0.008800, -0.016720", \
+            "-0.003410, -0.005720, -0.013640", \
+            "0.007150, 0.004840, -0.003080" \
+          );
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      capacitance : 0.0049;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.0262;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK_N) {
+      direction : input;
+      capacitance : 0.0271;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.01;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.043592, 0.053060, 0.068840, 0.100400, 0.163519", \
+            "0.050592, 0.060060, 0.075840, 0.107400, 0.170519", \
+            "0.061092, 0.070560, 0.086340, 0.117900, 0.181019", \
+            "0.075092, 0.084560, 0.100340, 0.131900, 0.195019", \
+            "0.110092, 0.119560, 0.135340, 0.166900, 0.230019" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.045184, 0.064120, 0.095679, 0.158799, 0.285038", \
+            "0.047184, 0.066120, 0.097679, 0.160799, 0.287038", \
+            "0.050184, 0.069120, 0.100679, 0.163799, 0.290038", \
+            "0.054184, 0.073120, 0.104679, 0.167799, 0.294038", \
+            "0.064184, 0.083120, 0.114679, 0.177799, 0.304038" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.046592, 0.056060, 0.071840, 0.103400, 0.166519", \
+            "0.053592, 0.063060, 0.078840, 0.110400, 0.173519", \
+            "0.064092, 0.073560, 0.089340, 0.120900, 0.184019", \
+            "0.078092, 0.087560, 0.103340, 0.134900, 0.198019", \
+            "0.113092, 0.122560, 0.138340, 0.169900, 0.233019" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.045184, 0.064120, 0.095679, 0.158799, 0.285038", \
+            "0.047184, 0.066120, 0.097679, 0.160799, 0.287038", \
+            "0.050184, 0.069120, 0.100679, 0.163799, 0.290038", \
+            "0.054184, 0.073120, 0.104679, 0.167799, 0.294038", \
+            "0.064184, 0.083120, 0.114679, 0.177799, 0.304038" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.0007664, -0.0025160, -0.0054320, -0.0112640, -0.0229280", \
+            "-0.0007664, -0.0025160, -0.0054320, -0.0112640, -0.0229280", \
+            "-0.0007664, -0.0025160, -0.0054320, -0.0112640, -0.0229280", \
+            "-0.0007664, -0.0025160, -0.0054320, -0.0112640, -0.0229280", \
+            "-0.0007664, -0.0025160, -0.0054320, -0.0112640, -0.0229280" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.0009664, -0.0027160, -0.0056320, -0.0114640, -0.0231280", \
+            "-0.0009664, -0.0027160, -0.0056320, -0.0114640, -0.0231280", \
+            "-0.0009664, -0.0027160, -0.0056320, -0.0114640, -0.0231280", \
+            "-0.0009664, -0.0027160, -0.0056320, -0.0114640, -0.0231280", \
+            "-0.0009664, -0.0027160, -0.0056320, -0.0114640, -0.0231280" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      max_capacitance : 0.01;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.041592, 0.051060, 0.066840, 0.098400, 0.161519", \
+            "0.048592, 0.058060, 0.073840, 0.105400, 0.168519", \
+            "0.059092, 0.068560, 0.084340, 0.115900, 0.179019", \
+            "0.073092, 0.082560, 0.098340, 0.129900, 0.193019", \
+            "0.108092, 0.117560, 0.133340, 0.164900, 0.228019" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.045184, 0.064120, 0.095679, 0.158799, 0.285038", \
+            "0.047184, 0.066120, 0.097679, 0.160799, 0.287038", \
+            "0.050184, 0.069120, 0.100679, 0.163799, 0.290038", \
+            "0.054184, 0.073120, 0.104679, 0.167799, 0.294038", \
+            "0.064184, 0.083120, 0.114679, 0.177799, 0.304038" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.044592, 0.054060, 0.069840, 0.101400, 0.164519", \
+            "0.051592, 0.061060, 0.076840, 0.108400, 0.171519", \
+            "0.062092, 0.071560, 0.087340, 0.118900, 0.182019", \
+            "0.076092, 0.085560, 0.101340, 0.132900, 0.196019", \
+            "0.111092, 0.120560, 0.136340, 0.167900, 0.231019" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.045184, 0.064120, 0.095679, 0.158799, 0.285038", \
+            "0.047184, 0.066120, 0.097679, 0.160799, 0.287038", \
+            "0.050184, 0.069120, 0.100679, 0.163799, 0.290038", \
+            "0.054184, 0.073120, 0.104679, 0.167799, 0.294038", \
+            "0.064184, 0.083120, 0.114679, 0.177799, 0.304038" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.0008664, -0.0026160, -0.0055320, -0.0113640, -0.0230280", \
+            "-0.0008664, -0.0026160, -0.0055320, -0.0113640, -0.0230280", \
+            "-0.0008664, -0.0026160, -0.0055320, -0.0113640, -0.0230280", \
+            "-0.0008664, -0.0026160, -0.0055320, -0.0113640, -0.0230280", \
+            "-0.0008664, -0.0026160, -0.0055320, -0.0113640, -0.0230280" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.0010664, -0.0028160, -0.0057320, -0.0115640, -0.0232280", \
+            "-0.0010664, -0.0028160, -0.0057320, -0.0115640, -0.0232280", \
+            "-0.0010664, -0.0028160, -0.0057320, -0.0115640, -0.0232280", \
+            "-0.0010664, -0.0028160, -0.0057320, -0.0115640, -0.0232280", \
+            "-0.0010664, -0.0028160, -0.0057320, -0.0115640, -0.0232280" \
+          );
+        }
+      }
+    }
+    pin (VBN) {
+      direction : input;
+      capacitance : 0.024;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

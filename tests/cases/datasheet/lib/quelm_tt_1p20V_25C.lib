@@ -1,8 +1,9 @@
 /* Written by python3 tests/cases/datasheet/write_stand_in.py */
 /* Stand-in for the characteriser's Liberty at tt, a test case of the datasheet.
-   Its tables follow an RC rule over the design-point load, and the latch's
-   constraints a linear rule over the two slews, not a simulation.
-   cell_leakage_power is VDD times the tail current of the case values.csv. */
+   Its tables follow an RC rule over the design-point load, and the constraints
+   of the latch and the flip-flop a linear rule over the two slews, not a
+   simulation. cell_leakage_power is VDD times the tail current of the case
+   values.csv, for CML_DFF times both tail currents. */
 
 library (quelm_tt_1p20V_25C) {
   delay_model : table_lookup;
@@ -649,6 +650,251 @@ library (quelm_tt_1p20V_25C) {
     pin (VBN) {
       direction : input;
       capacitance : 0.012;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
+
+  cell (CML_DFF) {
+    area : 243.1296;
+    cell_leakage_power : 230684.6;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0048;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.017600, 0.020400, 0.030000", \
+            "0.026000, 0.028800, 0.038400", \
+            "0.054800, 0.057600, 0.067200" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.014600, 0.017400, 0.027000", \
+            "0.023000, 0.025800, 0.035400", \
+            "0.051800, 0.054600, 0.064200" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "-0.008900, -0.011000, -0.018200", \
+            "-0.006100, -0.008200, -0.015400", \
+            "0.003500, 0.001400, -0.005800" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.005900, -0.008000, -0.015200", \
+            "-0.003100, -0.005200, -0.012400", \
+            "0.006500, 0.004400, -0.002800" \
+          );
+        }
+      }
+    }
+    pin (D_N) {
+      direction : input;
+      capacitance : 0.0049;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.0262;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK_N) {
+      direction : input;
+      capacitance : 0.0271;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.01;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.041584, 0.050191, 0.064536, 0.093227, 0.150608", \
+            "0.048584, 0.057191, 0.071536, 0.100227, 0.157608", \
+            "0.059084, 0.067691, 0.082036, 0.110727, 0.168108", \
+            "0.073084, 0.081691, 0.096036, 0.124727, 0.182108", \
+            "0.108084, 0.116691, 0.131036, 0.159727, 0.217108" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.041167, 0.058381, 0.087072, 0.144454, 0.259217", \
+            "0.043167, 0.060381, 0.089072, 0.146454, 0.261217", \
+            "0.046167, 0.063381, 0.092072, 0.149454, 0.264217", \
+            "0.050167, 0.067381, 0.096072, 0.153454, 0.268217", \
+            "0.060167, 0.077381, 0.106072, 0.163454, 0.278217" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.044584, 0.053191, 0.067536, 0.096227, 0.153608", \
+            "0.051584, 0.060191, 0.074536, 0.103227, 0.160608", \
+            "0.062084, 0.070691, 0.085036, 0.113727, 0.171108", \
+            "0.076084, 0.084691, 0.099036, 0.127727, 0.185108", \
+            "0.111084, 0.119691, 0.134036, 0.162727, 0.220108" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.041167, 0.058381, 0.087072, 0.144454, 0.259217", \
+            "0.043167, 0.060381, 0.089072, 0.146454, 0.261217", \
+            "0.046167, 0.063381, 0.092072, 0.149454, 0.264217", \
+            "0.050167, 0.067381, 0.096072, 0.153454, 0.268217", \
+            "0.060167, 0.077381, 0.106072, 0.163454, 0.278217" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.0010400, -0.0032000, -0.0068000, -0.0140000, -0.0284000", \
+            "-0.0010400, -0.0032000, -0.0068000, -0.0140000, -0.0284000", \
+            "-0.0010400, -0.0032000, -0.0068000, -0.0140000, -0.0284000", \
+            "-0.0010400, -0.0032000, -0.0068000, -0.0140000, -0.0284000", \
+            "-0.0010400, -0.0032000, -0.0068000, -0.0140000, -0.0284000" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.0012400, -0.0034000, -0.0070000, -0.0142000, -0.0286000", \
+            "-0.0012400, -0.0034000, -0.0070000, -0.0142000, -0.0286000", \
+            "-0.0012400, -0.0034000, -0.0070000, -0.0142000, -0.0286000", \
+            "-0.0012400, -0.0034000, -0.0070000, -0.0142000, -0.0286000", \
+            "-0.0012400, -0.0034000, -0.0070000, -0.0142000, -0.0286000" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      max_capacitance : 0.01;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.039584, 0.048191, 0.062536, 0.091227, 0.148608", \
+            "0.046584, 0.055191, 0.069536, 0.098227, 0.155608", \
+            "0.057084, 0.065691, 0.080036, 0.108727, 0.166108", \
+            "0.071084, 0.079691, 0.094036, 0.122727, 0.180108", \
+            "0.106084, 0.114691, 0.129036, 0.157727, 0.215108" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.041167, 0.058381, 0.087072, 0.144454, 0.259217", \
+            "0.043167, 0.060381, 0.089072, 0.146454, 0.261217", \
+            "0.046167, 0.063381, 0.092072, 0.149454, 0.264217", \
+            "0.050167, 0.067381, 0.096072, 0.153454, 0.268217", \
+            "0.060167, 0.077381, 0.106072, 0.163454, 0.278217" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.042584, 0.051191, 0.065536, 0.094227, 0.151608", \
+            "0.049584, 0.058191, 0.072536, 0.101227, 0.158608", \
+            "0.060084, 0.068691, 0.083036, 0.111727, 0.169108", \
+            "0.074084, 0.082691, 0.097036, 0.125727, 0.183108", \
+            "0.109084, 0.117691, 0.132036, 0.160727, 0.218108" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "0.041167, 0.058381, 0.087072, 0.144454, 0.259217", \
+            "0.043167, 0.060381, 0.089072, 0.146454, 0.261217", \
+            "0.046167, 0.063381, 0.092072, 0.149454, 0.264217", \
+            "0.050167, 0.067381, 0.096072, 0.153454, 0.268217", \
+            "0.060167, 0.077381, 0.106072, 0.163454, 0.278217" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.0011400, -0.0033000, -0.0069000, -0.0141000, -0.0285000", \
+            "-0.0011400, -0.0033000, -0.0069000, -0.0141000, -0.0285000", \
+            "-0.0011400, -0.0033000, -0.0069000, -0.0141000, -0.0285000", \
+            "-0.0011400, -0.0033000, -0.0069000, -0.0141000, -0.0285000", \
+            "-0.0011400, -0.0033000, -0.0069000, -0.0141000, -0.0285000" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.03, 0.06, 0.1, 0.2");
+          index_2 ("0.002, 0.005, 0.01, 0.02, 0.04");
+          values ( \
+            "-0.0013400, -0.0035000, -0.0071000, -0.0143000, -0.0287000", \
+            "-0.0013400, -0.0035000, -0.0071000, -0.0143000, -0.0287000", \
+            "-0.0013400, -0.0035000, -0.0071000, -0.0143000, -0.0287000", \
+            "-0.0013400, -0.0035000, -0.0071000, -0.0143000, -0.0287000", \
+            "-0.0013400, -0.0035000, -0.0071000, -0.0143000, -0.0287000" \
+          );
+        }
+      }
+    }
+    pin (VBN) {
+      direction : input;
+      capacitance : 0.024;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

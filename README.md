@@ -14,7 +14,7 @@ its layout and measure it again after extraction.
 | CML_BUF_X1 | X = A | A, A_N | X, X_N | drawn, characterised at tt and ss, 17 sites (8.16 by 7.56 um, 61.69 um2) |
 | CML_BIAS | VBN for IREF = 100 uA | IREF | VBN | drawn, pin capacitance characterised, 18 sites (8.64 by 7.56 um, 65.32 um2) |
 | CML_DLAT | Q follows D while GATE = 1 | D, D_N, GATE, GATE_N | Q, Q_N | drawn, characterised at tt and ss as a latch, 38 sites (18.24 by 7.56 um, 137.89 um2) |
-| CML_DFF | Q takes D at the rise of CLK | D, D_N, CLK, CLK_N | Q, Q_N | not drawn yet |
+| CML_DFF | Q takes D at the rise of CLK | D, D_N, CLK, CLK_N | Q, Q_N | drawn, characterised at tt and ss as a flip-flop, 67 sites (32.16 by 7.56 um, 243.13 um2) |
 | CML_BUF_X4 | X = A, four times the current | A, A_N | X, X_N | not drawn yet |
 | CML_AND2 | X = A & B | A, A_N, B, B_N | X, X_N | not drawn yet |
 | CML_MUX2 | X = S ? A1 : A0 | A0, A0_N, A1, A1_N, S, S_N | X, X_N | not drawn yet |
@@ -36,6 +36,7 @@ sets each cell's width.
 | CML_BUF_X1 | 17 | 12 | the pair and the 3.54 um tail side by side (row `plan:area:CML_BUF_X1`) |
 | CML_BIAS | 18 | none | the diode and the MOS capacitor side by side, VBN five tracks right of IREF under the filter |
 | CML_DLAT | 38 | 30, at most 39 | hold, track and hold devices, the clock pair and the tail in one row (row `plan:area:CML_DLAT`) |
+| CML_DFF | 67 | twice CML_DLAT less a shared ring side, 75.4 | two latch cores with 4 um clock pairs, the slave mirrored, their rings sharing a stepped side (row `plan:area:CML_DFF`) |
 
 Each datasheet in `doc/datasheets/` gives the cell's pins, its figures at tt
 and ss with the run that made each, the rows it does not meet yet and a
@@ -75,6 +76,7 @@ each net of every pair after routing.
 | Python 3.11 with PyYAML, NumPy, pytest and the klayout module | drivers, LEF, Liberty and tests |
 | OpenSTA and Yosys | reading the Liberty files in the tests |
 | OpenROAD | placing and routing the block (`make block`) |
+| Icarus Verilog | the register's logic simulation (`make block-sim`) |
 | `signoff` | the project's sign-off |
 
 Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. `signoff` judges what the
@@ -93,11 +95,12 @@ and run the tests and then the whole sign-off with
     make test
 
 The tests read the built views, so run `make` before `python3 -m pytest -q
-tests`. A `make JOBS=4` from a clean build took about 7 minutes on the build
-machine, and `make` with its default of two workers takes longer. Drawing,
-abstracting and extracting the three cells takes about a minute, and the rest
-is the Liberty, which simulates every arc, setup and hold point of both
-corners on the extracted netlists in ngspice (6 minutes of the 7).
+tests`. `make` from a clean build, with its default of two ngspice workers,
+took 16 minutes as the first stage of the CI run of step 5a, and `make
+JOBS=4` took about 7 minutes on the build machine. Drawing, abstracting and
+extracting the cells takes about a minute, and the rest is the Liberty, which
+simulates every arc, setup and hold point of both corners on the extracted
+netlists in ngspice.
 
 `make` checks the design points and writes one GDS per cell under `build/gds/`,
 the LEF abstracts under `build/lef/`, the extracted netlists under
@@ -121,6 +124,7 @@ the specify delays of the Verilog models.
 | `make views` | the built LEF and Liberty copied into `lef/` and `lib/`, and `make verilog` |
 | `make quelm-drc` | the Quelm rule deck on all drawn cells side by side |
 | `make block` | the routed block in `build/block/` and its pair report `build/block/pairs.txt` |
+| `make block-sim` | the register's netlist shifting a pattern with the cells' models in Icarus Verilog |
 | `make variants` | the study variants of CML_DLAT in `build/variants/NAME/` |
 | `make study-variants` | the variants judged by `signoff run signoff/study.toml --only drc,lvs,pex` |
 | `make datasheets` | `doc/datasheets/CELL.rst` from the last `signoff run` and the Liberty |
@@ -153,6 +157,16 @@ devices and the Q_N line over them, only across the hold and track columns.
 `python3 -m quelm.extracted wiring CML_DLAT` prints the extracted wiring on Q
 and Q_N against the targets of 3 fF on each and 1 fF between them.
 
+CML_DFF places two cores, the master on the left and the slave mirrored on
+the right, so that their tails stand on either side of the side that their
+rings share. VBN takes one Metal2 track, and no Metal1 may cross a ring, so
+the shared side steps around that track. Below the step the track lies in the
+master's ring, whose tail takes VBN from below, and above it the track lies in
+the slave's ring, whose tail is turned over and takes VBN from above. The
+master's outputs reach the slave's track pair, and CLK and CLK_N the slave's
+clock pair, on four Metal3 straps, so that no Metal2 crosses a pin track. The
+LEF holds the straps as Metal3 obstructions.
+
 | Item | Rule |
 | --- | --- |
 | Height | 7.56 um, site QuelmSite of 0.48 um |
@@ -162,7 +176,7 @@ and Q_N against the targets of 3 fF on each and 1 fF between them.
 | Ring | 0.30 um wide, 0.105 um in from the left, right and bottom edges, its pSD out to those edges |
 | Pins | vertical Metal2 stripes on the 0.48 um track grid, pairs on adjacent tracks |
 | Pairs | fingers interleaved A A_N A_N A or better, each input's poly alike, each output's wiring alike within 5% |
-| Latch core | `layout/latch_core.rb`, one routine that CML_DLAT uses and CML_DFF will place twice |
+| Latch core | `layout/latch_core.rb`, one routine that CML_DLAT uses and CML_DFF places twice |
 
 ## Study variants
 
@@ -196,18 +210,29 @@ variants on drc, lvs and pex only, because no released row binds them.
 ## Routed block
 
 `make block` places and routes `block/quelm_block.v` with OpenROAD
-(`block/place_route.tcl`). The block is one CML_BIAS whose VBN feeds seven
-CML_BUF_X1 in a tree of fanout two, from A and A_N to four output pairs, and
-two CML_DLAT that retime two of those outputs while GATE is high.
+(`block/place_route.tcl`). The block is the four-stage shift register of
+release one. An input buffer takes the serial data D, four CML_DFF shift it on
+the rising clock, and a CML_DLAT retimes the last stage while the clock is
+low, into an output buffer. The clock comes through a CML_BUF_X1 root that
+drives one CML_BUF_X1 leaf per flip-flop and one for the latch, because a CLK
+pin is about two clock pairs and a CML_BUF_X1 is built for 10 fF. One
+CML_BIAS feeds VBN to every tail.
 
 | Port | Meaning |
 | --- | --- |
 | IREF | reference current into CML_BIAS |
-| A, A_N | differential input of the first buffer |
-| GATE, GATE_N | enable of the two latches |
-| X0, X0_N, X1, X1_N | two outputs of the last buffers |
-| Q2, Q2_N, Q3, Q3_N | the two retimed outputs |
+| D, D_N | serial data in |
+| CLK, CLK_N | clock |
+| Q, Q_N | the data four clocks later, retimed while the clock is low |
 | VDD, VSS | supplies, on the Metal4 and Metal5 ring |
+
+`make block-sim` compiles the testbench `block/tb_register.v` with the block's
+netlist and the cells' Verilog models in Icarus Verilog (`-DUSE_POWER_PINS`,
+with the models' specify delays) and runs it. It shifts a 24-bit pattern at
+1 GHz, checks every stage once the clock has filled it and the output four
+clocks later and through the next high half, then holds D and D_N both high
+over one rising edge and checks that x comes out four clocks later. It ends
+with PASS, or with $fatal and the misses.
 
 The script reads the kit's technology LEF, `lef/quelm_site.lef` and the cell
 LEFs, makes four flipped rows of QuelmSite with Metal2 tracks on the cells' pin
@@ -254,6 +279,13 @@ through the open latch, each with 5 by 5 tables as above.
 | Hold | of D against the falling GATE edge, the old bit held with half its DC swing until 300 ps after the later edge, 1 fF on each output |
 | Constraint tables | 3 by 3, data and clock slews of 10, 80 and 320 ps |
 | Output load | at most 10 fF on Q and Q_N, because setup grows with the load beyond the design point |
+
+CML_DFF is a flip-flop in the Liberty, clocked on the rise of CLK with next
+state D. Its arcs run from CLK to Q and Q_N on the rising edge, 5 by 5 as
+above, and setup and hold of D are taken against the rising CLK, 3 by 3, by
+the same bisection as the latch's. Its CLK pin is 21.0 fF at tt and 20.5 fF
+at ss in the Liberty, two 4 um clock pairs and the Metal3 straps between the
+cores, where CML_DLAT's GATE is about 13 fF.
 
 A power tool adds half C VDD squared for every output toggle, as for a CMOS
 cell. A current-mode output swings only 0.4 V and its pair hands the charge
