@@ -1,99 +1,18 @@
 """Case: the drawn CML_DLAT left of a copy whose one hold device has a floating gate"""
 
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from latch_copies import Devices, fail
 from quelm_cell import LAYERS, SITE, output_path
 
 ROOT = Path(__file__).resolve().parents[3]
 SOURCE = ROOT / "build" / "gds" / "CML_DLAT.gds"
 OPEN_NAME = "CML_DLAT_OPEN"
 
-# Kit layers that the case reads beyond the template's
-DEVICE_LAYERS = {"nwell": (31, 0), "polyres": (128, 0)}
-CONDUCTORS = [("metal1", (8, 0)), ("via1", (19, 0)), ("metal2", (10, 0)), ("via2", (29, 0)), ("metal3", (30, 0)),
-              ("via3", (49, 0)), ("metal4", (50, 0)), ("via4", (66, 0)), ("metal5", (67, 0))]
-
 # Leave four sites between the cells, as the batch of the drawn cells does
 GAP = 4 * SITE
-
-
-def fail(message):
-    sys.exit(f"case: {message}")
-
-
-def inner_point(polygon):
-    """A point inside a Manhattan polygon, the centre of its first convex piece."""
-    for piece in polygon.decompose_convex():
-        point = piece.bbox().center()
-        if polygon.inside(point):
-            return point
-    fail(f"no inner point found in {polygon}")
-
-
-class Devices:
-    """NMOS fingers of one flat cell with their nets, traced through Cont and the metal stack."""
-
-    def __init__(self, layout, cell):
-        def flat(key):
-            return db.Region(cell.begin_shapes_rec(layout.layer(*key))).merged()
-
-        # Derive the device layers as the rule deck describes them
-        activ, gatpoly = flat(LAYERS["activ"]), flat(LAYERS["gatpoly"])
-        nwell, polyres = flat(DEVICE_LAYERS["nwell"]), flat(DEVICE_LAYERS["polyres"])
-        self.poly = (gatpoly - polyres).merged()
-        self.diffusion = (activ - gatpoly).merged()
-        self.gates = (activ & gatpoly) - nwell
-
-        # Connect poly and diffusion through Cont to Metal1 and up the stack
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-        poly = self.l2n.make_polygon_layer(layout.layer(*LAYERS["gatpoly"]), "gatpoly") - \
-            self.l2n.make_polygon_layer(layout.layer(*DEVICE_LAYERS["polyres"]), "polyres")
-        diffusion = self.l2n.make_polygon_layer(layout.layer(*LAYERS["activ"]), "activ") - \
-            self.l2n.make_polygon_layer(layout.layer(*LAYERS["gatpoly"]), "gatpoly_cut")
-        self.l2n.register(poly, "poly")
-        self.l2n.register(diffusion, "diffusion")
-        cont = self.l2n.make_polygon_layer(layout.layer(*LAYERS["cont"]), "cont")
-        self.probe_layers = {"poly": poly, "diffusion": diffusion}
-        for key in (poly, diffusion, cont):
-            self.l2n.connect(key)
-        self.l2n.connect(poly, cont)
-        self.l2n.connect(diffusion, cont)
-        stack = [cont] + [self.l2n.make_polygon_layer(layout.layer(*pair), name) for name, pair in CONDUCTORS]
-        for lower, upper in zip(stack, stack[1:]):
-            self.l2n.connect(upper)
-            self.l2n.connect(lower, upper)
-        self.l2n.extract_netlist()
-
-        # Group the fingers into devices by gate net and drain net
-        self.devices = {}
-        self.unread = 0
-        for gate in self.gates.each():
-            finger = db.Region(gate)
-            sides = list(self.diffusion.interacting(finger).each())
-            gate_poly = list(self.poly.interacting(finger).each())
-            if len(sides) != 2 or len(gate_poly) != 1:
-                self.unread += 1
-                continue
-            gate_net = self.net("poly", gate_poly[0])
-            side_nets = [self.net("diffusion", side) for side in sides]
-            if side_nets[0] == side_nets[1]:
-                continue
-            for drain_net in side_nets:
-                self.devices.setdefault((gate_net, drain_net), []).append(gate)
-
-    def net(self, layer, polygon):
-        found = self.l2n.probe_net(self.probe_layers[layer], inner_point(polygon))
-        if found is None:
-            fail(f"no net under a {layer} polygon at {polygon.bbox()}")
-        return found.cluster_id
-
-    def hold_pairs(self):
-        """Cross-coupled device pairs, each as the two (gate net, drain net) keys."""
-        return [((gate, drain), (drain, gate)) for gate, drain in self.devices
-                if gate < drain and (drain, gate) in self.devices]
 
 
 def copy_cell(top, layout, name):
