@@ -91,8 +91,9 @@ block: $(GDS) $(BLOCK_SOURCES) quelm/block.py
 		openroad -exit block/place_route.tcl
 	$(PYTHON) -m quelm.block report --def $(BLOCK_DIR)/quelm_block.def --output $(BLOCK_DIR)/pairs.txt
 
-# Register's clock tree and flip-flops at transistor level at ss and tt, on the
-# routed DEF and the extracted cells as they stand, which it does not rebuild
+# Register at transistor level at ss and tt, on the routed DEF and the
+# extracted cells as they stand, which it does not rebuild. signoff runs the
+# same deck as its bench register and judges its rows.
 .PHONY: block-spice
 block-spice:
 	$(PYTHON) -m quelm.register --def $(BLOCK_DIR)/quelm_block.def --extracted $(BUILD)/extracted --output $(BUILD)/register
@@ -104,19 +105,6 @@ block-sim: block/tb_register.v block/quelm_block.v $(foreach cell,$(CELLS),cells
 	@mkdir -p $(BLOCK_DIR)
 	iverilog -g2012 -gspecify -DUSE_POWER_PINS -o $(BLOCK_DIR)/tb_register.vvp block/tb_register.v block/quelm_block.v $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 	vvp -n $(BLOCK_DIR)/tb_register.vvp
-
-# The register's clock stage of make test. A run under 80% (exit 3) stands as
-# a listed miss while signoff/pending holds the row plan:block:register_clock,
-# and any other failure stops the run.
-.PHONY: register-clock
-register-clock:
-	@$(PYTHON) -m quelm.register --def $(BLOCK_DIR)/quelm_block.def --extracted $(BUILD)/extracted --output $(BUILD)/register; \
-	status=$$?; \
-	if [ $$status -eq 3 ] && grep -q '^plan:block:register_clock ' signoff/pending; then \
-	  echo "=== register clock: under 80%, a listed miss, row plan:block:register_clock"; \
-	else \
-	  exit $$status; \
-	fi
 
 # Study variants of CML_DLAT at the grid's corners, each in build/variants/NAME,
 # judged by signoff on drc, lvs and pex
@@ -134,7 +122,6 @@ test:
 	@$(call STAGE,central cells,$(MAKE) --no-print-directory all)
 	@$(call STAGE,routed block,$(MAKE) --no-print-directory block)
 	@$(call STAGE,block sim,$(MAKE) --no-print-directory block-sim)
-	@$(call STAGE,register clock,$(MAKE) --no-print-directory register-clock)
 	@$(call STAGE,study variants,$(MAKE) --no-print-directory study-variants)
 	@$(call STAGE,quelm deck,$(MAKE) --no-print-directory quelm-drc)
 	@$(call STAGE,project tests,$(PYTHON) -m pytest -q tests)

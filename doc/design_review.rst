@@ -407,13 +407,13 @@ and 1 fF between them.
        CML_BUF_X1 leaf per flip-flop, and a transistor-level run of the
        register's clock checks each flip-flop's share of the swing at the
        sample.
-     - ``make block-spice`` runs the register's clock tree and its four
-       CML_DFF from the extracted cells and the routed wire at ss and tt,
-       1 GHz. It gives 31 to 43% of the swing at the sample at ss and 57 to
-       59% at tt, against 80%, so the row ``plan:block:register_clock``
-       stays open and make test lists it as a miss. CML_DFF took a 3 um
-       hold pair on a 4 um clock pair, which halves its CLK pin to about
-       13.5 fF.
+     - The bench ``register`` of ``signoff/quelm.toml`` (``make
+       block-spice`` runs the same deck at both corners) runs the routed
+       register from the extracted cells and the routed wire at ss and tt,
+       1 GHz, and judges the rows ``register_wrong_bits``,
+       ``register_net_load``, ``register_clock_share`` and
+       ``register_sample_share``. CML_DFF took a 3 um hold pair on a 4 um
+       clock pair, and its CLK pin is 21.0 fF at tt in the Liberty.
    * - L3
      - A model that drives x on any illegal pair stores x at every closing
        edge, because rise and fall delays differ by a few picoseconds.

@@ -308,6 +308,16 @@ class Library:
             raise LibertyReadError(f"capacitance of {group.where()} is {value}, not positive")
         return value * self.capacitance
 
+    def max_capacitance(self, cell, pin):
+        """max_capacitance of an output pin in F, or None where the pin gives none"""
+        group = self.cell(cell).child("pin", pin)
+        if not group.has("max_capacitance"):
+            return None
+        value = group.number("max_capacitance")
+        if value <= 0:
+            raise LibertyReadError(f"max_capacitance of {group.where()} is {value}, not positive")
+        return value * self.capacitance
+
     def leakage_power(self, cell):
         """cell_leakage_power in W"""
         group = self.cell(cell)

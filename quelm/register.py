@@ -1,8 +1,9 @@
 # Quelm register at transistor level
 
 import argparse
+import collections
+import os
 import re
-import shlex
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,10 +15,12 @@ from quelm import bench
 from quelm import block
 from quelm import characterise
 from quelm import design_points
+from quelm import liberty
 from quelm import measure
 from quelm.bench import BenchError
 from quelm.block import BlockError
 from quelm.characterise import CharacteriseError
+from quelm.liberty_reader import Library, LibertyReadError
 from quelm.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +30,7 @@ DEFAULT_DEF = ROOT / "build" / "block" / "quelm_block.def"
 DEFAULT_NETLIST = ROOT / "block" / "quelm_block.v"
 DEFAULT_EXTRACTED = ROOT / "build" / "extracted"
 DEFAULT_OUTPUT = ROOT / "build" / "register"
+LIBERTY_FOLDER = ROOT / "lib"
 COMMAND = "python3 -m quelm.register"
 
 # Wire capacitance to ground per micron of routed length, in fF.
@@ -41,8 +45,11 @@ WIRE_FF_PER_UM = 0.182832
 CORNERS = ("ss", "tt")
 WORKERS = 2
 
-# Least share of the swing that each clock and each sampled output must keep
+# Least share of the swing that each clock and each sampled output must keep,
+# the project's own target, and the most wrong bits and net load allowed
 LIMIT = 0.8
+WRONG_BITS_LIMIT = 0
+LOAD_LIMIT = 1.0
 
 # Exit status of a run that cannot be read and of one under the limit
 ERROR_STATUS = 2
@@ -50,15 +57,23 @@ BELOW_STATUS = 3
 
 # Clock and run schedule. The register is filled with ones and then with
 # zeros, each fill held with the clock low so that every output settles to its
-# DC level, and then the data toggle every cycle. Data turn over where the
-# clock falls, half a period from the capturing edge.
+# DC level. The data then follow a pseudo-random pattern and at last toggle
+# every cycle. Data turn over where the clock falls, half a period from the
+# capturing edge.
 CLOCK_GHZ = 1.0
 EDGE_S = bench.EDGE_S
 START_S = 0.5e-9
 FILL_CYCLES = 6
 PAUSE_S = 3e-9
+PATTERN_BITS = 40
+PATTERN_SEED = 0x7F
 TOGGLE_CYCLES = 12
 STEP_S = 5e-12
+
+# Each output is read a quarter period after the rise of its own clock, which
+# reaches a flip-flop up to a few hundred picoseconds after the block's CLK
+SAMPLE_DELAY_PERIODS = 0.25
+TAIL_PERIODS = 1
 
 # Steady samples of the toggle phase, as many as the dff bench reads
 SAMPLES = bench.DFF_TOGGLE_MEASURED_SAMPLES
@@ -78,12 +93,33 @@ OUTPUT_PINS = {
     "CML_BIAS": ("VBN",),
 }
 FLIP_FLOP = "CML_DFF"
+LATCH = "CML_DLAT"
+BUFFER = "CML_BUF_X1"
+
+# Input that each followed output takes its level from
+INPUT_PINS = {
+    "CML_BUF_X1": {"X": "A", "X_N": "A_N"},
+    "CML_DLAT": {"Q": "D", "Q_N": "D_N"},
+    "CML_DFF": {"Q": "D", "Q_N": "D_N"},
+}
 
 # Block ports and what drives them
 CLOCK_PORTS = ("CLK", "CLK_N")
 DATA_PORTS = ("D", "D_N")
 REFERENCE_PORT = "IREF"
 DRIVEN_PORTS = CLOCK_PORTS + DATA_PORTS + (REFERENCE_PORT,)
+
+# Schedule of one run
+Schedule = collections.namedtuple("Schedule", "clock data pauses pattern_start toggle_start stop period")
+
+# Output pair that the run samples, and where each of its bits comes from.
+# Its value a quarter period after rise n of its clock is bit n - lag of the
+# data, inverted where inverted is true.
+Sampled = collections.namedtuple("Sampled", "name positive negative clock clock_n lag inverted")
+
+# Origin of a net's level, the data or clock port that it follows, how many
+# rises of the clock old it is just before a rise and a quarter period after
+Origin = collections.namedtuple("Origin", "port inverted before after")
 
 # Structural Verilog
 COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.S)
@@ -268,11 +304,14 @@ def prepare(def_path, netlist_path, extracted):
     design = read_def(def_path)
     check_routing(design, netlist)
 
-    # Find each cell's extracted netlist and ports
+    # Find each cell's extracted netlist and ports, in a folder of one file
+    # per cell or in one file that holds them all
     cells = {}
     for name, cell, pins in netlist.instances:
         if cell not in cells:
-            path = (Path(extracted) / f"{cell}.spice").resolve()
+            path = Path(extracted).resolve()
+            if not path.is_file():
+                path = path / f"{cell}.spice"
             if not path.is_file():
                 raise RegisterError(f"no extracted netlist {path}; run signoff extract signoff/quelm.toml {cell}")
             try:
@@ -341,20 +380,33 @@ def cell_of(register, instance):
     raise RegisterError(f"no instance {instance}")
 
 
+def pattern(count=PATTERN_BITS, seed=PATTERN_SEED):
+    """Bits of the pseudo-random sequence of x^7 + x^6 + 1 from a seven-bit seed"""
+    if not 0 < seed < 2 ** 7:
+        raise RegisterError(f"the pattern's seed {seed} is no nonzero seven-bit value")
+    state, bits = seed, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append(bit)
+        state = ((state << 1) | bit) & 0x7F
+    return bits
+
+
 def schedule(ghz=CLOCK_GHZ):
     """Clock and data events and the phases of the run.
 
-    Returns (clock, data, pauses, toggle_start, stop), with clock and data as
-    [(time, level)] steps where level is 1 or 0, and pauses as [(start, end, bit)].
+    clock and data are [(time, level)] steps where level is 1 or 0, with one
+    data step at the start of each cycle, so that rise n of the clock takes
+    data bit n. pauses are [(start, end, bit)].
     """
     period = 1e-9 / ghz
     clock, data, pauses = [(0.0, 0)], [], []
     moment = START_S
 
     # Run cycles, each starting with the clock low and new data
-    def cycles(count, bits):
+    def cycles(bits):
         nonlocal moment
-        for bit in bits[:count]:
+        for bit in bits:
             data.append((moment, bit))
             clock.append((moment + period / 2, 1))
             clock.append((moment + period, 0))
@@ -362,14 +414,104 @@ def schedule(ghz=CLOCK_GHZ):
 
     # Fill with ones, then zeros, each held
     for bit in (1, 0):
-        cycles(FILL_CYCLES, [bit] * FILL_CYCLES)
+        cycles([bit] * FILL_CYCLES)
         pauses.append((moment, moment + PAUSE_S, bit))
         moment += PAUSE_S
 
-    # Toggle every cycle from the zeros on
+    # Run the pattern from the zeros on, then toggle every cycle
+    pattern_start = moment
+    cycles(pattern())
     toggle_start = moment
-    cycles(TOGGLE_CYCLES, [(index + 1) % 2 for index in range(TOGGLE_CYCLES)])
-    return clock, data, pauses, toggle_start, moment
+    cycles([(index + 1) % 2 for index in range(TOGGLE_CYCLES)])
+
+    # Run on with the clock low for the last sample behind the clock tree
+    moment += TAIL_PERIODS * period
+    return Schedule(clock, data, pauses, pattern_start, toggle_start, moment, period)
+
+
+# Origins of the sampled outputs
+
+def drivers(register):
+    """{net: (instance, cell, pin)} of every net that a cell output drives"""
+    found = {}
+    for name, cell, pins in register.netlist.instances:
+        for pin in OUTPUT_PINS.get(cell, ()):
+            net = pins.get(pin)
+            if net is None:
+                continue
+            if net in found:
+                raise RegisterError(f"net {net} is driven by {found[net][0]} {found[net][2]} and by {name} {pin}")
+            if register.netlist.ports.get(net) == "input":
+                raise RegisterError(f"net {net} is a block input and is driven by {name} {pin}")
+            found[net] = (name, cell, pin)
+    return found
+
+
+def origin(register, net, driven=None, seen=()):
+    """Origin of the level of net, traced back through buffers, latches and flip-flops"""
+    driven = drivers(register) if driven is None else driven
+    if net in seen:
+        raise RegisterError(f"net {net} is in a loop, which the run cannot follow")
+    seen = seen + (net,)
+
+    # Stop at a data or clock port
+    if net in DATA_PORTS + CLOCK_PORTS:
+        return Origin(net[:-2] if net.endswith("_N") else net, net.endswith("_N"), 0, 0)
+    if net not in driven:
+        raise RegisterError(f"net {net} is driven by no cell and is no data or clock port")
+    name, cell, pin = driven[net]
+    pins = dict(next(found for other, _, found in register.netlist.instances if other == name))
+    if cell not in INPUT_PINS:
+        raise RegisterError(f"{name} drives {net} from {cell} {pin}, which the run cannot follow")
+    source = origin(register, pins[INPUT_PINS[cell][pin]], driven, seen)
+
+    # Follow a buffer as it is
+    if cell == BUFFER:
+        return source
+    if source.port != "D":
+        raise RegisterError(f"{name} {pin} follows the {source.port} port, not the data")
+
+    # Check the clock of a flip-flop or latch
+    clock_pins = ("CLK", "CLK_N") if cell == FLIP_FLOP else ("GATE_N", "GATE")
+    for clock_pin, inverted in zip(clock_pins, (False, True)):
+        clock = origin(register, pins[clock_pin], driven, seen)
+        if clock.port != "CLK" or clock.inverted != inverted:
+            state = "low" if cell == LATCH else "rising"
+            raise RegisterError(f"{name} {clock_pin} follows {'CLK_N' if clock.inverted else 'CLK'} "
+                                f"through {pins[clock_pin]}, while the run reads only a {cell} that takes "
+                                f"the clock {state}")
+
+    # Age the data by the rises the cell waits for
+    if cell == FLIP_FLOP:
+        return Origin("D", source.inverted, source.before + 1, source.before)
+    return Origin("D", source.inverted, source.before, source.before)
+
+
+def sampled_outputs(register):
+    """[Sampled] of each flip-flop, each latch and the block's output pair"""
+    driven = drivers(register)
+    found = []
+
+    # Read each flip-flop and latch at its own clock pins
+    for name, cell, pins in register.netlist.instances:
+        if cell not in (FLIP_FLOP, LATCH):
+            continue
+        clock, clock_n = (pins["CLK"], pins["CLK_N"]) if cell == FLIP_FLOP else (pins["GATE_N"], pins["GATE"])
+        found.append(sampled_pair(register, driven, name, pins["Q"], pins["Q_N"], clock, clock_n))
+
+    # Read the block's outputs at the block's clock
+    outputs = sorted(port for port, direction in register.netlist.ports.items() if direction == "output")
+    if len(outputs) != 2 or outputs[1] != outputs[0] + "_N":
+        raise RegisterError(f"the block's outputs {', '.join(outputs)} are not one pair")
+    found.append(sampled_pair(register, driven, "output", outputs[0], outputs[1], *CLOCK_PORTS))
+    return found
+
+
+def sampled_pair(register, driven, name, positive, negative, clock, clock_n):
+    first, second = origin(register, positive, driven), origin(register, negative, driven)
+    if second.inverted == first.inverted or (first.before, first.after) != (second.before, second.after):
+        raise RegisterError(f"{name}: {positive} and {negative} are no pair of one bit ({first}, {second})")
+    return Sampled(name, positive, negative, clock, clock_n, first.after, first.inverted)
 
 
 def steps_pwl(name, positive, negative, events, high, low, first):
@@ -388,23 +530,27 @@ def steps_pwl(name, positive, negative, events, high, low, first):
     return lines
 
 
-def probes(register):
-    """Vectors that the run writes, the pins of each flip-flop"""
+def probes(register, outputs):
+    """Vectors that the run writes, the pins of each flip-flop and each sampled pair with its clock"""
     vectors = []
+    nets = []
     for _, pins in register.flip_flops:
-        for pin in ("CLK", "CLK_N", "D", "D_N", "Q", "Q_N"):
-            vector = f"v({node(pins[pin])})"
-            if vector not in vectors:
-                vectors.append(vector)
+        nets += [pins[pin] for pin in ("CLK", "CLK_N", "D", "D_N", "Q", "Q_N")]
+    for output in outputs:
+        nets += [output.positive, output.negative, output.clock, output.clock_n]
+    for net in nets:
+        vector = f"v({node(net)})"
+        if vector not in vectors:
+            vectors.append(vector)
     return vectors
 
 
-def deck(register, corner, table="register.txt"):
-    """The ngspice deck of the register at one corner"""
+def deck(register, corner, header, table="register.txt"):
+    """The ngspice deck of the register at one corner, header giving the kit's models and vdd"""
     vdd = characterise.vdd_of(corner)
     swing = design_points.sizes("CML_BUF_X1")["swing_mv"] / 1000
     iref = design_points.sizes("CML_BIAS")["iref_ua"]
-    clock, data, pauses, _, stop = schedule()
+    plan = schedule()
 
     # Refuse two nets that ngspice would take as one
     nets = register.netlist.nets()
@@ -417,9 +563,13 @@ def deck(register, corner, table="register.txt"):
     lines = [
         f"* Written by {COMMAND} (make block-spice)",
         f"* Register {register.netlist.name} at {corner}, {CLOCK_GHZ:g} GHz clock, extracted cells, routed wire capacitance",
-        characterise.header(corner),
+        header,
     ]
-    lines += [f'.include "{path}"' for path, _ in register.extracted.values()]
+    includes = []
+    for path, _ in register.extracted.values():
+        if path not in includes:
+            includes.append(path)
+    lines += [f'.include "{path}"' for path in includes]
 
     # Supplies and IREF into the block's CML_BIAS, as signoff's fixture feeds it
     lines += ["", "* supplies and reference", "vdd vdd 0 {vdd}", "vvss vss 0 0",
@@ -427,8 +577,8 @@ def deck(register, corner, table="register.txt"):
 
     # Clock and data between the configured levels
     lines += ["", "* clock and data"]
-    lines += steps_pwl("clock", *CLOCK_PORTS, clock[1:], vdd, vdd - swing, clock[0][1])
-    lines += steps_pwl("data", *DATA_PORTS, data[1:], vdd, vdd - swing, data[0][1])
+    lines += steps_pwl("clock", *CLOCK_PORTS, plan.clock[1:], vdd, vdd - swing, plan.clock[0][1])
+    lines += steps_pwl("data", *DATA_PORTS, plan.data, vdd, vdd - swing, plan.data[0][1])
 
     # Cells
     lines += ["", "* cells"]
@@ -449,8 +599,76 @@ def deck(register, corner, table="register.txt"):
         lines.append(f"cload_{name}_{pin.lower()} {where} 0 {load}f")
 
     # Transient run
-    runs = [f"tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e}", f"wrdata {table} " + " ".join(probes(register))]
+    vectors = probes(register, sampled_outputs(register))
+    runs = [f"tran {STEP_S:.3e} {plan.stop:.6e} 0 {STEP_S:.3e}", f"wrdata {table} " + " ".join(vectors)]
     return "\n".join(lines + [""] + characterise.control(runs))
+
+
+# Net loads
+
+def net_loads(register, library):
+    """[(net, driver, load in fF, max_capacitance in fF or None)] of every signal net.
+
+    A net's load is its wire, the Liberty capacitance of every cell input on
+    it and the design load that the run puts on an output that leaves the
+    block. driver is "instance cell pin", or None for a net that a block input
+    drives.
+    """
+    driven = drivers(register)
+    nets = register.netlist.nets()
+    cells = {name: cell for name, cell, _ in register.netlist.instances}
+
+    # Collect the design loads by net
+    outside = collections.defaultdict(float)
+    for name, pin, where, load in design_loads(register):
+        pins = next(found for other, _, found in register.netlist.instances if other == name)
+        outside[pins.get(pin) or where] += load
+
+    rows = []
+    for net in sorted(nets, key=str.lower):
+        if net in SUPPLIES:
+            continue
+        load = register.wires[net][1] + outside.get(net, 0.0)
+
+        # Add each cell input on the net
+        for instance, pin in sorted(nets[net]):
+            if instance == "PIN" or pin in OUTPUT_PINS.get(cells[instance], ()):
+                continue
+            try:
+                load += library.pin_capacitance(cells[instance], pin) * 1e15
+            except LibertyReadError as error:
+                raise RegisterError(f"{library.path}: no input capacitance of {instance} {pin} ({error})") from None
+
+        # Find the driving pin's limit
+        if net not in driven:
+            rows.append((net, None, load, None))
+            continue
+        name, cell, pin = driven[net]
+        try:
+            limit = library.max_capacitance(cell, pin)
+        except LibertyReadError as error:
+            raise RegisterError(f"{library.path}: no max_capacitance of {cell} {pin} ({error})") from None
+        rows.append((net, f"{name} {cell} {pin}", load, None if limit is None else limit * 1e15))
+    return rows
+
+
+def worst_load(rows):
+    """(net, load as a share of its driver's max_capacitance) of the most loaded net that has a limit"""
+    judged = [(net, load / limit) for net, _, load, limit in rows if limit is not None]
+    if not judged:
+        raise RegisterError("no net of the block has a driver with a max_capacitance")
+    return max(judged, key=lambda item: item[1])
+
+
+def corner_library(corner, folder=LIBERTY_FOLDER):
+    """The committed Liberty of one corner"""
+    if corner not in liberty.CORNERS:
+        raise RegisterError(f"unknown corner {corner}, expected one of {', '.join(liberty.CORNERS)}")
+    path = Path(folder) / f"{liberty.CORNERS[corner]['library']}.lib"
+    try:
+        return Library(path)
+    except LibertyReadError as error:
+        raise RegisterError(str(error)) from None
 
 
 # Figures
@@ -518,27 +736,68 @@ def flip_flop_figures(time, clock, data, q, q_n, swings, swing_nominal):
     }
 
 
+def read_bits(time, difference, clock, output, plan):
+    """Bits of one sampled pair against the data, each read a quarter period after a rise of its clock.
+
+    Returns {"wrong", "compared", "least_v", "least_at"}, with least_v the
+    smallest differential in the sense of the expected bit, negative where a
+    bit is wrong.
+    """
+    rising, _ = measure.crossings(time, clock)
+    if len(rising) != len(plan.data):
+        raise MeasureError(f"{output.name}: its clock {output.clock} rises {len(rising)} times, "
+                           f"the schedule's clock {len(plan.data)} times")
+    wrong, compared, least = 0, 0, None
+    for index, moment in enumerate(rising):
+        source = index - output.lag
+        if source < 0:
+            continue
+
+        # Read the differential in the sense of the expected bit
+        at = moment + SAMPLE_DELAY_PERIODS * plan.period
+        if at > time[-1]:
+            raise MeasureError(f"{output.name}: the run ends before its sample at {at * 1e12:.1f} ps")
+        value = float(np.interp(at, time, difference))
+        bit = plan.data[source][1] ^ int(output.inverted)
+        margin = value if bit else -value
+        compared += 1
+        if not margin > 0:
+            wrong += 1
+        if least is None or margin < least[0]:
+            least = (margin, at)
+    if compared == 0:
+        raise MeasureError(f"{output.name}: no sample has a bit of the data to compare with")
+    return {"wrong": wrong, "compared": compared, "least_v": least[0], "least_at": least[1]}
+
+
 def read_run(path, register):
-    """{flip-flop: figures} of one run's table"""
+    """({flip-flop: figures}, {sampled pair: bits}) of one run's table"""
     table = measure.read_table(path)
     when = measure.column(table, "time")
-    _, _, pauses, toggle_start, stop = schedule()
-    if when[-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"{path} ends at {when[-1]:g} s, before the run's {stop:g} s")
+    plan = schedule()
+    if when[-1] < plan.stop * (1 - 1e-6):
+        raise MeasureError(f"{path} ends at {when[-1]:g} s, before the run's {plan.stop:g} s")
     swing_nominal = design_points.sizes("CML_BUF_X1")["swing_mv"] / 1000
-    steady = when >= toggle_start
+    steady = when >= plan.toggle_start
+
+    def level(net):
+        return measure.column(table, f"v({node(net)})")
 
     # Read each flip-flop at its own pins
     figures = {}
     for name, pins in register.flip_flops:
-        def pin(name_of_pin):
-            return measure.column(table, f"v({node(pins[name_of_pin])})")
-        swings = dc_swings(when, pin("Q"), pin("Q_N"), pauses, name)
-        clock = pin("CLK") - pin("CLK_N")
-        data = pin("D") - pin("D_N")
-        figures[name] = flip_flop_figures(when[steady], clock[steady], data[steady], pin("Q")[steady],
-                                          pin("Q_N")[steady], swings, swing_nominal)
-    return figures
+        swings = dc_swings(when, level(pins["Q"]), level(pins["Q_N"]), plan.pauses, name)
+        clock = level(pins["CLK"]) - level(pins["CLK_N"])
+        data = level(pins["D"]) - level(pins["D_N"])
+        figures[name] = flip_flop_figures(when[steady], clock[steady], data[steady], level(pins["Q"])[steady],
+                                          level(pins["Q_N"])[steady], swings, swing_nominal)
+
+    # Compare every sampled bit with the data
+    bits = {}
+    for output in sampled_outputs(register):
+        bits[output.name] = read_bits(when, level(output.positive) - level(output.negative),
+                                      level(output.clock) - level(output.clock_n), output, plan)
+    return figures, bits
 
 
 def judge(figures, limit=LIMIT):
@@ -552,20 +811,32 @@ def judge(figures, limit=LIMIT):
     return passed, (clock[0], least_clock_share), (output[0], least_share)
 
 
+def judge_bits(bits, limit=WRONG_BITS_LIMIT):
+    """(passed, wrong bits, compared bits, least margin as (pair, V))"""
+    if not bits:
+        raise MeasureError("no sampled bits to judge")
+    wrong = sum(values["wrong"] for values in bits.values())
+    compared = sum(values["compared"] for values in bits.values())
+    least = min(bits.items(), key=lambda item: item[1]["least_v"])
+    return wrong <= limit, wrong, compared, (least[0], least[1]["least_v"])
+
+
 # Runs
 
-def run_corner(register, corner, output):
-    """Write, run and read the deck of one corner"""
-    folder = Path(output) / corner
-    text = deck(register, corner)
+def run_corner(register, corner, folder, header):
+    """Write, run and read the deck of one corner in folder, with its net loads"""
+    library = corner_library(corner)
+    loads = net_loads(register, library)
+    text = deck(register, corner, header)
     started = time.monotonic()
     bench.run_ngspice(folder, "register", text, ["register.txt"])
-    figures = read_run(folder / "register.txt", register)
-    return figures, time.monotonic() - started
+    figures, bits = read_run(Path(folder) / "register.txt", register)
+    return {"figures": figures, "bits": bits, "loads": loads, "seconds": time.monotonic() - started}
 
 
-def report_lines(corner, figures):
+def report_lines(corner, result):
     """Printed lines of one corner"""
+    figures, bits, loads = result["figures"], result["bits"], result["loads"]
     lines = [f"{'flip-flop':<10} {'CLK - CLK_N':>11} {'of swing':>8} {'Q':>7} {'Q_N':>7} {'least':>7}  "
              f"{'DC swing Q, Q_N':>16}"]
     for name, values in figures.items():
@@ -573,12 +844,101 @@ def report_lines(corner, figures):
         lines.append(f"{name:<10} {values['clock_v']:>9.3f} V {values['clock_share']:>7.1%} "
                      f"{values['share_q']:>7.1%} {values['share_qn']:>7.1%} {values['share']:>7.1%}  "
                      f"{values['swing_q_mv']:>6.1f}, {values['swing_qn_mv']:>5.1f} mV  {verdict}")
-    return [f"register at {corner}:"] + ["  " + line for line in lines]
+
+    # Bits of each sampled pair
+    lines.append("")
+    lines.append(f"{'pair':<10} {'bits':>5} {'wrong':>5} {'least':>9}  {'at':>9}")
+    for name, values in bits.items():
+        lines.append(f"{name:<10} {values['compared']:>5} {values['wrong']:>5} {values['least_v'] * 1e3:>6.1f} mV "
+                     f"{values['least_at'] * 1e9:>6.3f} ns  {'pass' if values['wrong'] == 0 else 'FAIL'}")
+
+    # Load of each net
+    lines.append("")
+    lines.append(f"{'net':<8} {'load':>8} {'max':>8} {'share':>7}  driver")
+    for net, driver, load, limit in loads:
+        if driver is None:
+            lines.append(f"{net:<8} {load:>5.2f} fF {'':>8} {'':>7}  a block input, driven from outside")
+        elif limit is None:
+            lines.append(f"{net:<8} {load:>5.2f} fF {'':>8} {'':>7}  {driver}, which has no max_capacitance, not judged")
+        else:
+            verdict = "pass" if load / limit <= LOAD_LIMIT else "FAIL"
+            lines.append(f"{net:<8} {load:>5.2f} fF {limit:>5.1f} fF {load / limit:>7.1%}  {driver}  {verdict}")
+    return [f"register at {corner}:"] + ["  " + line if line else "" for line in lines]
+
+
+def bench_figures(result):
+    """Figures that the signoff bench prints, by their names in signoff/quelm.toml"""
+    _, (_, clock_share), (_, share) = judge(result["figures"])
+    _, wrong, _, _ = judge_bits(result["bits"])
+    _, load = worst_load(result["loads"])
+    return {
+        "wrong_bits": wrong,
+        "net_load_pct": load * 100,
+        "clock_share_pct": clock_share * 100,
+        "sample_share_pct": share * 100,
+    }
+
+
+def summary(corner, result):
+    """One judged line of a corner and whether it passed"""
+    passed, (clock_name, clock_share), (output_name, share) = judge(result["figures"])
+    bits_passed, wrong, compared, (margin_name, margin) = judge_bits(result["bits"])
+    net, load = worst_load(result["loads"])
+    load_passed = load <= LOAD_LIMIT
+    line = (f"register at {corner}: {wrong} of {compared} bits wrong (least {margin * 1e3:.1f} mV at {margin_name}), "
+            f"most loaded net {net} at {load:.1%} of its max_capacitance, least clock {clock_share:.1%} at "
+            f"{clock_name}, least output {share:.1%} at {output_name} (target {LIMIT:.0%}): "
+            f"{'pass' if passed and bits_passed and load_passed else 'FAIL'} ({result['seconds']:.0f} s)")
+    return line, passed and bits_passed and load_passed
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise RegisterError(f"{name} is not set; the bench runs under signoff, which sets it")
+    return value
+
+
+def run_bench():
+    """One corner under signoff, with the header, netlist and folder that it gives"""
+    try:
+        folder = Path(environment("SIGNOFF_DIR")).resolve()
+        header = Path(environment("SIGNOFF_HEADER")).resolve()
+        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        corner = environment("SIGNOFF_CORNER")
+        vdd = float(environment("SIGNOFF_VDD"))
+        if corner in liberty.CORNERS and abs(vdd - characterise.vdd_of(corner)) > 1e-9:
+            raise RegisterError(f"signoff gives {vdd} V at {corner}, the Liberty {characterise.vdd_of(corner)} V")
+
+        # Read the block and run the corner
+        print(f"register at {corner}: reading {DEFAULT_NETLIST} and {DEFAULT_DEF}", flush=True)
+        register = prepare(DEFAULT_DEF, DEFAULT_NETLIST, netlist)
+        print(f"register at {corner}: running {len(register.netlist.instances)} cells in {folder}", flush=True)
+        result = run_corner(register, corner, folder, f'.include "{header}"')
+        for line in report_lines(corner, result):
+            print(line.replace("=", ":"))
+        figures = bench_figures(result)
+        print(summary(corner, result)[0], flush=True)
+    except (RegisterError, BenchError, MeasureError, CharacteriseError, design_points.DesignPointError) as error:
+        print(f"register: ERROR: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Run the routed register's clock tree and "
-                                     "flip-flops at transistor level at ss and tt.")
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["bench"]:
+        if len(argv) != 1:
+            print(f"usage: {COMMAND} bench, under signoff", file=sys.stderr)
+            return ERROR_STATUS
+        return run_bench()
+
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Run the routed register at transistor level at "
+                                     "ss and tt, compare its bits with the data and its net loads with the Liberty.")
     parser.add_argument("--def", dest="def_path", default=str(DEFAULT_DEF), help="routed DEF of make block")
     parser.add_argument("--netlist", default=str(DEFAULT_NETLIST), help="the block's structural Verilog")
     parser.add_argument("--extracted", default=str(DEFAULT_EXTRACTED), help="folder of the extracted cells")
@@ -601,10 +961,12 @@ def main(argv=None):
           f"at {WIRE_FF_PER_UM} fF/um", flush=True)
 
     # Run the corners in parallel, one ngspice process each
-    print(f"register: running {', '.join(args.corners)} in {args.output}, {CLOCK_GHZ:g} GHz", flush=True)
+    print(f"register: running {', '.join(args.corners)} in {args.output}, {CLOCK_GHZ:g} GHz, "
+          f"{PATTERN_BITS} bits of pattern", flush=True)
     results, failed, broken = {}, False, False
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {corner: pool.submit(run_corner, register, corner, args.output) for corner in args.corners}
+        futures = {corner: pool.submit(run_corner, register, corner, Path(args.output) / corner,
+                                       characterise.header(corner)) for corner in args.corners}
         for corner, future in futures.items():
             try:
                 results[corner] = future.result()
@@ -616,15 +978,13 @@ def main(argv=None):
     for corner in args.corners:
         if corner not in results:
             continue
-        figures, seconds = results[corner]
-        for line in report_lines(corner, figures):
+        for line in report_lines(corner, results[corner]):
             print(line)
-        passed, (clock_name, clock_share), (output_name, share) = judge(figures)
-        print(f"register at {corner}: least clock {clock_share:.1%} at {clock_name}, least output {share:.1%} "
-              f"at {output_name}, limit {LIMIT:.0%}: {'pass' if passed else 'FAIL'} ({seconds:.0f} s)", flush=True)
+        line, passed = summary(corner, results[corner])
+        print(line, flush=True)
         failed = failed or not passed
 
-    # Tell an error from a run under the limit, which make test lists as a miss
+    # Tell an error from a run that misses a limit
     if broken:
         print(f"register: ERROR in {time.monotonic() - started:.0f} s")
         return ERROR_STATUS

@@ -4,14 +4,15 @@ DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN small ;
 UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 48000 15120 ) ;
-COMPONENTS 4 ;
+DIEAREA ( 0 0 ) ( 60000 15120 ) ;
+COMPONENTS 5 ;
     - bias CML_BIAS + PLACED ( 0 0 ) N ;
     - clock_leaf CML_BUF_X1 + PLACED ( 4800 0 ) N ;
     - data_in CML_BUF_X1 + PLACED ( 9600 0 ) N ;
     - stage1 CML_DFF + PLACED ( 14400 0 ) N ;
+    - data_out CML_BUF_X1 + PLACED ( 48000 0 ) N ;
 END COMPONENTS
-NETS 14 ;
+NETS 16 ;
     - IREF ( PIN IREF ) ( bias IREF ) + USE SIGNAL
       + ROUTED Metal2 ( 240 1000 ) ( * 3000 ) ;
     - CLK ( PIN CLK ) ( clock_leaf A ) + USE SIGNAL
@@ -30,13 +31,17 @@ NETS 14 ;
       + ROUTED Metal2 ( 3600 1000 ) ( * 7000 ) ;
     - s0_N ( data_in X_N ) ( stage1 D_N ) + USE SIGNAL
       + ROUTED Metal2 ( 4080 1000 ) ( * 7500 ) ;
-    - Q ( PIN Q ) ( stage1 Q ) + USE SIGNAL
+    - s1 ( stage1 Q ) ( data_out A ) + USE SIGNAL
+      + ROUTED Metal2 ( 6000 1000 ) ( * 5000 ) ;
+    - s1_N ( stage1 Q_N ) ( data_out A_N ) + USE SIGNAL
+      + ROUTED Metal2 ( 6480 1000 ) ( * 5500 ) ;
+    - Q ( PIN Q ) ( data_out X ) + USE SIGNAL
       + ROUTED Metal2 ( 4560 1000 ) ( * 8000 ) ;
-    - Q_N ( PIN Q_N ) ( stage1 Q_N ) + USE SIGNAL
+    - Q_N ( PIN Q_N ) ( data_out X_N ) + USE SIGNAL
       + ROUTED Metal2 ( 5040 1000 ) ( * 8500 ) ;
-    - VBN ( bias VBN ) ( clock_leaf VBN ) ( data_in VBN ) ( stage1 VBN ) + USE SIGNAL
+    - VBN ( bias VBN ) ( clock_leaf VBN ) ( data_in VBN ) ( stage1 VBN ) ( data_out VBN ) + USE SIGNAL
       + ROUTED Metal2 ( 5520 1000 ) ( * 11000 ) ;
-    - VDD ( PIN VDD ) ( bias VDD ) ( clock_leaf VDD ) ( data_in VDD ) ( stage1 VDD ) + USE POWER ;
-    - VSS ( PIN VSS ) ( bias VSS ) ( clock_leaf VSS ) ( data_in VSS ) ( stage1 VSS ) + USE GROUND ;
+    - VDD ( PIN VDD ) ( bias VDD ) ( clock_leaf VDD ) ( data_in VDD ) ( stage1 VDD ) ( data_out VDD ) + USE POWER ;
+    - VSS ( PIN VSS ) ( bias VSS ) ( clock_leaf VSS ) ( data_in VSS ) ( stage1 VSS ) ( data_out VSS ) + USE GROUND ;
 END NETS
 END DESIGN

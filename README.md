@@ -125,6 +125,7 @@ the specify delays of the Verilog models.
 | `make quelm-drc` | the Quelm rule deck on all drawn cells side by side |
 | `make block` | the routed block in `build/block/` and its pair report `build/block/pairs.txt` |
 | `make block-sim` | the register's netlist shifting a pattern with the cells' models in Icarus Verilog |
+| `make block-spice` | the routed register on the extracted cells at ss and tt, its bits against the data and its net loads against the Liberty |
 | `make variants` | the study variants of CML_DLAT in `build/variants/NAME/` |
 | `make study-variants` | the variants judged by `signoff run signoff/study.toml --only drc,lvs,pex` |
 | `make datasheets` | `doc/datasheets/CELL.rst` from the last `signoff run` and the Liberty |
