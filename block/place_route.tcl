@@ -174,9 +174,12 @@ add_pdn_connect -grid core -layers {Metal1 Metal4}
 add_pdn_connect -grid core -layers {Metal4 Metal5}
 pdngen
 
-# Place the I/O pins
+# Place the I/O pins, each pair side by side
+# The groups hold for the second placement after the cells, which refuses
+# to be given them again.
 step "I/O pins"
-place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks \
+  -group_pins {CLK CLK_N} -group_pins {D D_N} -group_pins {Q Q_N}
 
 # Place the cells
 step "global placement"

@@ -3,9 +3,10 @@
 // Four-stage shift register of release one. An input buffer takes the serial
 // data D, four CML_DFF shift it on the rising clock, and a CML_DLAT retimes
 // the last stage while the clock is low, into an output buffer. The clock
-// comes through a CML_BUF_X1 root that drives one CML_BUF_X1 leaf per
-// flip-flop and one for the latch, because a CLK pin is about 26 fF (design
-// review, finding L2). One CML_BIAS feeds VBN to every tail.
+// comes through a CML_BUF_X1 root, two CML_BUF_X1 branches and one
+// CML_BUF_X1 leaf per flip-flop and one for the latch, because a CLK pin is
+// 21 fF and a CML_BUF_X1 output takes at most 40 fF (design review, finding
+// L2). One CML_BIAS feeds VBN to every tail.
 module quelm_block (IREF, D, D_N, CLK, CLK_N, Q, Q_N, VDD, VSS);
   input IREF;
   input D, D_N;
@@ -22,6 +23,8 @@ module quelm_block (IREF, D, D_N, CLK, CLK_N, Q, Q_N, VDD, VSS);
   wire s4, s4_N;
   wire r, r_N;
   wire c, c_N;
+  wire b0, b0_N;
+  wire b1, b1_N;
   wire k0, k0_N;
   wire k1, k1_N;
   wire k2, k2_N;
@@ -31,13 +34,15 @@ module quelm_block (IREF, D, D_N, CLK, CLK_N, Q, Q_N, VDD, VSS);
   // bias
   CML_BIAS bias (.IREF(IREF), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 
-  // clock root and one leaf per flip-flop and for the latch
+  // clock root, two branches and one leaf per flip-flop and for the latch
   CML_BUF_X1 clock_root (.A(CLK), .A_N(CLK_N), .X(c), .X_N(c_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  CML_BUF_X1 clock_leaf0 (.A(c), .A_N(c_N), .X(k0), .X_N(k0_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  CML_BUF_X1 clock_leaf1 (.A(c), .A_N(c_N), .X(k1), .X_N(k1_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  CML_BUF_X1 clock_leaf2 (.A(c), .A_N(c_N), .X(k2), .X_N(k2_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  CML_BUF_X1 clock_leaf3 (.A(c), .A_N(c_N), .X(k3), .X_N(k3_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  CML_BUF_X1 clock_leaf4 (.A(c), .A_N(c_N), .X(k4), .X_N(k4_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_branch0 (.A(c), .A_N(c_N), .X(b0), .X_N(b0_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_branch1 (.A(c), .A_N(c_N), .X(b1), .X_N(b1_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_leaf0 (.A(b0), .A_N(b0_N), .X(k0), .X_N(k0_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_leaf1 (.A(b0), .A_N(b0_N), .X(k1), .X_N(k1_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_leaf2 (.A(b0), .A_N(b0_N), .X(k2), .X_N(k2_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_leaf3 (.A(b1), .A_N(b1_N), .X(k3), .X_N(k3_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  CML_BUF_X1 clock_leaf4 (.A(b1), .A_N(b1_N), .X(k4), .X_N(k4_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 
   // input buffer
   CML_BUF_X1 data_in (.A(D), .A_N(D_N), .X(s0), .X_N(s0_N), .VBN(VBN), .VDD(VDD), .VSS(VSS));

@@ -403,10 +403,12 @@ and 1 fF between them.
      - CML_DFF's CLK pin is about 26 fF, and one CML_BUF_X1 clocking four
        flip-flops leaves 0.33 V of clock at ss and loses bits.
      - high
-     - The release-one register is clocked by a CML_BUF_X1 root driving one
-       CML_BUF_X1 leaf per flip-flop, and a transistor-level run of the
-       register's clock checks each flip-flop's share of the swing at the
-       sample.
+     - The release-one register is clocked by a CML_BUF_X1 root driving two
+       CML_BUF_X1 branches, which drive one CML_BUF_X1 leaf per flip-flop and
+       one for the retiming latch, so that no clock net carries more than the
+       40 fF max_capacitance of its driver. A transistor-level run of the
+       routed register compares every sampled bit with the data and every
+       net's load with its driver's max_capacitance.
      - The bench ``register`` of ``signoff/quelm.toml`` (``make
        block-spice`` runs the same deck at both corners) runs the routed
        register from the extracted cells and the routed wire at ss and tt,

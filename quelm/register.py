@@ -561,7 +561,7 @@ def deck(register, corner, header, table="register.txt"):
         lowered[node(net)] = net
 
     lines = [
-        f"* Written by {COMMAND} (make block-spice)",
+        f"* Written by {COMMAND} (make block-spice, or signoff's bench register)",
         f"* Register {register.netlist.name} at {corner}, {CLOCK_GHZ:g} GHz clock, extracted cells, routed wire capacitance",
         header,
     ]

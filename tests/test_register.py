@@ -2,6 +2,8 @@
 
 import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -581,3 +583,73 @@ def test_bench_fails_on_a_wrong_supply(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path, vdd="1.2")
     print("register test: bench at ss with 1.2 V")
     assert register.main(["bench"]) == 1
+
+
+# Expected bits against the cells' Verilog models
+
+def test_expected_bits_match_the_verilog_models(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    netlist = ROOT / "block" / "quelm_block.v"
+    outputs = register.sampled_outputs(block_of(netlist))
+    plan = register.schedule()
+
+    # Write every clock, data and sample event of the schedule in picoseconds
+    events = [(moment, f"clk = 1'b{level};") for moment, level in plan.clock[1:]]
+    events += [(moment, f"d = 1'b{bit};") for moment, bit in plan.data]
+    rises = [moment for moment, level in plan.clock if level == 1]
+    nets = {output.name: ("q" if output.positive == "Q" else f"dut.{output.positive}") for output in outputs}
+    names = sorted(nets)
+    for index, rise in enumerate(rises):
+        line = " ".join(f"%b" for _ in names)
+        events.append((rise + register.SAMPLE_DELAY_PERIODS * plan.period,
+                       f'$display("sample {index} {line}", {", ".join(nets[name] for name in names)});'))
+    lines, now = [], 0
+    for moment, action in sorted(events, key=lambda event: event[0]):
+        step = round(moment * 1e12) - now
+        lines.append(f"    #{step} {action}")
+        now += step
+    bench_text = "\n".join([
+        "`timescale 1ps/1fs",
+        "module tb_pattern;",
+        "  supply1 vdd;",
+        "  supply0 vss;",
+        "  reg d = 1'b0;",
+        "  reg clk = 1'b0;",
+        "  wire q, q_n;",
+        "  quelm_block dut (.IREF(1'b1), .D(d), .D_N(~d), .CLK(clk), .CLK_N(~clk), .Q(q), .Q_N(q_n), .VDD(vdd), .VSS(vss));",
+        "  initial begin",
+        *lines,
+        "    $finish;",
+        "  end",
+        "endmodule",
+        ""])
+    bench_path = tmp_path / "tb_pattern.v"
+    bench_path.write_text(bench_text)
+
+    # Run the block's netlist on the cells' models with their specify delays
+    models = [ROOT / "cells" / cell / f"{cell}.v" for cell in ("CML_BUF_X1", "CML_BIAS", "CML_DLAT", "CML_DFF")]
+    program = tmp_path / "tb_pattern.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-DUSE_POWER_PINS", "-o", str(program), str(bench_path),
+                               str(netlist)] + [str(model) for model in models], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # Compare each model value with the bit that the lags expect
+    samples = {int(fields[1]): dict(zip(names, fields[2:])) for fields in
+               (line.split() for line in done.stdout.splitlines() if line.startswith("sample "))}
+    assert sorted(samples) == list(range(len(rises)))
+    compared, misses = 0, []
+    by_name = {output.name: output for output in outputs}
+    for index, values in samples.items():
+        for name in names:
+            source = index - by_name[name].lag
+            if source < 0:
+                continue
+            want = str(plan.data[source][1] ^ int(by_name[name].inverted))
+            compared += 1
+            if values[name] != want:
+                misses.append((index, name, values[name], want))
+    print(f"register test: {compared} model values of {', '.join(names)} against the lags, misses {misses[:5]}")
+    assert compared > 300 and not misses

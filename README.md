@@ -214,10 +214,11 @@ variants on drc, lvs and pex only, because no released row binds them.
 (`block/place_route.tcl`). The block is the four-stage shift register of
 release one. An input buffer takes the serial data D, four CML_DFF shift it on
 the rising clock, and a CML_DLAT retimes the last stage while the clock is
-low, into an output buffer. The clock comes through a CML_BUF_X1 root that
-drives one CML_BUF_X1 leaf per flip-flop and one for the latch, because a CLK
-pin is about two clock pairs and a CML_BUF_X1 is built for 10 fF. One
-CML_BIAS feeds VBN to every tail.
+low, into an output buffer. The clock comes through a CML_BUF_X1 root and two
+CML_BUF_X1 branches. The first branch drives the leaves of stages 1 to 3 and
+the second those of stage 4 and the latch, one CML_BUF_X1 leaf each, because a
+CLK pin is 21 fF and a CML_BUF_X1 output takes at most 40 fF, its
+max_capacitance in the Liberty. One CML_BIAS feeds VBN to every tail.
 
 | Port | Meaning |
 | --- | --- |
@@ -235,10 +236,36 @@ clocks later and through the next high half, then holds D and D_N both high
 over one rising edge and checks that x comes out four clocks later. It ends
 with PASS, or with $fatal and the misses.
 
+`make block-spice` runs the routed register on the extracted cells at ss and
+tt, with each routed net's length times 0.182832 fF/um as a capacitance to
+ground, 10 fF on Q and Q_N, IREF = 100 uA and a 1 GHz clock. It fills the
+register with ones and then zeros, shifts 40 bits of the pattern of
+x^7 + x^6 + 1 and then 12 bits that toggle every cycle. Each flip-flop, the
+retiming latch and the block's output are read a quarter period after their
+own clock rises, and every bit is compared with the data. Each net's load, its
+wire, the Liberty capacitance of the cell inputs on it and the outside load,
+is compared with the max_capacitance of the pin that drives it. VBN is listed
+but not judged, because CML_BIAS gives its VBN pin no max_capacitance. signoff
+runs the same deck as its bench `register` and judges the four rows below. The
+figures come from `make block-spice` on the block of `make block` above.
+
+| Row | Limit | ss | tt |
+| --- | --- | --- | --- |
+| register_wrong_bits | 0 | 0 of 370 | 0 of 370 |
+| register_net_load | at most 100% | 93.3% on s4_N | 94.1% on s4_N |
+| register_clock_share | at least 80%, the project's own | 86.6% | 90.3% |
+| register_sample_share | at least 80%, the project's own | 53.2% | 67.4% |
+
+The least differential at a sample in the sense of its bit is 272.6 mV at ss
+and 299.3 mV at tt, both at the retiming latch. register_sample_share, each
+flip-flop's output at the next rise with the data toggling every cycle, stays
+open in `signoff/pending`.
+
 The script reads the kit's technology LEF, `lef/quelm_site.lef` and the cell
 LEFs, makes four flipped rows of QuelmSite with Metal2 tracks on the cells' pin
-grid, and routes on Metal2 to Metal5 with every limit given as a count. It
-merges the DEF with the cells' GDS by KLayout into
+grid, places the two pins of each input and output pair side by side, and
+routes on Metal2 to Metal5 with every limit given as a count. It merges the
+DEF with the cells' GDS by KLayout into
 `build/block/quelm_block.gds`, checks every net of the merged GDS and stops on
 an unreached pin, an open net, a short or a router violation. signoff's routed
 check then runs the kit's DRC and an LVS against the cells' schematics on it.
