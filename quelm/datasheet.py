@@ -943,7 +943,7 @@ def latch_text(data, command):
         ("toggle", "Highest clock that captures data toggling every cycle", "GHz"),
         ("held", "Held share with D turned over against the stored bit, weaker bit", ""),
         ("static", "Static power, VDD times the tail current", "uW"),
-        ("data_input", "Input capacitance, the larger of D and D_N", "fF"),
+        ("data_input", "Input capacitance, the larger of D and D_N, mean over both GATE levels", "fF"),
         ("clock_input", "Input capacitance, the larger of GATE and GATE_N", "fF"),
         ("area", "Area", "um2"),
     ]
@@ -965,6 +965,11 @@ def latch_text(data, command):
             f"and {load_ff} fF on each output. It has no PMOS device and no NWell."),
         heading("Pins", "-"),
         pin_table(data),
+        paragraph(
+            "The capacitance of D and D_N is the mean of the charge over swing on the data edges",
+            "taken with GATE high and with GATE low.",
+            "While the latch is open (GATE = 1) the pin takes more than this figure, and while it is closed less,",
+            "so size the driver of an open latch for more than the figure."),
         heading("Normal use", "-"),
         paragraph(
             "Drive D and D_N with a differential signal at VDD-referenced levels,",

@@ -72,6 +72,11 @@ Pins
      - not an input
      - not an input
 
+The capacitance of D and D_N is the mean of the charge over swing on the data
+edges taken with GATE high and with GATE low. While the latch is open (GATE =
+1) the pin takes more than this figure, and while it is closed less, so size
+the driver of an open latch for more than the figure.
+
 Normal use
 ----------
 
@@ -156,7 +161,7 @@ tt, 1.20 V and 25 C
      - 118.0
      - uW
      - make lib, quelm_tt_1p20V_25C
-   * - Input capacitance, the larger of D and D_N
+   * - Input capacitance, the larger of D and D_N, mean over both GATE levels
      - 5.302
      - fF
      - make lib, quelm_tt_1p20V_25C
@@ -224,7 +229,7 @@ ss, 1.08 V and 125 C
      - 96.55
      - uW
      - make lib, quelm_ss_1p08V_125C
-   * - Input capacitance, the larger of D and D_N
+   * - Input capacitance, the larger of D and D_N, mean over both GATE levels
      - 5.228
      - fF
      - make lib, quelm_ss_1p08V_125C

@@ -196,15 +196,16 @@ The sizes below are the ones that `make variants` writes into each variant's
 
 | Variant | Tail | Swing | Clock pair | Hold pair | Load | Sites |
 | --- | --- | --- | --- | --- | --- | --- |
-| CML_DLAT_I030_V300 | 30 uA, 3.6 um in 2 fingers | 300 mV | 2.4 um | 0.75 um in 2 fingers | 15 bends | 49 |
+| CML_DLAT_I030_V300 | 30 uA, 3.6 um in 2 fingers | 300 mV | 2.4 um | 1.35 um in 2 fingers | 15 bends | 49 |
 | CML_DLAT_I500_V500 | 500 uA, 60 um in 25 fingers | 500 mV | 60 um | 12.5 um in 4 fingers | 1 bend | 141 |
 | CML_DLAT_I030_V500 | 30 uA, 3.6 um in 2 fingers | 500 mV | 3.6 um | 0.75 um in 2 fingers | 25 bends | 77 |
-| CML_DLAT_I500_V300 | 500 uA, 60 um in 25 fingers | 300 mV | 40 um | 12.5 um in 4 fingers | 1 bend | 120 |
+| CML_DLAT_I500_V300 | 500 uA, 60 um in 25 fingers | 300 mV | 40 um | 22.5 um in 4 fingers | 1 bend | 131 |
 
-Every device width scales with the tail current, and the clock pair widens
-above 400 mV of swing to keep the headroom. A hold pair whose four fingers
-would be shorter than 0.5 um takes two, because the kit's PCell draws such
-short fingers at a wider pitch. The headroom run holds each stored bit with D
+Every device width scales with the tail current, the clock pair widens above
+400 mV of swing to keep the headroom, and the hold pair widens under 400 mV of
+swing to keep the held bit. A hold pair whose four fingers would be shorter
+than 0.5 um takes two, because the kit's PCell draws such short fingers at a
+wider pitch. The headroom run holds each stored bit with D
 turned over against it as well, as the dlat bench does. `signoff/study.toml` judges the
 variants on drc, lvs and pex only, because no released row binds them.
 
@@ -260,6 +261,10 @@ The least differential at a sample in the sense of its bit is 272.6 mV at ss
 and 299.3 mV at tt, both at the retiming latch. register_sample_share, each
 flip-flop's output at the next rise with the data toggling every cycle, stays
 open in `signoff/pending`.
+
+`make block-spice` checks the register on transistors at 1 GHz only, at tt
+and ss. The register is not meant for faster clocks, although the CML_DFF
+datasheet gives a higher clock for one flip-flop on its own.
 
 The script reads the kit's technology LEF, `lef/quelm_site.lef` and the cell
 LEFs, makes four flipped rows of QuelmSite with Metal2 tracks on the cells' pin
