@@ -1408,7 +1408,7 @@ CELLS = {"buf_x1": ["CML_BUF_X1", "CML_BIAS"], "bias": ["CML_BIAS"], "dlat": ["C
          "dff": ["CML_DFF", "CML_BUF_X1", "CML_BIAS"]}
 
 
-def _environment(name):
+def environment(name):
     value = os.environ.get(name, "")
     if not value:
         raise BenchError(f"{name} is not set; the bench runs under signoff, which sets it")
@@ -1423,10 +1423,10 @@ def main(argv=None):
     name = argv[0]
     try:
         # Read what signoff gives
-        folder = Path(_environment("SIGNOFF_DIR")).resolve()
-        header = Path(_environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(_environment("SIGNOFF_NETLIST")).resolve()
-        corner = _environment("SIGNOFF_CORNER")
+        folder = Path(environment("SIGNOFF_DIR")).resolve()
+        header = Path(environment("SIGNOFF_HEADER")).resolve()
+        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        corner = environment("SIGNOFF_CORNER")
         check_ports(netlist, CELLS[name])
 
         # Size the knee or mirror device

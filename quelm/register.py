@@ -2,7 +2,6 @@
 
 import argparse
 import collections
-import os
 import re
 import sys
 import time
@@ -373,6 +372,13 @@ def design_loads(register):
     return loads
 
 
+def pins_of(register, instance):
+    for name, _, pins in register.netlist.instances:
+        if name == instance:
+            return pins
+    raise RegisterError(f"no instance {instance}")
+
+
 def cell_of(register, instance):
     for name, cell, _ in register.netlist.instances:
         if name == instance:
@@ -460,7 +466,7 @@ def origin(register, net, driven=None, seen=()):
     if net not in driven:
         raise RegisterError(f"net {net} is driven by no cell and is no data or clock port")
     name, cell, pin = driven[net]
-    pins = dict(next(found for other, _, found in register.netlist.instances if other == name))
+    pins = pins_of(register, name)
     if cell not in INPUT_PINS:
         raise RegisterError(f"{name} drives {net} from {cell} {pin}, which the run cannot follow")
     source = origin(register, pins[INPUT_PINS[cell][pin]], driven, seen)
@@ -621,8 +627,7 @@ def net_loads(register, library):
     # Collect the design loads by net
     outside = collections.defaultdict(float)
     for name, pin, where, load in design_loads(register):
-        pins = next(found for other, _, found in register.netlist.instances if other == name)
-        outside[pins.get(pin) or where] += load
+        outside[pins_of(register, name).get(pin) or where] += load
 
     rows = []
     for net in sorted(nets, key=str.lower):
@@ -866,47 +871,33 @@ def report_lines(corner, result):
     return [f"register at {corner}:"] + ["  " + line if line else "" for line in lines]
 
 
-def bench_figures(result):
-    """Figures that the signoff bench prints, by their names in signoff/quelm.toml"""
-    _, (_, clock_share), (_, share) = judge(result["figures"])
-    _, wrong, _, _ = judge_bits(result["bits"])
-    _, load = worst_load(result["loads"])
-    return {
+def summary(corner, result):
+    """(judged line, passed, figures of signoff's bench) of one corner"""
+    passed, (clock_name, clock_share), (output_name, share) = judge(result["figures"])
+    bits_passed, wrong, compared, (margin_name, margin) = judge_bits(result["bits"])
+    net, load = worst_load(result["loads"])
+    passed = passed and bits_passed and load <= LOAD_LIMIT
+    line = (f"register at {corner}: {wrong} of {compared} bits wrong (least {margin * 1e3:.1f} mV at {margin_name}), "
+            f"most loaded net {net} at {load:.1%} of its max_capacitance, least clock {clock_share:.1%} at "
+            f"{clock_name}, least output {share:.1%} at {output_name} (target {LIMIT:.0%}): "
+            f"{'pass' if passed else 'FAIL'} ({result['seconds']:.0f} s)")
+    figures = {
         "wrong_bits": wrong,
         "net_load_pct": load * 100,
         "clock_share_pct": clock_share * 100,
         "sample_share_pct": share * 100,
     }
-
-
-def summary(corner, result):
-    """One judged line of a corner and whether it passed"""
-    passed, (clock_name, clock_share), (output_name, share) = judge(result["figures"])
-    bits_passed, wrong, compared, (margin_name, margin) = judge_bits(result["bits"])
-    net, load = worst_load(result["loads"])
-    load_passed = load <= LOAD_LIMIT
-    line = (f"register at {corner}: {wrong} of {compared} bits wrong (least {margin * 1e3:.1f} mV at {margin_name}), "
-            f"most loaded net {net} at {load:.1%} of its max_capacitance, least clock {clock_share:.1%} at "
-            f"{clock_name}, least output {share:.1%} at {output_name} (target {LIMIT:.0%}): "
-            f"{'pass' if passed and bits_passed and load_passed else 'FAIL'} ({result['seconds']:.0f} s)")
-    return line, passed and bits_passed and load_passed
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise RegisterError(f"{name} is not set; the bench runs under signoff, which sets it")
-    return value
+    return line, passed, figures
 
 
 def run_bench():
     """One corner under signoff, with the header, netlist and folder that it gives"""
     try:
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        corner = environment("SIGNOFF_CORNER")
-        vdd = float(environment("SIGNOFF_VDD"))
+        folder = Path(bench.environment("SIGNOFF_DIR")).resolve()
+        header = Path(bench.environment("SIGNOFF_HEADER")).resolve()
+        netlist = Path(bench.environment("SIGNOFF_NETLIST")).resolve()
+        corner = bench.environment("SIGNOFF_CORNER")
+        vdd = float(bench.environment("SIGNOFF_VDD"))
         if corner in liberty.CORNERS and abs(vdd - characterise.vdd_of(corner)) > 1e-9:
             raise RegisterError(f"signoff gives {vdd} V at {corner}, the Liberty {characterise.vdd_of(corner)} V")
 
@@ -916,9 +907,9 @@ def run_bench():
         print(f"register at {corner}: running {len(register.netlist.instances)} cells in {folder}", flush=True)
         result = run_corner(register, corner, folder, f'.include "{header}"')
         for line in report_lines(corner, result):
-            print(line.replace("=", ":"))
-        figures = bench_figures(result)
-        print(summary(corner, result)[0], flush=True)
+            print(line)
+        line, _, figures = summary(corner, result)
+        print(line, flush=True)
     except (RegisterError, BenchError, MeasureError, CharacteriseError, design_points.DesignPointError) as error:
         print(f"register: ERROR: {error}", file=sys.stderr)
         return 1
@@ -980,7 +971,7 @@ def main(argv=None):
             continue
         for line in report_lines(corner, results[corner]):
             print(line)
-        line, passed = summary(corner, results[corner])
+        line, passed, _ = summary(corner, results[corner])
         print(line, flush=True)
         failed = failed or not passed
 

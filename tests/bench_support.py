@@ -2,6 +2,8 @@
 
 import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 from quelm import bench
@@ -9,6 +11,7 @@ from quelm import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bench"
+MODELS = [ROOT / "cells" / cell / f"{cell}.v" for cell in ("CML_BUF_X1", "CML_BIAS", "CML_DLAT", "CML_DFF")]
 
 # Room around a ratio to its hand estimate
 ESTIMATE_ROOM = 1.25
@@ -36,3 +39,18 @@ def run_deck(folder, name, deck, outputs):
 def estimate_window(ratio):
     """Lowest and highest ratio of a figure to its hand estimate that passes."""
     return ratio / ESTIMATE_ROOM, ratio * ESTIMATE_ROOM
+
+
+def run_verilog(folder, testbench, netlist):
+    """Compile a testbench with a block netlist and the cells' models in Icarus Verilog and run it.
+
+    Returns (exit status, printout). The models keep their specify delays and power pins.
+    """
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    program = Path(folder) / f"{Path(testbench).stem}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-DUSE_POWER_PINS", "-o", str(program), str(testbench),
+                               str(netlist)] + [str(model) for model in MODELS], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr

@@ -1,28 +1,21 @@
 # Logic simulation of the register
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from bench_support import run_verilog
+
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = [ROOT / "cells" / cell / f"{cell}.v" for cell in ("CML_BUF_X1", "CML_BIAS", "CML_DLAT", "CML_DFF")]
 BENCH = ROOT / "block" / "tb_register.v"
 NETLIST = ROOT / "block" / "quelm_block.v"
 
 
 def simulate(folder, netlist):
     """Compile and run the register testbench, returning (exit status, printout)."""
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    program = Path(folder) / "tb_register.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-DUSE_POWER_PINS", "-o", str(program), str(BENCH),
-                               str(netlist)] + [str(model) for model in MODELS], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
-    print(done.stdout + done.stderr)
-    return done.returncode, done.stdout + done.stderr
+    status, text = run_verilog(folder, BENCH, netlist)
+    print(text)
+    return status, text
 
 
 def test_register_shifts_the_pattern_four_clocks(tmp_path):

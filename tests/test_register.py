@@ -2,14 +2,13 @@
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+from bench_support import run_verilog
 from quelm import bench
 from quelm import register
 from quelm.measure import MeasureError
@@ -588,8 +587,6 @@ def test_bench_fails_on_a_wrong_supply(monkeypatch, tmp_path):
 # Expected bits against the cells' Verilog models
 
 def test_expected_bits_match_the_verilog_models(tmp_path):
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
     netlist = ROOT / "block" / "quelm_block.v"
     outputs = register.sampled_outputs(block_of(netlist))
     plan = register.schedule()
@@ -628,17 +625,12 @@ def test_expected_bits_match_the_verilog_models(tmp_path):
     bench_path.write_text(bench_text)
 
     # Run the block's netlist on the cells' models with their specify delays
-    models = [ROOT / "cells" / cell / f"{cell}.v" for cell in ("CML_BUF_X1", "CML_BIAS", "CML_DLAT", "CML_DFF")]
-    program = tmp_path / "tb_pattern.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-DUSE_POWER_PINS", "-o", str(program), str(bench_path),
-                               str(netlist)] + [str(model) for model in models], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    status, printout = run_verilog(tmp_path, bench_path, netlist)
+    assert status == 0, printout
 
     # Compare each model value with the bit that the lags expect
     samples = {int(fields[1]): dict(zip(names, fields[2:])) for fields in
-               (line.split() for line in done.stdout.splitlines() if line.startswith("sample "))}
+               (line.split() for line in printout.splitlines() if line.startswith("sample "))}
     assert sorted(samples) == list(range(len(rises)))
     compared, misses = 0, []
     by_name = {output.name: output for output in outputs}
